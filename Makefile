@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+BUILD = build
+VENV = $(BUILD)/venv
+PYTHON = $(VENV)/bin/python
+BENCHES = npn_dvbe
+XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
+
+.PHONY: all setup layouts benches test signoff clean
+
+all: layouts benches
+
+setup: $(PYTHON)
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@touch $@
+
+layouts: $(PYTHON)
+	$(PYTHON) -m antrim.build signoff/primitives.toml --out $(BUILD)
+
+benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
+
+# xschem exits 0 on a missing symbol, so the deck is read back for the marker it leaves
+$(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc
+	@mkdir -p $(BUILD)/bench $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/bench -N $*.spice $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/primitives.toml
+	signoff run signoff/bandgap.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

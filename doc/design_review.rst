@@ -1,0 +1,119 @@
+Design review
+=============
+
+This table keeps every finding against the plan of the bandgap, with the case that fails, its severity, the fix taken into the plan, and the test or run that covers it. A finding whose test does not exist yet is carried by a row of signoff/pending, named in the last column.
+
+First review (DR1 to DR9)
+-------------------------
+
+The first review of the plan found nine faults. The plan carries every fix. The bandgap is not built yet, so most covering tests wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The folded node drags the top collectors towards VDD
+     - With the output gate driven from X, the core that does not hold VREF pulls its collector to about VDD − 0.1 V, so VCE(QN4) reaches 1.54 V at 3.0 V and 2.14 V at 3.6 V (core B, −40 °C), and the losing output still sources 0.7 to 4.5 µA
+     - high
+     - X never drives the output gate. A cascoded NMOS mirror holds X at one VGS, and X drives a common-source device into a PMOS diode that the output device mirrors
+     - vce bench and startup bench VCE rows, `make mc` vce samples, tap-forcing study. None exists yet (own:dr:tests, own:bandgap:tap_forcing_study, own:study:make_mc)
+   * - DR2
+     - Line regulation and PSRR rest on one stage without the gain
+     - The core's transconductance is 0.82 µS, so 1 nA of folded-stage error moves VREF by 1.46 mV. A plain NMOS mirror gives 15 nA/V, about 8 mV/V and −42 dB against 2 mV/V and −55 dB
+     - high
+     - Output gate referred to VDD, cascoded mirror, V2BG-to-X gain times divider ratio of at least 1000 at ff and 100 °C, start-up leak of 50 pA or less
+     - line and psrr benches, loop analysis. None exists yet (bandgap:spec:line_regulation, bandgap:spec:psrr_10hz, own:bandgap:loop_analysis)
+   * - DR3
+     - npn mismatch is larger than a 4-bit trim at fixed steps can cover
+     - One 3 × 3 array per pair gives σ ≈ 50 mV of VREF per core. A range of ±130 mV over 16 codes gives 15 to 17 mV steps and up to 8.7 mV of trimmed error
+     - high
+     - k arrays per device (k = 4 to start), codes placed by the trim study, `make mc` on 500 samples with at most 1 % above 25 ppm/°C
+     - tc bench at five corners, the Monte Carlo row, `make mc`. None exists yet (bandgap:spec:vref_trimmed, bandgap:spec:tc_monte_carlo, own:study:trim, own:study:make_mc). The npn array that k multiplies is built and signed off (npn_array_nx1)
+   * - DR4
+     - Common-gate PMOS body effect
+     - With the well on VDD, VSG rises by 0.56 V at 3.6 V, and VCE reaches 1.36 V at tt and about 1.5 V at slow
+     - medium
+     - Each common-gate PMOS has an n-well of its own tied to its source. The mirror and ring primitives take a well net
+     - LVS of a PMOS mirror with its own well (release 1, step 3) and the vce bench. Neither exists yet (own:family:mirror, bandgap:spec:vce_max)
+   * - DR5
+     - Weak-inversion mismatch in the folded stage is not PTAT
+     - A 1/10 µm source pair has σ ≈ 1.6 %, which leaves about 23 ppm/°C at 1σ after the 27 °C trim
+     - medium
+     - Current-ratio error σ of 0.4 % or less per core, about 200 µm² of gate per device in moderate or strong inversion
+     - trim study with +1 % on one source, mirror_ratio row, Monte Carlo row. None exists yet (own:study:trim, primitives:spec:mirror_ratio, bandgap:spec:tc_monte_carlo)
+   * - DR6
+     - The TC row cannot tell one core from two
+     - A single trimmed core gives 13.7 to 16.7 ppm/°C, so a dead core B still passes at slow
+     - medium
+     - Binding row on the weaker core's R3 current at the end of start-up (0.2 µA), a fault that disables core B's start-up, and the R3 fault kept as a listed miss where it stays within 15 ppm/°C
+     - weaker_core row and its fault, R3 fault at five corners. None exists yet (bandgap:spec:weaker_core, own:fault:bandgap_startup_b_disabled, own:fault:bandgap_r3_longer)
+   * - DR7
+     - Base current through R4 when hot
+     - IB·R4 reaches 2.5 mV at hbt wcs and 100 °C, which bows VREF by about 1.5 mV after trim
+     - low
+     - The bow after trim at hbt wcs is carried in the TC budget, at most 1.5 mV
+     - hand analysis of IB·R4, schematic tc run at slow with the base current from the string and from an ideal source. Neither exists yet (own:study:hand_analysis)
+   * - DR8
+     - The crystal model pulls 372 ppm high
+     - Lm = 7.86 kH with Cm = 3.0 fF gives 32 780.2 Hz at 9 pF
+     - low
+     - Lm = 7.8659 kH, which pulls to 32 767.9 Hz
+     - oscillator bench, release 3 (xosc:*)
+   * - DR9
+     - The CI budget leaves nothing for install, build and tests
+     - The four bench and check stages of the first plan took 53 of the 60 minutes
+     - low
+     - CI planned for 45 minutes with a line for every stage
+     - .ci/run prints the wall time of every stage (install, tests, build, each signoff run)
+
+Second review (R2.1 to R2.4)
+----------------------------
+
+A second reading of the plan against the specification found four more cases. Nothing was simulated for them, because the blocks they concern are not built. Each held for the plan as it stood, so each fix is now a design rule of the bandgap (blocks/bandgap/README.md, "Design rules from review") and an open row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The start-up row cannot fail when the run ends at its own limit
+     - The transient ends at 200 µs and settling is judged against its last sample. A slow core at 2.2 V and still rising 1 mV/µs has been within 22 mV of that sample since 178 µs and passes, although it reaches 1 % of 2.5 V only near 475 µs
+     - high
+     - The final value comes from an operating point at the same supply, temperature and trim code, and a run that does not end within 1 % of it is voided
+     - startup bench, not written (own:bandgap:startup_final_value, bandgap:spec:startup)
+   * - R2.2
+     - The first core to start switches off the other core's start-up
+     - VSTOFF, a tap of the shared divider, shows that VREF is up, not that both cores run. Core A starts alone, VREF rises and core B's injection ends with its sources at zero, and nothing restarts it. The planned bench has one 10 µs ramp and no mismatch, so both cores start together
+     - high
+     - Each core's injection ends on that core's own current. Start-up runs with mismatch and with a slow ramp are added
+     - startup bench with mismatch and slow ramps, weaker_core row, fault on core B's start-up, none written (own:bandgap:startup_mismatch_ramp, bandgap:spec:weaker_core)
+   * - R2.3
+     - Mismatched dice can miss the ±5 mV output limit with no check to show it
+     - With k = 4 one core still spreads σ ≈ 25 mV, so many dice use the outer codes. A 14 mV step there leaves 7 mV of error (2.507 V against 2.505 V) while the PTAT residue adds only about 9 ppm/°C, so the Monte Carlo TC row still passes. The VREF row runs without mismatch
+     - medium
+     - Every trim step 8 mV or less over the whole mismatch range, raising k where needed, and `make mc` prints the share of samples within 2.495 to 2.505 V
+     - trim study and `make mc`, not written (own:bandgap:trim_step_over_mismatch, own:bandgap:mc_vref_yield)
+   * - R2.4
+     - Nothing defines the PMOS source bias, and no bench measures IPTAT
+     - The folded stage compares two equal sources, so their common current cancels and any bias passes every row. A constant 1.5 µA bias leaves IPTAT flat at 250 nA, where a PTAT current is about 194 nA at −40 °C and 311 nA at 100 °C, and the oscillator of release 3 loses about 20 % of its gm when hot
+     - medium
+     - A bias branch copies the core's own PTAT current and is counted in the supply budget. An IPTAT bench runs at −40, 27 and 100 °C, into 0.5 V and 1.5 V, at every corner
+     - IPTAT bench, not written (own:bandgap:iptat_bench)
+
+Review of the changed plan
+--------------------------
+
+The four rules above change the plan, so the changed plan was given, with the specification, to a reviewer who had no part in it and did not see the cases above.

@@ -1,0 +1,4 @@
+include = "signoff/primitives.limits.toml"
+
+[library]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,56 @@
+# ANTRIM
+
+ANTRIM is a Python library of matched layout primitives for the IHP SG13G2 process, drawn with klayout.db on its own device geometry, and the analog blocks of a 3.3 V sensor-interface chip that are built from them. Every primitive draws its cell and writes its own SPICE subcircuit from the same parameters, without reading the layout. The kit's PCells and fixed cells are never called, streamed or copied.
+
+Release 1 is the primitives, release 2 a stacked, max-selected two-core bandgap reference, and release 3 an amplitude-regulated Pierce crystal oscillator. What is built and signed off today is listed below. Everything else is a row of `signoff/pending`.
+
+## Running it
+
+On a fresh machine with the tools below, the main job (set-up, every layout, netlist and bench deck, `signoff run` on each configuration, and the pending list) is
+
+    make signoff
+
+and the tests (set-up and pytest) are
+
+    make test
+
+Both create a virtual environment in `build/venv` with the Python packages of `pyproject.toml`.
+
+## Required tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches |
+| KLayout (Python module `klayout`, from PyPI) | drawing every cell with klayout.db |
+| xschem, with the kit's xschemrc | testbench schematics, netlisted to ngspice decks |
+| ngspice | every bench, run by `signoff` |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer table, rules, models and the DRC deck |
+| Python 3.11 or newer, make | build and tests |
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
+
+NumPy and SciPy are named by the plan for the hand analysis and the trim study, which are not written yet, so they are not installed. Every other package that the plan names is used as named.
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices and primitives |
+| benches/ | xschem testbenches and the symbols that they use |
+| blocks/bandgap/ | the bandgap, not built yet, with its design rules |
+| signoff/ | configurations, exact copies of the locked limits files, and the pending list |
+| doc/ | reference pages and the design review table |
+| tests/ | pytest, with cases/ (own inputs) and faults/ (patches of deliberate test bugs) |
+
+## Cells
+
+| Cell | Content |
+|---|---|
+| npn_unit_nx1 | one npn13G2 with Nx = 1, its own substrate ring, terminals lifted to Metal2 |
+| npn_unit_nx2 | the same with Nx = 2 |
+| npn_array_nx1 | 3 × 3 array of Nx = 1 units at 1:5 with three dummies, shared substrate rings |
+| npn_array_nx1_gap1 | the same with 1 µm between the rings |
+| npn_array_nx2 | the same with Nx = 2 units |
+
+`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/bench/BENCH.spice`. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells.
