@@ -117,3 +117,53 @@ Review of the changed plan
 --------------------------
 
 The four rules above change the plan, so the changed plan was given, with the specification, to a reviewer who had no part in it and did not see the cases above.
+The reviewer worked each case by hand, with short ngspice runs of the kit's models at one corner, and with a small numpy script for the trim range. Two caveats apply to those runs: the dead-core decks used plain resistors, not rppd, and a wcs resistor corner was approximated by scaling the resistors up 10 %. The decks were scratch files of the review and are not part of the project. Every fix below is now a rule in blocks/bandgap/README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - R3 current does not show that a core is alive
+     - With core B's PMOS sources off, both stacks draw their emitter current as base current through tap B, and R3 of the dead core carries 0.88, 1.05 and 1.26 µA at −40, 27 and 100 °C (3.0 V, run). A live core with resistors 10 % high carries 1.07 µA at −40 °C, so no threshold on R3 separates the states. The weaker_core row (0.2 µA) passes the dead core, and VREF sits at 2.89 V (3.0 V) or 3.11 V (3.6 V)
+     - high
+     - Start-up senses each core's PMOS source current or its bias replica, never R3. Every start-up run prints each core's PMOS source current, with a check at half its nominal value. The core-B start-up fault gets a second entry that must fail spec:vref_trimmed. The weaker_core row of the locked specification cannot see this state, which stays a known limit of that row
+     - startup bench and both fault entries, not written (own:bandgap:startup_source_current, own:fault:bandgap_startup_b_disabled, own:fault:bandgap_startup_b_disabled_vref)
+   * - R3.2
+     - The PMOS bias rule did not name where the copy is taken, and each obvious tap fails
+     - A copy of the folded current gives the sources twice (I_source − I_C), a loop with a gain of 2 and no stable point (hand). A replica unit whose collector drives a PMOS diode at VDD runs at VCE = 1.39, 1.32 and 1.23 V at ff, 3.6 V, −40, 27 and 100 °C (run), above the 1.2 V row. A separate ΔVBE/R cell has a zero state of its own
+     - high
+     - The tap is named: a replica of the 1-unit collector current, held by a common-gate PMOS with its gate on the top emitter, folded into an NMOS diode and mirrored up to the sources. Replica and sense leg are counted in the budget (about 8.5 µA in all, hand)
+     - vce bench and hand analysis, not written (own:study:hand_analysis, bandgap:spec:vce_max)
+   * - R3.3
+     - The operating point that sets the final value can be another die or another state
+     - ngspice draws mismatch again after a reset (one unit's VBE moved from 662.4 to 667.9 mV, run). An operating point from a separate run is a new die, and two k = 4 dice differ by about 35 mV (1σ), so about 48 % of mismatch runs would be voided (hand). Source stepping may also land in the dead-core state
+     - medium
+     - Operating point and transient in one control block with no reset. A voided run prints each core's PMOS source current at the operating point and at the end
+     - startup bench, not written (own:bandgap:startup_final_value)
+   * - R3.4
+     - The added start-up runs had no row, and a slow ramp counted in settle_us fails by construction
+     - With a 1 ms ramp VDD reaches 3.0 V only at 1 000 µs, against the 200 µs row. If those runs feed nothing, a core that stays dead only on a mismatch sample or a slow ramp passes
+     - medium
+     - The mismatch and slow-ramp runs have their own check (both cores at least 0.2 µA in R3 and half their nominal source current), run by `make mc` with 40 samples and by a short form in CI
+     - not written (own:bandgap:startup_mismatch_ramp)
+   * - R3.5
+     - The trim range rule depended on the draw, ignored the corner offset and used the k = 1 centre
+     - At k = 4, 16 codes at 8 mV cover 130 mV, while 500-sample sets span 125 mV (median) to 140 mV (90th percentile), and 34 % exceed 130 mV (numpy). The plan's +28 mV centre is the k = 1 figure, +14 mV at k = 4. With a −25 mV corner offset, 10.0 % of dice miss ±5 mV with the +28 mV centre and 2.2 % with +14 mV
+     - medium
+     - Range from the 0.5 % and 99.5 % quantiles of the larger core at the chosen k, widened by the ±25 mV corner spread, centred on σ/√π. k is raised where 16 codes at 8 mV cannot span it (k ≈ 9 estimated) and the area row carries the cost. `make mc` fails below 99 % VREF yield
+     - trim study and `make mc`, not written (own:bandgap:trim_step_over_mismatch, own:bandgap:mc_vref_yield, own:study:trim)
+   * - R3.6
+     - The IPTAT rule and the trim-step rule had no check that can fail
+     - A constant PMOS bias, or a trim table with a 12 mV step at the ends of the range, passes every row of the locked specification
+     - medium
+     - A test fails on any trim step above 8 mV, a check fails on IPTAT more than 5 % from its PTAT line, and a fault entry with a constant bias must fail that check
+     - not written (own:bandgap:iptat_bench, own:fault:bandgap_constant_bias, own:bandgap:trim_step_over_mismatch)
+
+The reviewer also found the following to hold. With R1 = 111 kΩ, core B balances at V2BG = 2.0785 V and core A at 2.0632 V, both with 1.54 µA in R3 at 27 °C (run), near the plan's 2.08 V. IPTAT stays within 5 % of its PTAT line from the rppd temperature coefficients alone (hand). The budget table sums to 7.95 µA, and about 8.5 µA with the replicas and sense legs (hand). In the dead-source state the top devices sit at a VCE of about 7 mV (run).

@@ -43,6 +43,7 @@ def test_configuration_without_cells():
     ("tests/cases/nokit.toml", "kit 'nokit'"),
     ("tests/cases/garbled.toml", "not valid TOML"),
     ("tests/cases/unknown_cell.toml", "'npn_unit_nx7' is not in the catalogue"),
+    ("tests/cases/missing_cell.toml", "'npn_array_nx1_gap1' of the catalogue is not listed"),
     ("tests/cases/absent.toml", "no such file"),
 ])
 def test_main_fails_and_writes_nothing(case, message, tmp_path, capsys):
