@@ -3,7 +3,7 @@ import klayout.db as db
 from .errors import ParameterError
 from .geometry import Canvas, box, check_size
 from .netlist import NAME, Subckt
-from .npn import NpnUnit
+from .npn import RING_WIDTH, NpnUnit
 from .tech import rule
 
 # rows from the top; 1 is the one-unit device, 5 the five-unit device, D a dummy.
@@ -53,7 +53,10 @@ class NpnArray:
 
     @property
     def pitch(self):
-        return self.unit.pitch_x + self.gap, self.unit.pitch_y + self.gap
+        if self.gap == 0:
+            return self.unit.pitch_x, self.unit.pitch_y
+        return (self.unit.pitch_x + RING_WIDTH + self.gap,
+                self.unit.pitch_y + RING_WIDTH + self.gap)
 
     def sites(self):
         """(column, row, role) of every unit, row 0 at the bottom."""
@@ -139,11 +142,11 @@ class NpnArray:
             x0, y0 = self.unit_origin(column, row)
             if column < 2:
                 x = x0 + outer[2] - 0.2
-                canvas.rect("Metal1", x, y0 - width / 2, x + self.gap + 0.1, y0 + width / 2)
+                canvas.rect("Metal1", x, y0 - width / 2, x + self.gap + 0.4, y0 + width / 2)
             if row < 2:
                 y = y0 + outer[3] - 0.2
                 middle = x0 + unit.centre_x
-                canvas.rect("Metal1", middle - width / 2, y, middle + width / 2, y + self.gap + 0.1)
+                canvas.rect("Metal1", middle - width / 2, y, middle + width / 2, y + self.gap + 0.4)
 
     def subckt(self):
         nets = self.nets

@@ -62,8 +62,8 @@ Each unit column carries six vertical Metal3 tracks, one for each terminal of th
    Parameter  Description
    =========  ================================================================
    nx         Nx of every unit, 1 to 10
-   gap        space between neighbouring substrate rings in µm, 0 for shared
-              rings or at least 0.21 µm (rule Act.b), on the 5 nm grid
+   gap        space between the Activ of neighbouring substrate rings in µm,
+              0 for shared rings or at least 0.21 µm (rule Act.b), on the 5 nm grid
    nets       other names for the seven ports, by terminal
    dummy_net  the net of the dummies, which must be the substrate port
    =========  ================================================================
@@ -85,7 +85,7 @@ Sizes are the drawn bounding boxes. Areas are the figures of ``signoff run signo
    npn_unit_nx1        1   --      6.70 × 7.11       47.6
    npn_unit_nx2        2   --      8.55 × 7.11       60.8
    npn_array_nx1       1   0       18.30 × 23.08     422.4
-   npn_array_nx1_gap1  1   1.0     20.30 × 25.08     509.1
+   npn_array_nx1_gap1  1   1.0     21.30 × 26.08     555.5
    npn_array_nx2       2   0       23.85 × 23.08     550.5
    ==================  ==  ======  ================  =========
 

@@ -109,3 +109,19 @@ def test_array_emitter_centroids_coincide():
     one = centres["1"][0]
     five = [sum(values) / 5 for values in zip(*centres["5"])]
     assert five == pytest.approx(one, abs=1)
+
+
+@pytest.mark.parametrize("gap", [0.21, 1.0])
+def test_gap_is_the_space_between_rings(gap):
+    layout, _ = NpnArray("spaced", gap=gap).build()
+    activ = shapes(layout, layout.top_cell(), "Activ").merged()
+    step = 5
+    assert activ.space_check(round(gap * 1000)).count() == 0
+    assert activ.space_check(round(gap * 1000) + step).count() > 0
+
+
+def test_shared_rings_merge():
+    layout, _ = NpnArray("shared", gap=0.0).build()
+    activ = shapes(layout, layout.top_cell(), "Activ").merged()
+    rings = [polygon for polygon in activ.each() if polygon.holes() > 0]
+    assert len(rings) == 1 and rings[0].holes() == 9

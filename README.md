@@ -2,7 +2,7 @@
 
 ANTRIM is a Python library of matched layout primitives for the IHP SG13G2 process, drawn with klayout.db on its own device geometry, and the analog blocks of a 3.3 V sensor-interface chip that are built from them. Every primitive draws its cell and writes its own SPICE subcircuit from the same parameters, without reading the layout. The kit's PCells and fixed cells are never called, streamed or copied.
 
-Release 1 is the primitives, release 2 a stacked, max-selected two-core bandgap reference, and release 3 an amplitude-regulated Pierce crystal oscillator. What is built and signed off today is listed below. Everything else is a row of `signoff/pending`.
+Release 1 is the primitives, release 2 a stacked, max-selected two-core bandgap reference, and release 3 an amplitude-regulated Pierce crystal oscillator. What is built today is listed below. Everything else is a row of `signoff/pending`.
 
 ## Running it
 
@@ -50,7 +50,7 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 | npn_unit_nx1 | one npn13G2 with Nx = 1, its own substrate ring, terminals lifted to Metal2 |
 | npn_unit_nx2 | the same with Nx = 2 |
 | npn_array_nx1 | 3 × 3 array of Nx = 1 units at 1:5 with three dummies, shared substrate rings |
-| npn_array_nx1_gap1 | the same with 1 µm between the rings |
+| npn_array_nx1_gap1 | the same with 1 µm between the substrate rings |
 | npn_array_nx2 | the same with Nx = 2 units |
 
 `make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/bench/BENCH.spice`. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells.
