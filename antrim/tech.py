@@ -54,30 +54,15 @@ def _rules(*rules):
 
 # rule values by rule name, SG13G2 Layout Rules Rev. 0.4, sections 5 and 6
 RULES = _rules(
-    Rule("Act.a", 0.15, "min. Activ width"),
     Rule("Act.b", 0.21, "min. Activ space"),
-    Rule("pSD.c1", 0.03, "min. pSD enclosure of P+Activ in PWell"),
     Rule("Cnt.a", 0.16, "min. and max. Cont width"),
     Rule("Cnt.b", 0.18, "min. Cont space"),
-    Rule("Cnt.c", 0.07, "min. Activ enclosure of Cont"),
-    Rule("Cnt.g2", 0.09, "min. pSD overlap of Cont on pSD-Activ"),
-    Rule("M1.a", 0.16, "min. Metal1 width"),
-    Rule("M1.b", 0.18, "min. Metal1 space"),
-    Rule("M1.c1", 0.05, "min. Metal1 endcap enclosure of Cont"),
-    Rule("M1.e", 0.22, "min. Metal1 space beside a line wider than 0.3 um"),
     Rule("V1.a", 0.19, "min. and max. Via1 width"),
     Rule("V1.b", 0.22, "min. Via1 space"),
     Rule("V1.c1", 0.05, "min. Metal1 endcap enclosure of Via1"),
-    Rule("Mn.a", 0.20, "min. Metal(n) width"),
-    Rule("Mn.b", 0.21, "min. Metal(n) space"),
-    Rule("Mn.c1", 0.05, "min. Metal(n) endcap enclosure of Via(n-1)"),
-    Rule("Mn.e", 0.24, "min. Metal(n) space beside a line wider than 0.39 um"),
     Rule("Vn.a", 0.19, "min. and max. Via(n) width"),
-    Rule("Vn.b", 0.22, "min. Via(n) space"),
     Rule("Vn.c1", 0.05, "min. Metal(n) endcap enclosure of Via(n)"),
     Rule("npnG2.c", 0.20, "pSD enclosure of Activ inside the npn substrate tie"),
-    Rule("npnG2.e", 0.27, "min. unrelated Cont space to TRANS"),
-    Rule("npnG2.f", 0.0, "npn substrate ties may overlap each other"),
     Rule("npn13G2.a", 0.90, "min. and max. npn13G2 emitter length"),
 )
 
