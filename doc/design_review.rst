@@ -117,7 +117,7 @@ Review of the changed plan
 --------------------------
 
 The four rules above change the plan, so the changed plan was given, with the specification, to a reviewer who had no part in it and did not see the cases above.
-The reviewer worked each case by hand, with short ngspice runs of the kit's models at one corner, and with a small numpy script for the trim range. Two caveats apply to those runs: the dead-core decks used plain resistors, not rppd, and a wcs resistor corner was approximated by scaling the resistors up 10 %. The decks were scratch files of the review and are not part of the project. Every fix below is now a rule in blocks/bandgap/README.md.
+The reviewer worked each case by hand, with short ngspice runs of the kit's models at one corner, and with a small numpy script for the trim range. Two caveats apply to those runs: the dead-core decks used plain resistors, not rppd, and a wcs resistor corner was approximated by scaling the resistors up 10 %. The decks were scratch files of the review and are not part of the project. Every fix below went into blocks/bandgap/README.md, and the replica bias of R3.2 was later replaced after R4.1.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ The reviewer worked each case by hand, with short ngspice runs of the kit's mode
      - The PMOS bias rule did not name where the copy is taken, and each obvious tap fails
      - A copy of the folded current gives the sources twice (I_source − I_C), a loop with a gain of 2 and no stable point (hand). A replica unit whose collector drives a PMOS diode at VDD runs at VCE = 1.39, 1.32 and 1.23 V at ff, 3.6 V, −40, 27 and 100 °C (run), above the 1.2 V row. A separate ΔVBE/R cell has a zero state of its own
      - high
-     - The tap is named: a replica of the 1-unit collector current, held by a common-gate PMOS with its gate on the top emitter, folded into an NMOS diode and mirrored up to the sources. Replica and sense leg are counted in the budget (about 8.5 µA in all, hand)
+     - The tap was named as a replica of the 1-unit collector current, held by a common-gate PMOS. R4.1 showed that this replica has no stable point, and a per-core PTAT bias cell replaced it
      - vce bench and hand analysis, not written (own:study:hand_analysis, bandgap:spec:vce_max)
    * - R3.3
      - The operating point that sets the final value can be another die or another state
@@ -167,3 +167,63 @@ The reviewer worked each case by hand, with short ngspice runs of the kit's mode
      - not written (own:bandgap:iptat_bench, own:fault:bandgap_constant_bias, own:bandgap:trim_step_over_mismatch)
 
 The reviewer also found the following to hold. With R1 = 111 kΩ, core B balances at V2BG = 2.0785 V and core A at 2.0632 V, both with 1.54 µA in R3 at 27 °C (run), near the plan's 2.08 V. IPTAT stays within 5 % of its PTAT line from the rppd temperature coefficients alone (hand). The budget table sums to 7.95 µA, and about 8.5 µA with the replicas and sense legs (hand). In the dead-source state the top devices sit at a VCE of about 7 mV (run).
+
+Review of the rules after R3
+----------------------------
+
+The rules that answered R3.1 to R3.6 were given, with the specification and the plan, to a second reviewer who had seen none of the earlier cases. Runs were at tt and at ff, bcs, 3.6 V, −40 °C, without mismatch. Every fix below is now a rule in blocks/bandgap/README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The replica bias loop has a loop gain of 2, so its only stable states are dead and runaway
+     - The replica's common-gate PMOS has its source on the collector, so its diode gets the feed minus the collector current. Open loop the return is 2.0 (Ifeed − 0.747 µA) (run, tt). Closed, a 10 nA kick takes it from 2.22 µA to 56 µA at VCE 1.31 V, the opposite kick to 0.6 nA. At ff, bcs, 3.6 V, −40 °C the operating point lands at 103 µA and VCE 1.47 V (run)
+     - high
+     - The sources are biased from a per-core self-biased PTAT cell (ΔVBE pair with an rppd resistor). No bias is derived from the core's own collector current
+     - bias cell design, vce bench and hand analysis, not written (own:bandgap:bias_cell, bandgap:spec:vce_max, own:study:hand_analysis)
+   * - R4.2
+     - A replica cannot fit its 0.5 µA budget
+     - A 1-unit replica carries I, 0.75 µA per core. At its balanced point it draws 2.22 µA per core, which takes the total from 7.95 to about 12.4 µA, above the 12 µA row (hand and run)
+     - high
+     - The replica is dropped. The two bias cells are budgeted at 1.0 µA, for a target of about 9 µA
+     - supply bench, not written (bandgap:spec:supply_current)
+   * - R4.3
+     - The replica's emitter return was not fixed, and each choice changes the core
+     - Tied to QN3's emitter, QN2 carries 2I and the PTAT voltage becomes VT ln 50 = 101.1 mV. Returned into node E, R3 carries 3I and its own 10 % area mismatch adds about 30 mV/√k at VREF, so the trim needs k ≈ 12 instead of 9 (hand)
+     - medium
+     - Moot with the replica dropped. The bias cell's mismatch moves both sources of a core together and cancels in the folded stage
+     - trim study, not written (own:study:trim)
+   * - R4.4
+     - The start-up fault entry that must fail spec:weaker_core can never fail
+     - A dead core carries 0.88 to 1.26 µA in R3 against the 0.2 µA row. TC would not catch it either, because core A alone gives about 7.5 ppm/°C at tt (hand). The vref_trimmed entry does fail, by about 0.4 V
+     - medium
+     - The plan's entry is kept and listed as an expected miss, never swapped. Entries that must fail spec:vref_trimmed and the source-current check are added
+     - fault entries, not written (own:fault:bandgap_startup_b_disabled, own:fault:bandgap_startup_b_disabled_vref, own:fault:bandgap_startup_b_disabled_source)
+   * - R4.5
+     - The half-nominal source-current check was not decidable and was read at the wrong time
+     - Against the run's own operating point a dead point passes, since zero is not below half of zero. Read at the end of the 10 µs ramp it fails a core that is below VREF ≈ 2.05 V at 10 µs but settles at 60 µs (hand)
+     - medium
+     - Nominal values from a fixed table of the hand analysis per corner and temperature, read at the end of the run and at the operating point, where a failure voids the run
+     - startup bench, not written (own:bandgap:startup_source_current)
+   * - R4.6
+     - The R3 clause of the mismatch and slow-ramp start-up runs was vacuous
+     - A dead core always carries more than 0.2 µA in R3. The supply of those runs and their CI share were not given
+     - low
+     - The R3 clause is dropped. The runs are at 3.0 V, and CI runs 4 mismatch samples and one 1 ms ramp at 27 °C
+     - not written (own:bandgap:startup_mismatch_ramp)
+   * - R4.7
+     - IPTAT leaves PTAT when core A does not hold VREF
+     - On a k = 4 die where core A loses by 1σ (35 mV), its QN3 current rises by about 60 nA, 8 % of I, and no row covers IPTAT over mismatch (hand)
+     - low
+     - IPTAT is copied from core A's bias cell, and `make mc` repeats the IPTAT check over its samples
+     - not written (own:bandgap:iptat_bench)
+
+The second reviewer also found the following to hold. At its balanced point the replica's common-gate device kept VCE at 0.715 V (run, tt). An hv NMOS cascode with its gate on VREF saturates a replica (VCE 0.02 to 0.13 V over five corner and temperature cases, run), so it was not taken. A constant-current IPTAT misses the 5 % line by +29 % at −40 °C and −20 % at 100 °C, so its fault entry can fail (hand). The trim arithmetic of R3.5 is consistent, and k ≈ 9 closes with 1.4 mV to spare (hand). The reviewer did not estimate the area at k = 9. From the area of npn_array_nx1 in the signoff run of doc/npn.rst (422.4 µm²) and two arrays per k per core, k = 9 takes 36 arrays, about 15 200 µm², and k = 12 about 20 300 µm², against the 75 000 µm² stretch row (hand, arrays only).
