@@ -227,3 +227,51 @@ The rules that answered R3.1 to R3.6 were given, with the specification and the 
      - not written (own:bandgap:iptat_bench)
 
 The second reviewer also found the following to hold. At its balanced point the replica's common-gate device kept VCE at 0.715 V (run, tt). An hv NMOS cascode with its gate on VREF saturates a replica (VCE 0.02 to 0.13 V over five corner and temperature cases, run), so it was not taken. A constant-current IPTAT misses the 5 % line by +29 % at −40 °C and −20 % at 100 °C, so its fault entry can fail (hand). The trim arithmetic of R3.5 is consistent, and k ≈ 9 closes with 1.4 mV to spare (hand). The reviewer did not estimate the area at k = 9. From the area of npn_array_nx1 in the signoff run of doc/npn.rst (422.4 µm²) and two arrays per k per core, k = 9 takes 36 arrays, about 15 200 µm², and k = 12 about 20 300 µm², against the 75 000 µm² stretch row (hand, arrays only).
+
+Review of the rules after R4
+----------------------------
+
+The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none of the earlier cases. The reviewer modelled the bias cell as a 1-unit diode, a 5-unit device with about 166 kΩ of rppd (w = 0.5 µm, l = 320 µm) in its emitter, and a 1:1 hv PMOS mirror (2/10 µm), with and without an NMOS cascode, in short runs at the kit's corner sections with one thread and seed 1. Every fix below went into blocks/bandgap/README.md. These last changes have not had a review of their own, which is a row of signoff/pending (own:review:rules_after_r5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The 5-unit collector of the bias cell sits one PMOS VSG below VDD
+     - VCE of the 5-unit device is 2.58 to 2.64 V at ff, bcs, 3.6 V and 1.95 to 2.01 V at 3.0 V (runs), above the 1.2 V rows and the model's 1.6 V
+     - high
+     - An NMOS cascode, its gate on a diode NMOS stacked on the 1-unit diode, holds the collector (VCE 0.47 to 0.69 V at ff, bcs, 3.6 V, run). The bias-cell units join the vce bench and vce_peak_v
+     - vce bench, not written (bandgap:spec:vce_max, own:bandgap:bias_cell)
+   * - R5.2
+     - A start-up that stops on the bias-cell current leaves a stuck state with VREF at 0
+     - With the sources running and VREF at 0 both folded currents are 1.5 µA, and below a V2BG of about 1.06 V only the 0.4 % ratio error (6 nA) decides X. On even odds per core X goes to ground and stays, so about a quarter of dice have both cores stuck, while the source-current check sees nominal currents (hand)
+     - high
+     - A second start-up leg pulls the core's PMOS diode until its own tap passes about 1.5 V. The mismatch and slow-ramp runs are also judged on VREF
+     - startup bench, not written (own:bandgap:startup_mismatch_ramp, own:bandgap:startup_second_leg)
+   * - R5.3
+     - The plain bias cell starts by itself in the models, so two start-up fault entries cannot fail
+     - With no start-up and VDD ramped from 0 in 10 µs or 1 ms, the plain cell ends at 207 to 343 nA at −40, 27 and 100 °C (runs). The cascoded cell stays below 40 fA under the same ramp (run)
+     - medium
+     - A control run with the start-up removed, committed with the bench, must show the cell staying at zero at every corner and temperature, or the fault entries are listed as misses
+     - startup bench, not written (own:bandgap:startup_control_run)
+   * - R5.4
+     - The source-current check was one-sided
+     - It passes the runaway state (103 µA) that the rules themselves name. The bias-cell spread is only 6.8 % at 1σ (hand)
+     - medium
+     - The check fails outside 0.7 to 1.3 times the table value
+     - startup bench, not written (own:bandgap:startup_source_current)
+   * - R5.5
+     - The plain cell's current moves 9 % from 3.0 to 3.6 V
+     - 270 to 295 nA at tt, 27 °C (run). Through the 0.4 % ratio error that is 0.8 mV at VREF, 1.3 mV/V against the 2 mV/V row, so a 2σ die fails line regulation while the corner rows pass (hand)
+     - low
+     - The cascode of R5.1 removes it (262 nA at both supplies, run), and `make mc` runs the line bench on its samples
+     - line bench and `make mc`, not written (bandgap:spec:line_regulation, own:study:make_mc)
+
+The third reviewer also found the following to hold. The source and collector currents are both set in rppd, so their ratio follows neither resistor corner nor temperature (1.230 against a sheet ratio of 1.222 from ff, bcs, 3.6 V to ss, wcs, 3.0 V, run), and at 3σ of the cell's mismatch the sources still carry 1.6 times the collector current. A common shift of the sources leaves 0.6 mV at VREF at 1σ, which is PTAT and trimmed out. The plain cell lies within −1.3 % and +2.2 % of the PTAT line and the cascoded cell within 0.3 %, while a constant current misses it by −22 % and +24 %, so the IPTAT fault entry can fail. The cell's own loop has a DC gain of 0.38 (hand), so it has one live point and no oscillation, and its zero state is real (0.14 pA in a cascoded operating point at −40 °C, run). The two cells draw 1.0 µA in all, with about 640 squares of rppd each.
