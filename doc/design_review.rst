@@ -23,7 +23,7 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - With the output gate driven from X, the core that does not hold VREF pulls its collector to about VDD − 0.1 V, so VCE(QN4) reaches 1.54 V at 3.0 V and 2.14 V at 3.6 V (core B, −40 °C), and the losing output still sources 0.7 to 4.5 µA
      - high
      - X never drives the output gate. A cascoded NMOS mirror holds X at one VGS, and X drives a common-source device into a PMOS diode that the output device mirrors
-     - vce bench and startup bench VCE rows, `make mc` vce samples, tap-forcing study. None exists yet (own:dr:tests, own:bandgap:tap_forcing_study, own:study:make_mc)
+     - vce bench and startup bench VCE rows, ``make mc`` vce samples, tap-forcing study. None exists yet (own:dr:tests, own:bandgap:tap_forcing_study, own:study:make_mc)
    * - DR2
      - Line regulation and PSRR rest on one stage without the gain
      - The core's transconductance is 0.82 µS, so 1 nA of folded-stage error moves VREF by 1.46 mV. A plain NMOS mirror gives 15 nA/V, about 8 mV/V and −42 dB against 2 mV/V and −55 dB
@@ -34,8 +34,8 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - npn mismatch is larger than a 4-bit trim at fixed steps can cover
      - One 3 × 3 array per pair gives σ ≈ 50 mV of VREF per core. A range of ±130 mV over 16 codes gives 15 to 17 mV steps and up to 8.7 mV of trimmed error
      - high
-     - k arrays per device (k = 4 to start), codes placed by the trim study, `make mc` on 500 samples with at most 1 % above 25 ppm/°C
-     - tc bench at five corners, the Monte Carlo row, `make mc`. None exists yet (bandgap:spec:vref_trimmed, bandgap:spec:tc_monte_carlo, own:study:trim, own:study:make_mc). The npn array that k multiplies is built and signed off (npn_array_nx1)
+     - k arrays per device (k = 4 to start), codes placed by the trim study, ``make mc`` on 500 samples with at most 1 % above 25 ppm/°C
+     - tc bench at five corners, the Monte Carlo row, ``make mc``. None exists yet (bandgap:spec:vref_trimmed, bandgap:spec:tc_monte_carlo, own:study:trim, own:study:make_mc). The npn array that k multiplies is built and passes drc, lvs and pex (npn_array_nx1)
    * - DR4
      - Common-gate PMOS body effect
      - With the well on VDD, VSG rises by 0.56 V at 3.6 V, and VCE reaches 1.36 V at tt and about 1.5 V at slow
@@ -65,7 +65,7 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - Lm = 7.86 kH with Cm = 3.0 fF gives 32 780.2 Hz at 9 pF
      - low
      - Lm = 7.8659 kH, which pulls to 32 767.9 Hz
-     - oscillator bench, release 3 (xosc:*)
+     - oscillator bench, release 3 (``xosc:*``)
    * - DR9
      - The CI budget leaves nothing for install, build and tests
      - The four bench and check stages of the first plan took 53 of the 60 minutes
@@ -104,8 +104,8 @@ A second reading of the plan against the specification found four more cases. No
      - Mismatched dice can miss the ±5 mV output limit with no check to show it
      - With k = 4 one core still spreads σ ≈ 25 mV, so many dice use the outer codes. A 14 mV step there leaves 7 mV of error (2.507 V against 2.505 V) while the PTAT residue adds only about 9 ppm/°C, so the Monte Carlo TC row still passes. The VREF row runs without mismatch
      - medium
-     - Every trim step 8 mV or less over the whole mismatch range, raising k where needed, and `make mc` prints the share of samples within 2.495 to 2.505 V
-     - trim study and `make mc`, not written (own:bandgap:trim_step_over_mismatch, own:bandgap:mc_vref_yield)
+     - Every trim step 8 mV or less over the whole mismatch range, raising k where needed, and ``make mc`` prints the share of samples within 2.495 to 2.505 V
+     - trim study and ``make mc``, not written (own:bandgap:trim_step_over_mismatch, own:bandgap:mc_vref_yield)
    * - R2.4
      - Nothing defines the PMOS source bias, and no bench measures IPTAT
      - The folded stage compares two equal sources, so their common current cancels and any bias passes every row. A constant 1.5 µA bias leaves IPTAT flat at 250 nA, where a PTAT current is about 194 nA at −40 °C and 311 nA at 100 °C, and the oscillator of release 3 loses about 20 % of its gm when hot
@@ -151,14 +151,14 @@ The reviewer worked each case by hand, with short ngspice runs of the kit's mode
      - The added start-up runs had no row, and a slow ramp counted in settle_us fails by construction
      - With a 1 ms ramp VDD reaches 3.0 V only at 1 000 µs, against the 200 µs row. If those runs feed nothing, a core that stays dead only on a mismatch sample or a slow ramp passes
      - medium
-     - The mismatch and slow-ramp runs have their own check (both cores at least 0.2 µA in R3 and half their nominal source current), run by `make mc` with 40 samples and by a short form in CI
+     - The mismatch and slow-ramp runs have their own check (both cores at least 0.2 µA in R3 and half their nominal source current), run by ``make mc`` with 40 samples and by a short form in CI
      - not written (own:bandgap:startup_mismatch_ramp)
    * - R3.5
      - The trim range rule depended on the draw, ignored the corner offset and used the k = 1 centre
      - At k = 4, 16 codes at 8 mV cover 130 mV, while 500-sample sets span 125 mV (median) to 140 mV (90th percentile), and 34 % exceed 130 mV (numpy). The plan's +28 mV centre is the k = 1 figure, +14 mV at k = 4. With a −25 mV corner offset, 10.0 % of dice miss ±5 mV with the +28 mV centre and 2.2 % with +14 mV
      - medium
-     - Range from the 0.5 % and 99.5 % quantiles of the larger core at the chosen k, widened by the ±25 mV corner spread, centred on σ/√π. k is raised where 16 codes at 8 mV cannot span it (k ≈ 9 estimated) and the area row carries the cost. `make mc` fails below 99 % VREF yield
-     - trim study and `make mc`, not written (own:bandgap:trim_step_over_mismatch, own:bandgap:mc_vref_yield, own:study:trim)
+     - Range from the 0.5 % and 99.5 % quantiles of the larger core at the chosen k, widened by the ±25 mV corner spread, centred on σ/√π. k is raised where 16 codes at 8 mV cannot span it (k ≈ 9 estimated) and the area row carries the cost. ``make mc`` fails below 99 % VREF yield
+     - trim study and ``make mc``, not written (own:bandgap:trim_step_over_mismatch, own:bandgap:mc_vref_yield, own:study:trim)
    * - R3.6
      - The IPTAT rule and the trim-step rule had no check that can fail
      - A constant PMOS bias, or a trim table with a 12 mV step at the ends of the range, passes every row of the locked specification
@@ -223,7 +223,7 @@ The rules that answered R3.1 to R3.6 were given, with the specification and the 
      - IPTAT leaves PTAT when core A does not hold VREF
      - On a k = 4 die where core A loses by 1σ (35 mV), its QN3 current rises by about 60 nA, 8 % of I, and no row covers IPTAT over mismatch (hand)
      - low
-     - IPTAT is copied from core A's bias cell, and `make mc` repeats the IPTAT check over its samples
+     - IPTAT is copied from core A's bias cell, and ``make mc`` repeats the IPTAT check over its samples
      - not written (own:bandgap:iptat_bench)
 
 The second reviewer also found the following to hold. At its balanced point the replica's common-gate device kept VCE at 0.715 V (run, tt). An hv NMOS cascode with its gate on VREF saturates a replica (VCE 0.02 to 0.13 V over five corner and temperature cases, run), so it was not taken. A constant-current IPTAT misses the 5 % line by +29 % at −40 °C and −20 % at 100 °C, so its fault entry can fail (hand). The trim arithmetic of R3.5 is consistent, and k ≈ 9 closes with 1.4 mV to spare (hand). The reviewer did not estimate the area at k = 9. From the area of npn_array_nx1 in the signoff run of doc/npn.rst (422.4 µm²) and two arrays per k per core, k = 9 takes 36 arrays, about 15 200 µm², and k = 12 about 20 300 µm², against the 75 000 µm² stretch row (hand, arrays only).
@@ -271,7 +271,7 @@ The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none 
      - The plain cell's current moves 9 % from 3.0 to 3.6 V
      - 270 to 295 nA at tt, 27 °C (run). Through the 0.4 % ratio error that is 0.8 mV at VREF, 1.3 mV/V against the 2 mV/V row, so a 2σ die fails line regulation while the corner rows pass (hand)
      - low
-     - The cascode of R5.1 removes it (262 nA at both supplies, run), and `make mc` runs the line bench on its samples
-     - line bench and `make mc`, not written (bandgap:spec:line_regulation, own:study:make_mc)
+     - The cascode of R5.1 removes it (262 nA at both supplies, run), and ``make mc`` runs the line bench on its samples
+     - line bench and ``make mc``, not written (bandgap:spec:line_regulation, own:study:make_mc)
 
 The third reviewer also found the following to hold. The source and collector currents are both set in rppd, so their ratio follows neither resistor corner nor temperature (1.230 against a sheet ratio of 1.222 from ff, bcs, 3.6 V to ss, wcs, 3.0 V, run), and at 3σ of the cell's mismatch the sources still carry 1.6 times the collector current. A common shift of the sources leaves 0.6 mV at VREF at 1σ, which is PTAT and trimmed out. The plain cell lies within −1.3 % and +2.2 % of the PTAT line and the cascoded cell within 0.3 %, while a constant current misses it by −22 % and +24 %, so the IPTAT fault entry can fail. The cell's own loop has a DC gain of 0.38 (hand), so it has one live point and no oscillation, and its zero state is real (0.14 pA in a cascoded operating point at −40 °C, run). The two cells draw 1.0 µA in all, with about 640 squares of rppd each.
