@@ -25,7 +25,7 @@ Both create a virtual environment in `build/venv` with the Python packages of `p
 | xschem, with the kit's xschemrc | testbench schematics, netlisted to ngspice decks |
 | ngspice | every bench, run by `signoff` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | layer table, rules, models and the DRC deck |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set | layer table, rules, models and the DRC deck |
 | Python 3.11 or newer, make | build and tests |
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
