@@ -171,7 +171,7 @@ The reviewer also found the following to hold. With R1 = 111 kΩ, core B balance
 Review of the rules after R3
 ----------------------------
 
-The rules that answered R3.1 to R3.6 were given, with the specification and the plan, to a second reviewer who had seen none of the earlier cases. Runs were at tt and at ff, bcs, 3.6 V, −40 °C, without mismatch. Every fix below is now a rule in blocks/bandgap/README.md.
+The rules that answered R3.1 to R3.6 were given, with the specification and the plan, to a second reviewer who had seen none of the earlier cases. Runs were at tt and at ff, bcs, 3.6 V, −40 °C, without mismatch, in scratch decks of the review that are not part of the project. Every fix below is now a rule in blocks/bandgap/README.md.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ The second reviewer also found the following to hold. At its balanced point the 
 Review of the rules after R4
 ----------------------------
 
-The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none of the earlier cases. The reviewer modelled the bias cell as a 1-unit diode, a 5-unit device with about 166 kΩ of rppd (w = 0.5 µm, l = 320 µm) in its emitter, and a 1:1 hv PMOS mirror (2/10 µm), with and without an NMOS cascode, in short runs at the kit's corner sections with one thread and seed 1. Every fix below went into blocks/bandgap/README.md. These last changes have not had a review of their own, which is a row of signoff/pending (own:review:rules_after_r5).
+The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none of the earlier cases. The reviewer modelled the bias cell as a 1-unit diode, a 5-unit device with about 166 kΩ of rppd (w = 0.5 µm, l = 320 µm) in its emitter, and a 1:1 hv PMOS mirror (2/10 µm), with and without an NMOS cascode, in short runs at the kit's corner sections with one thread and seed 1, in scratch decks of the review that are not part of the project. Every fix below went into blocks/bandgap/README.md. These last changes have not had a review of their own, which is a row of signoff/pending (own:review:rules_after_r5).
 
 .. list-table::
    :header-rows: 1

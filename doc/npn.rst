@@ -75,7 +75,7 @@ A parameter out of range stops the generator with a ``ParameterError`` that name
 Cells
 -----
 
-Sizes are the drawn bounding boxes. Areas are the figures of ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the commit that added this page, where every cell below passed drc, lvs and pex.
+Sizes are the bounding boxes of the GDS that ``make all`` wrote at commit 80e14cf. Areas are the figures of ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the same build, where every cell below passed drc, lvs and pex.
 
 .. table:: npn cells
 
@@ -92,7 +92,7 @@ Sizes are the drawn bounding boxes. Areas are the figures of ``signoff run signo
 Results
 -------
 
-The bench ``npn_dvbe`` (benches/npn_dvbe.sch) feeds 1 µA from VDD into the diode-connected 1-unit device and 1 µA into the diode-connected 5-unit device of each array, and prints ``dvbe_mv`` for each. In the same run it reads nf from the model instance of the centre unit and prints the ideal value n·kT/q·ln 5 as ``dvbe_hand_mv``. It also runs both unit cells at 1 µA and prints the VBE of the Nx = 1 unit and the difference between Nx = 1 and Nx = 2 against n·kT/q·ln 2. The figures below come from the extracted netlists in the run named above, at 27 °C.
+The bench ``npn_dvbe`` (benches/npn_dvbe.sch) feeds 1 µA from VDD into the diode-connected 1-unit device and 1 µA into the diode-connected 5-unit device of each array, and prints ``dvbe_mv`` for each. In the same run it reads nf from the model instance of the centre unit and prints the ideal value n·kT/q·ln 5 as ``dvbe_hand_mv``. It also runs both unit cells at 1 µA and prints the VBE of the Nx = 1 unit and the difference between Nx = 1 and Nx = 2 against n·kT/q·ln 2. The figures below come from the extracted netlists in that same run at commit 80e14cf, at 27 °C.
 
 .. table:: npn_dvbe on the extracted netlists
 
