@@ -20,7 +20,7 @@ Each core (SBGRA, SBGRB) stacks two npn13G2 pairs at a 1:5 emitter ratio, with R
 
 The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4) and from the three reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7 and R5.1 to R5.5). Each is binding on the first schematic.
 
-**PMOS source bias.** The long-L PMOS sources of each core are biased from a PTAT bias cell of that core: a self-biased ΔVBE pair of npn13G2 units with an rppd resistor, mirrored up so that the sources carry about twice the core's collector current over temperature and resistor corner. The bias cell's mismatch moves both sources of a core together, which the folded stage rejects. A constant bias is not allowed. No bias may be derived from the core's own collector current. A copy of the folded current, and a replica unit read through a common-gate PMOS, both return the source current minus the collector current with a gain of 2, which has no stable point between a dead state and a runaway one (103 µA and VCE 1.47 V at ff, 3.6 V, −40 °C, review case R4.1). The 5-unit collector of the bias cell is held by an NMOS cascode whose gate sits on a diode-connected NMOS stacked on the 1-unit diode, so that no collector of the bias cell follows VDD. Without it that collector sits one PMOS VSG below VDD, at a VCE of 1.95 to 2.64 V, and the cell's current moves 9 % between 3.0 and 3.6 V (R5.1, R5.5). The bias-cell units are counted in the vce bench and in vce_peak_v like the core's. The bias cells of both cores are budgeted at 1.0 µA in all (250 nA per branch), which puts the design target at about 9 µA against the 12 µA limit.
+**PMOS source bias.** The long-L PMOS sources of each core are biased from a PTAT bias cell of that core: a self-biased ΔVBE pair of npn13G2 units with an rppd resistor, mirrored up so that the sources carry about twice the core's collector current over temperature and resistor corner. The bias cell's mismatch moves both sources of a core together, which the folded stage rejects. A constant bias is not allowed. No bias may be derived from the core's own collector current. A copy of the folded current, and a replica unit read through a common-gate PMOS, both return the source current minus the collector current with a gain of 2, which has no stable point between a dead state and a runaway one (103 µA and VCE 1.47 V at ff, 3.6 V, −40 °C, review case R4.1). The 5-unit collector of the bias cell is held by an NMOS cascode whose gate sits on a diode-connected NMOS stacked on the 1-unit diode, so that no collector of the bias cell follows VDD. Without it that collector sits one PMOS VSG below VDD, at a VCE of 1.95 to 2.64 V, and the cell's current moves 9 % between 3.0 and 3.6 V (R5.1, R5.5). The bias-cell units are counted in the vce bench and in vce_peak_v like the core's. The bias cells of both cores are budgeted at 1.0 µA in all (250 nA per branch, third review), which puts the design target at about 9 µA against the 12 µA limit.
 
 **IPTAT.** IPTAT is a copy of core A's bias-cell current, not of its sources, so that it does not move when core A loses the max selection. Its own bench measures it at −40, 27 and 100 °C, into 0.5 V and 1.5 V, at every corner of the specification, and `make mc` repeats it over the mismatch samples. A check fails when IPTAT lies more than 5 % from the PTAT line through 0 K and its 27 °C value. A fault entry that replaces the bias cell with a constant current must fail that check.
 
