@@ -7,10 +7,10 @@ export PDK = ihp-sg13g2
 BUILD = build
 VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = npn_dvbe
+BENCHES = npn_dvbe rppd_ratio
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all setup layouts benches test signoff clean
+.PHONY: all setup layouts benches centroid test signoff clean
 
 all: layouts benches
 
@@ -31,6 +31,9 @@ $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc
 	@mkdir -p $(BUILD)/bench $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/bench -N $*.spice $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+centroid: layouts
+	$(PYTHON) -m antrim.centroid signoff/primitives.toml --build $(BUILD)
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

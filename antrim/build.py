@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 import tempfile
@@ -47,36 +48,45 @@ def listed_cells(config_path, root="."):
 
 
 def write_cell(primitive, out):
-    """Write CELL.gds and CELL.spice, both or neither."""
+    """Write CELL.gds, CELL.spice and, for an array, units/CELL.json: all or none."""
     layout, netlist = primitive.build()
-    gds_dir = os.path.join(out, "gds")
-    netlist_dir = os.path.join(out, "netlist")
-    os.makedirs(gds_dir, exist_ok=True)
-    os.makedirs(netlist_dir, exist_ok=True)
-    gds = os.path.join(gds_dir, f"{primitive.name}.gds")
-    spice = os.path.join(netlist_dir, f"{primitive.name}.spice")
+    description = primitive.description() if hasattr(primitive, "description") else None
+    targets = []
     staged = []
     try:
-        handle, gds_temp = tempfile.mkstemp(dir=gds_dir, suffix=".part.gds")
-        os.close(handle)
-        staged.append(gds_temp)
-        layout.write(gds_temp)
-        handle, spice_temp = tempfile.mkstemp(dir=netlist_dir, suffix=".part.spice")
-        staged.append(spice_temp)
-        with os.fdopen(handle, "w") as stream:
-            stream.write(f"* {primitive.name}, written by antrim from the cell's parameters\n")
-            stream.write(netlist)
-        os.replace(gds_temp, gds)
+        for folder, suffix in (("gds", ".gds"), ("netlist", ".spice"), ("units", ".json")):
+            if suffix == ".json" and description is None:
+                continue
+            directory = os.path.join(out, folder)
+            os.makedirs(directory, exist_ok=True)
+            handle, temp = tempfile.mkstemp(dir=directory, suffix=f".part{suffix}")
+            staged.append(temp)
+            if suffix == ".gds":
+                os.close(handle)
+                layout.write(temp)
+            else:
+                with os.fdopen(handle, "w") as stream:
+                    if suffix == ".spice":
+                        stream.write(f"* {primitive.name}, written by antrim from the cell's parameters\n")
+                        stream.write(netlist)
+                    else:
+                        json.dump(description, stream, indent=1)
+                        stream.write("\n")
+            targets.append((temp, os.path.join(directory, f"{primitive.name}{suffix}")))
+        done = []
         try:
-            os.replace(spice_temp, spice)
+            for temp, target in targets:
+                os.replace(temp, target)
+                done.append(target)
         except OSError:
-            os.remove(gds)
+            for target in done:
+                os.remove(target)
             raise
     finally:
         for path in staged:
             if os.path.exists(path):
                 os.remove(path)
-    return gds, spice
+    return tuple(target for _, target in targets)
 
 
 def main(argv=None):
@@ -99,8 +109,8 @@ def main(argv=None):
         print(f"antrim: {args.config}: cell {unlisted[0]!r} of the catalogue is not listed", file=sys.stderr)
         return 2
     for name in names:
-        gds, spice = write_cell(primitives[name], args.out)
-        print(f"{name}: {gds} {spice}")
+        written = write_cell(primitives[name], args.out)
+        print(f"{name}: {' '.join(written)}")
     return 0
 
 

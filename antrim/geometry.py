@@ -73,9 +73,9 @@ def cuts_along(start, stop, size, space, enclosure):
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    first = start + enclosure + (span - used) / 2 + size / 2
-    centres = [first + index * (size + space) for index in range(count)]
-    return [snap(centre, size) for centre in centres]
+    first = snap(start + enclosure + (span - used) / 2 + size / 2, size)
+    # step from one snapped cut, so that rounding never closes a space below the rule
+    return [first + index * (size + space) for index in range(count)]
 
 
 def snap(centre, size):

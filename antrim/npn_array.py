@@ -159,6 +159,17 @@ class NpnArray:
                         "npn13G2", {"Nx": self.unit.nx})
         return sub
 
+    def description(self):
+        outer = self.unit.ring_outer
+        devices = {"1": "Q1", "5": "Q5", "D": "dummy"}
+        units = []
+        for column, row, role in self.sites():
+            x0, y0 = self.unit_origin(column, row)
+            units.append({"device": devices[role], "weight": 0.0 if role == "D" else 1.0,
+                          "box": [round(x0 + outer[0], 4), round(y0 + outer[1], 4),
+                                  round(x0 + outer[2], 4), round(y0 + outer[3], 4)]})
+        return {"cell": self.name, "layer": "EmWind", "matched": ["Q1", "Q5"], "units": units}
+
     def build(self):
         layout = db.Layout()
         layout.dbu = 0.001

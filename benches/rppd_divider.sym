@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=X1 cell=rppd_divider"}
+L 4 -40 -60 40 -60 {}
+L 4 40 -60 40 60 {}
+L 4 40 60 -40 60 {}
+L 4 -40 60 -40 -60 {}
+L 4 -60 -40 -40 -40 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -40 20 {}
+L 4 -60 40 -40 40 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=TOP dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=TAPB dir=inout}
+B 5 -62.5 -2.5 -57.5 2.5 {name=TAPA dir=inout}
+B 5 -62.5 17.5 -57.5 22.5 {name=BOT dir=inout}
+B 5 -62.5 37.5 -57.5 42.5 {name=VSS dir=inout}
+T {@name} -35 -80 0 0 0.2 0.2 {}
+T {@cell} -35 65 0 0 0.2 0.2 {}
+T {TOP} -35 -46 0 0 0.12 0.12 {}
+T {TAPB} -35 -26 0 0 0.12 0.12 {}
+T {TAPA} -35 -6 0 0 0.12 0.12 {}
+T {BOT} -35 14 0 0 0.12 0.12 {}
+T {VSS} -35 34 0 0 0.12 0.12 {}
