@@ -11,7 +11,7 @@ CELLS = {
 def symbol(cell, pins):
     first = -10 * (len(pins) - 1)
     top, bottom = first - 20, first + 20 * len(pins)
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "K {type=primitive", 'format="@name @pinlist @cell"',
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "K {type=primitive", 'note="written by benches/rppd_symbols.py"', 'format="@name @pinlist @cell"',
              f'template="name=X1 cell={cell}"}}',
              f"L 4 -40 {top} 40 {top} {{}}", f"L 4 40 {top} 40 {bottom} {{}}",
              f"L 4 40 {bottom} -40 {bottom} {{}}", f"L 4 -40 {bottom} -40 {top} {{}}"]
