@@ -36,8 +36,8 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 
 | Folder | Content |
 |---|---|
-| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices and primitives |
-| benches/ | xschem testbenches and the symbols that they use |
+| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives and the centroid script |
+| benches/ | xschem testbenches and the symbols that they use; rppd_symbols.py writes the rppd symbols |
 | blocks/bandgap/ | the bandgap, not built yet, with its design rules |
 | signoff/ | configurations, exact copies of the locked limits files, and the pending list |
 | doc/ | reference pages and the design review table |
@@ -52,5 +52,10 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 | npn_array_nx1 | 3 × 3 array of Nx = 1 units at 1:5 with three dummies, shared substrate rings |
 | npn_array_nx1_gap1 | the same with 1 µm between the substrate rings |
 | npn_array_nx2 | the same with Nx = 2 units |
+| rppd_unit_w0p5_l86 | one rppd, w = 0.5 µm, l = 86 µm, with contact heads and its own substrate ring |
+| rppd_unit_w1_l20 | the same with w = 1 µm, l = 20 µm |
+| rppd_core | R1 of 2.5 units and R3 of 11 units interdigitated in one row, end dummies |
+| rppd_divider | RT 10, RM 0.5 and RB 48 units in three rows, two taps, about 2.56 MΩ |
+| rppd_odd | RA 3 and RB 2 units of w = 1 µm, l = 20 µm in one row |
 
-`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice` and `build/bench/BENCH.spice`. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells.
+`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells and doc/centroid.rst the centroid script.
