@@ -1,6 +1,9 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit)
+endif
 export PDK_ROOT
 export PDK = ihp-sg13g2
 

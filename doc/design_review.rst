@@ -275,3 +275,25 @@ The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none 
      - line bench and ``make mc``, not written (bandgap:spec:line_regulation, own:study:make_mc)
 
 The third reviewer also found the following to hold. The source and collector currents are both set in rppd, so their ratio follows neither resistor corner nor temperature (1.230 against a sheet ratio of 1.222 from ff, bcs, 3.6 V to ss, wcs, 3.0 V, run), and at 3σ of the cell's mismatch the sources still carry 1.6 times the collector current. A common shift of the sources leaves 0.6 mV at VREF at 1σ, which is PTAT and trimmed out. The plain cell lies within −1.3 % and +2.2 % of the PTAT line and the cascoded cell within 0.3 %, while a constant current misses it by −22 % and +24 %, so the IPTAT fault entry can fail. The cell's own loop has a DC gain of 0.38 (hand), so it has one live point and no oscillation, and its zero state is real (0.14 pA in a cascoded operating point at −40 °C, run). The two cells draw 1.0 µA in all, with about 640 squares of rppd each.
+
+Locked rows added after review
+------------------------------
+
+Case R3.1 left the locked specification with no row that shows a dead core. The locked file has since gained a row for it, and the plan and blocks/bandgap/README.md name it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - No locked row fails when one core is dead
+     - With core B's PMOS sources off, its R3 still carries 0.88, 1.05 and 1.26 µA at −40, 27 and 100 °C as base current of both stacks (R3.1, run at 3.0 V), so it passes the 0.2 µA weaker_core row. Core A alone gives about 7.5 ppm/°C at tt (R4.4, hand), so the TC row passes at some corners and the max selection hides core B
+     - high
+     - The locked row weaker_core_collector requires at least 0.2 µA in the least collector of any top-pair npn13G2 in either core at the end of the start-up run, at −40, 27 and 100 °C. The startup bench prints weaker_collector_ua beside weaker_core_ua, and the fault that disables core B's start-up gains an entry against the new row, while its entry against weaker_core stays a listed miss
+     - startup bench in ``signoff run signoff/bandgap.toml`` at the three temperatures, and the fault entry, not written (bandgap:spec:weaker_core_collector, own:fault:bandgap_startup_b_disabled_collector)

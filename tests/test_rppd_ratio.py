@@ -22,7 +22,7 @@ def deck(tmp_path_factory):
     work = tmp_path_factory.mktemp("rppd_ratio")
     home = work / "home"
     (home / ".xschem").mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home), PWD=ROOT, PDK="ihp-sg13g2")
+    env = dict(os.environ, HOME=str(home))
     subprocess.run(["xschem", "--rcfile", "benches/xschemrc", "-n", "-s", "-q", "-x",
                     "--tcl", "set undo_type memory", "-o", str(work), "-N", "rppd_ratio.spice",
                     "benches/rppd_ratio.sch"], cwd=ROOT, env=env, check=True, capture_output=True, timeout=120)

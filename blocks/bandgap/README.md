@@ -26,10 +26,10 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 
 **Start-up of each core.** Each core's start-up branch has two legs. The bias cell has a zero-current state of its own, and the core's sources follow it, so the first leg injects into that core's bias cell and stops on the bias-cell current. With the sources running and VREF at 0 the collectors carry nothing, and below a V2BG of about 1.06 V the 0.4 % ratio error alone decides X (R5.2), so a core can sit with X at ground and its output off. The second leg therefore pulls the core's PMOS diode until the core's own divider tap passes about 1.5 V. When the other core already holds that tap the second leg stops early, which does no harm because VREF is then up. Neither leg stops on the R3 current, because a core with its sources off still carries 0.88 to 1.26 µA in R3 (base current of both stacks drawn through its divider tap, R3.1).
 
-**Start-up bench.** The final value of VREF comes from an operating point at the same supply, temperature and trim code, taken in the same control block as the transient with no reset between them, so that both see the same mismatch draw. A run in which VREF does not end within 1 % of that value is voided, so the row fails instead of reporting a settling time shorter than the run. Every run prints each core's bias-cell current and PMOS source current at the operating point and at the end of the transient. A check fails when either lies outside 0.7 to 1.3 times its nominal value, taken from a fixed table of the hand analysis for each corner and temperature and committed with the bench. The lower bound catches a dead cell, the upper one the runaway of a bias drawn from the collector current, and the band is more than 4σ of the bias cell's mismatch (6.8 % at 1σ, R5.4). A failure at the operating point voids the run. A control run with the start-up removed is committed with the bench. It must show the bias cell staying at zero at every corner and temperature of the start-up row, because a cell that starts by itself hides a broken start-up. Where it does not stay at zero, the fault entries on the start-up are listed as misses with that reason.
+**Start-up bench.** The final value of VREF comes from an operating point at the same supply, temperature and trim code, taken in the same control block as the transient with no reset between them, so that both see the same mismatch draw. A run in which VREF does not end within 1 % of that value is voided, so the row fails instead of reporting a settling time shorter than the run. Every run prints each core's bias-cell current and PMOS source current at the operating point and at the end of the transient. A check fails when either lies outside 0.7 to 1.3 times its nominal value, taken from a fixed table of the hand analysis for each corner and temperature and committed with the bench. The lower bound catches a dead cell, the upper one the runaway of a bias drawn from the collector current, and the band is more than 4σ of the bias cell's mismatch (6.8 % at 1σ, R5.4). A failure at the operating point voids the run. At the end of the ramp the bench prints weaker_core_ua, the R3 current of the core that carries less, and beside it weaker_collector_ua, the least collector current of any top-pair npn13G2 in either core. Only the second shows a core whose sources are dead (R3.1). A control run with the start-up removed is committed with the bench. It must show the bias cell staying at zero at every corner and temperature of the start-up row, because a cell that starts by itself hides a broken start-up. Where it does not stay at zero, the fault entries on the start-up are listed as misses with that reason.
 
 **Start-up over mismatch and slow ramps.** The start-up is also run at 3.0 V with mismatch samples and with a 1 ms supply ramp, at −40, 27 and 100 °C. These runs are judged by the source-current check above, read at the end of each run, and on VREF, which must end within 1 % of the operating point and within the trim range about 2.500 V. They are not judged by the settling row. `make mc` runs 40 samples of each. CI runs 4 mismatch samples and one 1 ms ramp at 27 °C.
 
 **Trim steps over mismatch.** The trim range is the span from the 0.5 % to the 99.5 % quantile of VREF of the larger of two mismatched cores at the chosen k, widened by the ±25 mV spread of the corners. The 16 codes are centred on the mean of the larger core at that k (σ/√π, about +14 mV at k = 4), and every step is 8 mV or less. Where 16 codes cannot span the range at 8 mV, k is raised (about 9 by the estimate of R4.3), and the area row carries the cost. `make mc` prints the share of samples whose trimmed VREF at 27 °C lies within 2.495 to 2.505 V, beside the share above 25 ppm/°C, and fails when that share is below 99 %. It also runs the line bench on its samples at 27 °C, because the ratio error of a mismatched die multiplies any supply dependence of the source current. A test fails on any step of the trim-study table above 8 mV.
 
-**Start-up fault.** The fault that disables core B's start-up has three entries. The plan's entry must fail spec:weaker_core, which a dead core B is expected to pass, so it is kept as a listed miss. The others must fail spec:vref_trimmed (a dead core B draws about 1 µA from its tap and lifts VREF by about 0.4 V, R4.4) and the start-up bench's source-current check.
+**Start-up fault.** The fault that disables core B's start-up has four entries. The plan's entry must fail spec:weaker_core_collector, because a dead core B leaves its top-pair collectors without current. The entry against spec:weaker_core, which a dead core B is expected to pass with 0.88 to 1.26 µA of base current in its R3, is kept as a listed miss. The others must fail spec:vref_trimmed (a dead core B draws about 1 µA from its tap and lifts VREF by about 0.4 V, R4.4) and the start-up bench's source-current check.
