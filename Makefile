@@ -10,10 +10,10 @@ export PDK = ihp-sg13g2
 BUILD = build
 VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = npn_dvbe rppd_ratio
+BENCHES = npn_dvbe rppd_ratio mirror
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all setup layouts benches centroid test signoff clean
+.PHONY: all setup layouts benches centroid fingers test signoff clean
 
 all: layouts benches
 
@@ -37,6 +37,10 @@ $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc
 
 centroid: layouts
 	$(PYTHON) -m antrim.centroid signoff/primitives.toml --build $(BUILD)
+
+# signoff's lvs merges parallel fingers, so the finger count is checked here
+fingers: layouts
+	$(PYTHON) -m antrim.fingers signoff/primitives.toml --build $(BUILD)
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

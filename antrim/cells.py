@@ -1,5 +1,6 @@
 from .npn import NpnUnit
 from .npn_array import NpnArray
+from .mos import DiffPair, Mirror, MosDevice
 from .rppd import RppdArray, RppdUnit
 
 # rppd patterns, top row first: A, B, C name the resistors in order, lower case marks the two units of a half
@@ -8,6 +9,10 @@ DIVIDER_PATTERN = ("CCCACCCCCACCCCCCACCC",
                    "CCACCCACCbbCCACCCACC",
                    "CCCACCCCCCACCCCCACCC")
 ODD_PATTERN = "ABABA"
+
+# mirror patterns, top row first: A an input unit, B an output unit
+MIRROR_ONE_ROW = "BAB"
+MIRROR_CROSSED = ("AB", "BA")
 
 
 def catalogue():
@@ -23,4 +28,14 @@ def catalogue():
         RppdArray("rppd_divider", [("RT", 20, "TOP", "TAPB"), ("RM", 1, "TAPB", "TAPA"), ("RB", 96, "TAPA", "BOT")],
                   DIVIDER_PATTERN, w=0.5, l=86),
         RppdArray("rppd_odd", [("RA", 6), ("RB", 4)], ODD_PATTERN, w=1.0, l=20),
+        MosDevice("nmos", 2, 20),
+        MosDevice("nmos", 1, 0.45, fingers=4),
+        MosDevice("pmos", 2, 20),
+        MosDevice("pmos", 1, 0.4, fingers=4),
+        Mirror("mirror_n_w2_l20_1to2", "nmos", 2, 20, (1, 2), MIRROR_ONE_ROW),
+        Mirror("mirror_p_w2_l20_2to2", "pmos", 2, 20, (2, 2), MIRROR_CROSSED),
+        Mirror("mirror_n_w5_l20_2to2", "nmos", 5, 20, (2, 2), MIRROR_CROSSED),
+        Mirror("mirror_p_w2p5_l20_ng2_2to2_well", "pmos", 2.5, 20, (2, 2), MIRROR_CROSSED, fingers=2, well="WELL"),
+        DiffPair("diffpair_n_w2_l1", "nmos", 2, 1),
+        DiffPair("diffpair_p_w2_l2_ng2", "pmos", 2, 2, fingers=2),
     ]

@@ -52,10 +52,11 @@ def read_description(path):
         raise CentroidError(f"{path}: not valid JSON ({error})") from None
     if not isinstance(description, dict):
         raise CentroidError(f"{path}: not a unit description")
-    for key, kind in (("cell", str), ("layer", str), ("matched", list), ("units", list)):
+    for key, kind in (("cell", str), ("layer", (str, list)), ("matched", list), ("units", list)):
         if not isinstance(description.get(key), kind):
-            raise CentroidError(f"{path}: no {key} of type {kind.__name__}")
-    if description["layer"] not in LAYERS:
+            raise CentroidError(f"{path}: no {key} of the right type")
+    layers = description["layer"] if isinstance(description["layer"], list) else [description["layer"]]
+    if not layers or not all(isinstance(layer, str) and layer in LAYERS for layer in layers):
         raise CentroidError(f"{path}: layer {description['layer']!r} is not in the layer table")
     matched = description["matched"]
     if len(matched) < 2 or len(set(matched)) != len(matched) or "dummy" in matched:
@@ -103,11 +104,20 @@ def measure(gds_path, units_path):
     description = read_description(units_path)
     cell = description["cell"]
     layout, top = read_top(gds_path, cell)
-    spec = LAYERS[description["layer"]]
-    index = layout.find_layer(spec.number, spec.datatype)
-    if index is None:
-        raise CentroidError(f"{gds_path}: no {spec.name} shapes")
-    region = db.Region(top.begin_shapes_rec(index)).merged()
+    # a list of layers marks a unit by their overlap, as Activ and GatPoly mark a channel
+    names = description["layer"] if isinstance(description["layer"], list) else [description["layer"]]
+    layer_name = " and ".join(names)
+    region = None
+    for name in names:
+        spec = LAYERS[name]
+        index = layout.find_layer(spec.number, spec.datatype)
+        if index is None:
+            raise CentroidError(f"{gds_path}: no {spec.name} shapes")
+        shapes = db.Region(top.begin_shapes_rec(index))
+        region = shapes if region is None else region & shapes
+    region = region.merged()
+    if region.is_empty():
+        raise CentroidError(f"{gds_path}: no {layer_name} shapes")
     scale = 1 / layout.dbu
     boxes = [db.Box(round(unit["box"][0] * scale), round(unit["box"][1] * scale),
                     round(unit["box"][2] * scale), round(unit["box"][3] * scale))
@@ -118,7 +128,7 @@ def measure(gds_path, units_path):
     for polygon in region.each():
         owners = [number for number, box in enumerate(boxes) if box.contains(polygon.bbox().p1)
                   and box.contains(polygon.bbox().p2)]
-        where = f"{cell}: {spec.name} shape at {polygon.bbox().to_dtype(layout.dbu)}"
+        where = f"{cell}: {layer_name} shape at {polygon.bbox().to_dtype(layout.dbu)}"
         if not owners:
             raise CentroidError(f"{where} lies in no unit box")
         if len(owners) > 1:
@@ -129,7 +139,7 @@ def measure(gds_path, units_path):
     for number, (area, _, _) in enumerate(moments):
         if area <= 0:
             raise CentroidError(f"{cell}: unit {number} ({description['units'][number]['device']}) has no "
-                                f"{spec.name} shape in its box")
+                                f"{layer_name} shape in its box")
 
     # device centroids
     devices = {}
@@ -168,20 +178,20 @@ def arrays(config_path):
 
 
 def table(results):
-    lines = [f"{'cell':<22} {'device':<8} {'x_um':>10} {'y_um':>10}"]
+    lines = [f"{'cell':<32} {'device':<8} {'x_um':>10} {'y_um':>10}"]
     for result in results:
         for device, (x, y) in result["devices"].items():
-            lines.append(f"{result['cell']:<22} {device:<8} {x:10.4f} {y:10.4f}")
+            lines.append(f"{result['cell']:<32} {device:<8} {x:10.4f} {y:10.4f}")
     lines.append("")
-    lines.append(f"{'cell':<22} {'pair':<12} {'dx_um':>9} {'dy_um':>9} {'offset_um':>10}")
+    lines.append(f"{'cell':<32} {'pair':<12} {'dx_um':>9} {'dy_um':>9} {'offset_um':>10}")
     for result in results:
         for first, second, dx, dy, offset in result["pairs"]:
-            lines.append(f"{result['cell']:<22} {first + '-' + second:<12} {dx:9.4f} {dy:9.4f} {offset:10.4f}")
+            lines.append(f"{result['cell']:<32} {first + '-' + second:<12} {dx:9.4f} {dy:9.4f} {offset:10.4f}")
     lines.append("")
-    lines.append(f"{'cell':<22} {'worst pair':<12} {'offset_um':>10}")
+    lines.append(f"{'cell':<32} {'worst pair':<12} {'offset_um':>10}")
     for result in results:
         first, second, _, _, offset = result["worst"]
-        lines.append(f"{result['cell']:<22} {first + '-' + second:<12} {offset:10.4f}")
+        lines.append(f"{result['cell']:<32} {first + '-' + second:<12} {offset:10.4f}")
     return "\n".join(lines)
 
 

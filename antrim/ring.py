@@ -10,6 +10,8 @@ CORNER_MARGIN = 0.2
 class SubstrateRing:
     """Closed p+ substrate tie with contacts and Metal1, at a margin around an extent."""
 
+    implant = True
+
     def __init__(self, extent, margin):
         left, bottom, right, top = extent
         self.inner = (left - margin, bottom - margin, right + margin, top + margin)
@@ -23,8 +25,9 @@ class SubstrateRing:
     def draw(self, canvas):
         inner, outer = self.inner, self.outer
         canvas.frame("Activ", outer, inner)
-        canvas.frame("pSD", (outer[0] - IMPLANT, outer[1] - IMPLANT, outer[2] + IMPLANT, outer[3] + IMPLANT),
-                     (inner[0] + IMPLANT, inner[1] + IMPLANT, inner[2] - IMPLANT, inner[3] - IMPLANT))
+        if self.implant:
+            canvas.frame("pSD", (outer[0] - IMPLANT, outer[1] - IMPLANT, outer[2] + IMPLANT, outer[3] + IMPLANT),
+                         (inner[0] + IMPLANT, inner[1] + IMPLANT, inner[2] - IMPLANT, inner[3] - IMPLANT))
         canvas.frame("Metal1",
                      (outer[0] + METAL_INSET, outer[1] + METAL_INSET, outer[2] - METAL_INSET, outer[3] - METAL_INSET),
                      self.metal_inner)
@@ -40,3 +43,9 @@ class SubstrateRing:
 
     def label(self, canvas, net):
         canvas.label("Metal1.text", net, self.outer[0] + WIDTH / 2, (self.inner[1] + self.inner[3]) / 2)
+
+
+class NWellRing(SubstrateRing):
+    """Closed n+ tie in an n-well, drawn like the substrate ring without its p+ implant; the caller draws the well."""
+
+    implant = False

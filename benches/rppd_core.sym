@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2}
 K {type=primitive
-note="written by benches/rppd_symbols.py"
+note="written by benches/symbols.py"
 format="@name @pinlist @cell"
 template="name=X1 cell=rppd_core"}
 L 4 -40 -50 40 -50 {}

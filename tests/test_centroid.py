@@ -294,3 +294,36 @@ def test_command_prints_every_array(tmp_path, capsys):
         os.chdir(previous)
     assert status == 1
     assert "rppd_odd.json: no such file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("layer", [[], ["EmWind", "Nolayer"], ["EmWind", 5]])
+def test_bad_layer_list_fails(tmp_path, layer):
+    gds, units = write_case(lopsided(), tmp_path)
+    with open(units) as stream:
+        description = json.load(stream)
+    description["layer"] = layer
+    with open(units, "w") as stream:
+        json.dump(description, stream)
+    with pytest.raises(CentroidError, match="is not in the layer table"):
+        measure(gds, units)
+
+
+def test_layer_list_takes_the_overlap(tmp_path):
+    gds, units = write_case(lopsided(), tmp_path)
+    layout = db.Layout()
+    layout.read(gds)
+    spec = LAYERS["PolyRes"]
+    cover = layout.layer(spec.number, spec.datatype)
+    # PolyRes over the left half of every unit moves each unit's centroid to its left half
+    for unit in lopsided()["unit"]:
+        x1, y1, x2, y2 = unit["box"]
+        layout.top_cell().shapes(cover).insert(db.DBox(x1, y1, (x1 + x2) / 2, y2))
+    layout.write(gds)
+    with open(units) as stream:
+        description = json.load(stream)
+    description["layer"] = ["EmWind", "PolyRes"]
+    with open(units, "w") as stream:
+        json.dump(description, stream)
+    result = measure(gds, units)
+    # A1 0.5 to 1 by 0.5 to 1.5, A2 2.5 to 3 by 0.5 to 1.5: A = (1.75, 1)
+    assert result["devices"]["A"] == pytest.approx((1.75, 1.0), abs=1e-6)

@@ -1,17 +1,19 @@
-"""Writes the xschem symbols of the rppd cells: a box with one pin per port, in subcircuit order."""
+"""Writes the xschem symbols of the generated cells: a box with one pin per port, in subcircuit order."""
 
 CELLS = {
     "rppd_unit.sym": ("rppd_unit_w0p5_l86", ["PLUS", "MINUS", "VSS"]),
     "rppd_core.sym": ("rppd_core", ["P", "E", "G", "VSS"]),
     "rppd_divider.sym": ("rppd_divider", ["TOP", "TAPB", "TAPA", "BOT", "VSS"]),
     "rppd_two.sym": ("rppd_odd", ["RA_A", "RA_B", "RB_A", "RB_B", "VSS"]),
+    "mirror_cell.sym": ("mirror_n_w2_l20_1to2", ["IN", "OUT", "S"]),
+    "mirror_cell_well.sym": ("mirror_p_w2p5_l20_ng2_2to2_well", ["IN", "OUT", "S", "WELL"]),
 }
 
 
 def symbol(cell, pins):
     first = -10 * (len(pins) - 1)
     top, bottom = first - 20, first + 20 * len(pins)
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "K {type=primitive", 'note="written by benches/rppd_symbols.py"', 'format="@name @pinlist @cell"',
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "K {type=primitive", 'note="written by benches/symbols.py"', 'format="@name @pinlist @cell"',
              f'template="name=X1 cell={cell}"}}',
              f"L 4 -40 {top} 40 {top} {{}}", f"L 4 40 {top} 40 {bottom} {{}}",
              f"L 4 40 {bottom} -40 {bottom} {{}}", f"L 4 -40 {bottom} -40 {top} {{}}"]
