@@ -103,8 +103,8 @@ def check(gds_path, netlist_path, cell):
     drawn = layout_fingers(gds_path, cell)
     listed = netlist_fingers(netlist_path, cell)
     if sorted(drawn) != sorted(listed):
-        raise FingerError(f"{cell}: the layout has {len(drawn)} transistors with {sorted(drawn)} fingers, "
-                          f"the netlist {len(listed)} with ng {sorted(listed)}")
+        raise FingerError(f"{cell}: fingers of each transistor {sorted(drawn)} in the layout, "
+                          f"ng {sorted(listed)} in the netlist")
     return len(listed), sum(listed)
 
 

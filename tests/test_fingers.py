@@ -34,7 +34,7 @@ def test_four_fingers_match(tmp_path):
 def test_wrong_ng_fails(tmp_path, ng):
     gds, netlist = written(MosDevice("nmos", 1, 0.45, fingers=4), tmp_path)
     rewrite(netlist, "ng=4", f"ng={ng}")
-    with pytest.raises(FingerError, match=rf"\[4\] fingers, the netlist 1 with ng \[{ng}\]"):
+    with pytest.raises(FingerError, match=rf"\[4\] in the layout, ng \[{ng}\] in the netlist"):
         check(gds, netlist, "hv_nmos_w1_l0p45_ng4")
 
 
@@ -48,7 +48,7 @@ def test_finger_removed_from_layout_fails(tmp_path):
     fingers_drawn = [shape for shape in shapes if shape.bbox().height() > shape.bbox().width()]
     layout.top_cell().shapes(layer).erase(fingers_drawn[-1])
     layout.write(gds)
-    with pytest.raises(FingerError, match=r"\[3\] fingers, the netlist 1 with ng \[4\]"):
+    with pytest.raises(FingerError, match=r"\[3\] in the layout, ng \[4\] in the netlist"):
         check(gds, netlist, "hv_pmos_w1_l0p4_ng4")
 
 
@@ -63,7 +63,7 @@ def test_mixed_fingers_in_either_order(tmp_path, order):
         lines[index] = lines[index].replace("ng=1", value)
     with open(netlist, "w") as stream:
         stream.write("\n".join(lines) + "\n")
-    with pytest.raises(FingerError, match=r"\[1, 1, 1, 1\] fingers, the netlist 4 with ng \[1, 1, 1, 2\]"):
+    with pytest.raises(FingerError, match=r"\[1, 1, 1, 1\] in the layout, ng \[1, 1, 1, 2\] in the netlist"):
         check(gds, netlist, "mix")
 
 
@@ -127,4 +127,4 @@ def test_command_checks_every_listed_cell(tmp_path, capsys, monkeypatch):
 
     rewrite(str(tmp_path / "netlist" / "diffpair_p_w2_l2_ng2.spice"), "ng=2", "ng=1")
     assert fingers.main([config, "--build", str(tmp_path)]) == 1
-    assert "diffpair_p_w2_l2_ng2: the layout has 12 transistors" in capsys.readouterr().err
+    assert "diffpair_p_w2_l2_ng2: fingers of each transistor" in capsys.readouterr().err
