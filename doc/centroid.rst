@@ -21,7 +21,8 @@ For every array, ``python -m antrim.build`` writes ``build/units/CELL.json`` bes
    Key       Description
    ========  ==========================================================================
    cell      top cell name of the GDS
-   layer     the layer whose shapes mark a unit (EmWind for npn, PolyRes for rppd)
+   layer     the layer whose shapes mark a unit (EmWind for npn, PolyRes for rppd), or a
+             list of layers whose overlap marks it (Activ and GatPoly, the channel, for MOS)
    matched   the devices whose centroids are compared, two or more, each once
    units     one entry per unit: ``device`` (a matched device or ``dummy``), ``weight``
              and ``box`` ([x1, y1, x2, y2] in µm, the unit's place in the top cell)
@@ -32,7 +33,7 @@ The weight of a unit is its share of the device's value. A unit in series, and e
 Method
 ------
 
-The shapes of the description's layer in the top cell, with every instance flattened, are merged into polygons. Each polygon must lie wholly inside exactly one unit box. The area and first moments of each polygon are computed by the shoelace formula, holes subtracted, and summed per unit, so each unit has a centroid of its own drawn shapes. The centroid of a device is the weighted mean of its units' centroids, and for every pair of matched devices (first, second in the order of ``matched``) the script prints dx and dy (second minus first) and their magnitude as the offset. The worst pair of a cell is the one with the largest offset.
+The shapes of the description's layer in the top cell, with every instance flattened, are merged into polygons. For a list of layers the overlap of all of them is taken. Each polygon must lie wholly inside exactly one unit box. The area and first moments of each polygon are computed by the shoelace formula, holes subtracted, and summed per unit, so each unit has a centroid of its own drawn shapes. The centroid of a device is the weighted mean of its units' centroids, and for every pair of matched devices (first, second in the order of ``matched``) the script prints dx and dy (second minus first) and their magnitude as the offset. The worst pair of a cell is the one with the largest offset.
 
 The script fails, naming the file and the unit, when
 
@@ -46,7 +47,7 @@ The script fails, naming the file and the unit, when
 Results
 -------
 
-``make centroid`` at commit 65fa982:
+``make centroid`` at commit 65fa982, before the MOS cells were added. The mirrors and differential pairs, measured at commit 8c21690, are in doc/mos.rst, and every one of them printed an offset of 0.0000 µm.
 
 .. table:: centroids in µm
 
@@ -107,5 +108,7 @@ Tests
    wrong top cell                   fails
    missing or garbled description   fails
    layer without shapes             fails
+   empty or unknown layer list      fails
+   two-layer overlap                each unit's centroid is that of the overlap only
    command line                     prints every array; fails when a description is missing
    ===============================  ====================================================================

@@ -36,8 +36,8 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 
 | Folder | Content |
 |---|---|
-| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives and the centroid script |
-| benches/ | xschem testbenches and the symbols that they use; rppd_symbols.py writes the rppd symbols |
+| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives, the centroid script and the finger check |
+| benches/ | xschem testbenches and the symbols that they use; symbols.py writes the symbols of the rppd and mirror cells |
 | blocks/bandgap/ | the bandgap, not built yet, with its design rules |
 | signoff/ | configurations, exact copies of the locked limits files, and the pending list |
 | doc/ | reference pages and the design review table |
@@ -57,5 +57,12 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 | rppd_core | R1 of 2.5 units and R3 of 11 units interdigitated in one row, end dummies |
 | rppd_divider | RT 10, RM 0.5 and RB 48 units in three rows, two taps, about 2.56 MΩ |
 | rppd_odd | RA 3 and RB 2 units of w = 1 µm, l = 20 µm in one row |
+| hv_nmos_w2_l20_ng1, hv_pmos_w2_l20_ng1 | one sg13_hv_nmos or sg13_hv_pmos, W = 2 µm, L = 20 µm, in its own substrate or n-well tie ring |
+| hv_nmos_w1_l0p45_ng4, hv_pmos_w1_l0p4_ng4 | the same at the kit's least L, four fingers of 1 µm |
+| mirror_n_w2_l20_1to2 | NMOS mirror of 2/20 units at 1:2, BAB in one row, end dummies |
+| mirror_p_w2_l20_2to2 | PMOS mirror of 2/20 units at 2:2, AB over BA, well on VDD |
+| mirror_n_w5_l20_2to2 | NMOS mirror of 5/20 units at 2:2, 200 µm² of gate per device |
+| mirror_p_w2p5_l20_ng2_2to2_well | PMOS mirror of 2 × 2.5/20 units at 2:2, 200 µm² per device, n-well on a net of its own |
+| diffpair_n_w2_l1, diffpair_p_w2_l2_ng2 | common-centroid pairs, ABBA over BAAB, end dummies |
 
-`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells and doc/centroid.rst the centroid script.
+`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, and `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, and doc/centroid.rst the centroid script.
