@@ -13,7 +13,7 @@ PYTHON = $(VENV)/bin/python
 BENCHES = npn_dvbe rppd_ratio mirror
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all setup layouts benches centroid fingers test signoff clean
+.PHONY: all setup layouts benches centroid fingers structure test signoff clean
 
 all: layouts benches
 
@@ -37,6 +37,10 @@ $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc
 
 centroid: layouts
 	$(PYTHON) -m antrim.centroid signoff/primitives.toml --build $(BUILD)
+
+# lvs drops shorted dummies and treats taps as wires, so rings and dummies are checked here
+structure: layouts
+	$(PYTHON) -m antrim.structure signoff/primitives.toml --build $(BUILD)
 
 # signoff's lvs merges parallel fingers, so the finger count is checked here
 fingers: layouts

@@ -1,5 +1,6 @@
 from .npn import NpnUnit
 from .npn_array import NpnArray
+from .guard import Guarded
 from .mos import DiffPair, Mirror, MosDevice
 from .rppd import RppdArray, RppdUnit
 
@@ -16,7 +17,7 @@ MIRROR_CROSSED = ("AB", "BA")
 
 
 def catalogue():
-    return [
+    cells = [
         NpnUnit(1),
         NpnUnit(2),
         NpnArray("npn_array_nx1", nx=1),
@@ -39,3 +40,15 @@ def catalogue():
         DiffPair("diffpair_n_w2_l1", "nmos", 2, 1),
         DiffPair("diffpair_p_w2_l2_ng2", "pmos", 2, 2, fingers=2),
     ]
+    named = {cell.name: cell for cell in cells}
+    guarded = [
+        Guarded(named["npn_array_nx1"], "substrate", "VSS"),
+        Guarded(named["rppd_odd"], "substrate", "VSS"),
+        Guarded(named["mirror_n_w2_l20_1to2"], "substrate", "VSS"),
+        Guarded(named["hv_pmos_w1_l0p4_ng4"], "substrate", "VSS"),
+        Guarded(named["npn_unit_nx1"], "nwell", "VDD"),
+        Guarded(named["rppd_core"], "nwell", "VDD"),
+        Guarded(named["mirror_n_w5_l20_2to2"], "nwell", "VDD"),
+        Guarded(named["hv_pmos_w2_l20_ng1"], "nwell", "VDD"),
+    ]
+    return cells + guarded

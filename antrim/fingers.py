@@ -17,7 +17,7 @@ class FingerError(Exception):
 
 
 def netlist_fingers(path, cell):
-    """ng of every MOS instance of the cell's subcircuit, in netlist order."""
+    """ng of every MOS instance under the cell's subcircuit, through subcircuits of the same file."""
     try:
         with open(path) as stream:
             lines = stream.read().splitlines()
@@ -25,51 +25,70 @@ def netlist_fingers(path, cell):
         raise FingerError(f"{path}: no such file") from None
     except UnicodeDecodeError:
         raise FingerError(f"{path}: not a text netlist") from None
-    inside = False
-    found = False
-    fingers = []
+
+    # subcircuits and their instance lines
+    subckts = {}
+    current = None
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         where = f"{path}:{number}"
         if words[0].lower() == ".subckt":
-            if inside:
-                raise FingerError(f"{where}: a subcircuit inside {cell}")
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
+            if current is not None:
+                raise FingerError(f"{where}: a subcircuit inside {current}")
+            if len(words) < 2:
+                raise FingerError(f"{where}: a subcircuit without a name")
+            current = words[1]
+            subckts[current] = []
             continue
         if words[0].lower() == ".ends":
-            inside = False
+            current = None
             continue
-        if not inside:
+        if current is None:
             continue
         if not words[0][0] in "Xx":
             raise FingerError(f"{where}: {words[0]} is not a subcircuit instance")
-        models = [index for index, word in enumerate(words) if word in MODELS]
-        if not models:
-            continue
-        if models != [5]:
-            raise FingerError(f"{where}: a MOS instance needs four nets before its model")
-        params = {}
-        for word in words[6:]:
-            match = PARAM.match(word)
-            if not match:
-                raise FingerError(f"{where}: {word!r} is not name=value")
-            params[match.group(1).lower()] = match.group(2)
-        text = params.get("ng", "1")
-        try:
-            value = float(text)
-        except ValueError:
-            raise FingerError(f"{where}: ng={text} is not a number") from None
-        if value < 1 or value != int(value):
-            raise FingerError(f"{where}: ng={text} is not a whole number of at least 1")
-        fingers.append(int(value))
-    if not found:
+        subckts[current].append((where, words))
+    if current is not None:
+        raise FingerError(f"{path}: subcircuit {current} has no .ends")
+    if cell not in subckts:
         raise FingerError(f"{path}: no subcircuit {cell}")
-    if inside:
-        raise FingerError(f"{path}: subcircuit {cell} has no .ends")
-    return fingers
+
+    def expand(name, path_taken):
+        fingers = []
+        for where, words in subckts[name]:
+            models = [index for index, word in enumerate(words) if word in MODELS]
+            if models:
+                fingers.append(_ng(where, words, models))
+                continue
+            child = next((word for word in words[1:] if "=" not in word and word in subckts), None)
+            if child is not None:
+                if child in path_taken:
+                    raise FingerError(f"{where}: {child} contains itself")
+                fingers += expand(child, path_taken | {child})
+        return fingers
+
+    return expand(cell, {cell})
+
+
+def _ng(where, words, models):
+    if models != [5]:
+        raise FingerError(f"{where}: a MOS instance needs four nets before its model")
+    params = {}
+    for word in words[6:]:
+        match = PARAM.match(word)
+        if not match:
+            raise FingerError(f"{where}: {word!r} is not name=value")
+        params[match.group(1).lower()] = match.group(2)
+    text = params.get("ng", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise FingerError(f"{where}: ng={text} is not a number") from None
+    if value < 1 or value != int(value):
+        raise FingerError(f"{where}: ng={text} is not a whole number of at least 1")
+    return int(value)
 
 
 def layout_fingers(path, cell):

@@ -174,8 +174,7 @@ class MosBlock:
             self._draw_unit(canvas, row, column, device)
         self._draw_rows(canvas)
         self._draw_risers(canvas)
-        extent = self._extent()
-        ring = NWellRing(extent, RING_MARGIN) if self.unit.kind == "pmos" else SubstrateRing(extent, RING_MARGIN)
+        ring = self.ring()
         ring.draw(canvas)
         if self.body == self.source:
             self._bus_to_ring(canvas, ring)
@@ -283,6 +282,10 @@ class MosBlock:
             if net in self.ports:
                 canvas.label("Metal3.text", net, x, high)
 
+    def ring(self):
+        extent = self._extent()
+        return NWellRing(extent, RING_MARGIN) if self.unit.kind == "pmos" else SubstrateRing(extent, RING_MARGIN)
+
     def _top(self):
         return self.row_y[-1] + self.layout_rows[-1]["top"]
 
@@ -323,10 +326,14 @@ class MosBlock:
             units.append({"device": device or "dummy", "weight": 0.0 if device is None else 1.0,
                           "box": [round(x0, 4), round(y0 - 0.2, 4), round(x0 + self.unit.width, 4),
                                   round(y0 + self.unit.w + 0.2, 4)]})
-        return {"cell": self.name, "layer": ["Activ", "GatPoly"], "matched": matched, "units": units}
+        return {"cell": self.name, "layer": ["Activ", "GatPoly"], "matched": matched, "units": units,
+                "rings": [self.ring().describe("own", well=self.unit.kind == "pmos")]}
 
 
 class _Cell:
+    def subckt(self):
+        return self.block.subckt()
+
     def build(self):
         layout = db.Layout()
         layout.dbu = 0.001
@@ -342,6 +349,9 @@ class MosDevice(_Cell):
         self.name = name or f"hv_{kind}_w{_tag(w)}_l{_tag(l)}_ng{fingers}"
         self.unit = MosUnit(self.name, kind, w, l, fingers)
         self.block = MosBlock(self.name, self.unit, [["M"]], {"M": ("D", "G")}, "S", "B", ["D", "G", "S", "B"])
+
+    def description(self):
+        return self.block.description([])
 
 
 class Mirror(_Cell):

@@ -163,6 +163,17 @@ class NpnUnit:
             canvas.label("Metal2.text", nets[terminal], x + 1.6, (low + high) / 2)
         canvas.label("Metal1.text", nets["VSS"], -RING_INNER_X - RING_WIDTH / 2, 0.0)
 
+    def describe_ring(self, name, x0=0.0, y0=0.0):
+        left, bottom, right, top = self.ring_outer
+        return {"name": name, "kind": "substrate",
+                "outer": [round(x0 + left, 4), round(y0 + bottom, 4), round(x0 + right, 4), round(y0 + top, 4)],
+                "width": RING_WIDTH, "layers": {"Activ": 0.0, "Metal1": 0.1, "pSD": 0.0}}
+
+    def description(self):
+        return {"cell": self.name, "layer": "EmWind", "matched": [],
+                "units": [{"device": "Q", "weight": 1.0, "box": [round(value, 4) for value in self.ring_outer]}],
+                "rings": [self.describe_ring("own")]}
+
     def subckt(self):
         sub = Subckt(self.name, ["C", "B", "E", "VSS"])
         sub.add("XQ", ["C", "B", "E", "VSS"], "npn13G2", {"Nx": self.nx})

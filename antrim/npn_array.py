@@ -168,7 +168,9 @@ class NpnArray:
             units.append({"device": devices[role], "weight": 0.0 if role == "D" else 1.0,
                           "box": [round(x0 + outer[0], 4), round(y0 + outer[1], 4),
                                   round(x0 + outer[2], 4), round(y0 + outer[3], 4)]})
-        return {"cell": self.name, "layer": "EmWind", "matched": ["Q1", "Q5"], "units": units}
+        rings = [self.unit.describe_ring(f"unit {index}", *self.unit_origin(column, row))
+                 for index, (column, row, _) in enumerate(self.sites())]
+        return {"cell": self.name, "layer": "EmWind", "matched": ["Q1", "Q5"], "units": units, "rings": rings}
 
     def build(self):
         layout = db.Layout()

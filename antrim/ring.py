@@ -41,6 +41,16 @@ class SubstrateRing:
             for x in cuts_along(inner[0] + CORNER_MARGIN, inner[2] - CORNER_MARGIN, size, space, 0.0):
                 canvas.rect("Cont", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def describe(self, name, well=False):
+        layers = {"Activ": 0.0, "Metal1": METAL_INSET}
+        if self.implant:
+            layers["pSD"] = 0.0
+        if well:
+            layers["NWell"] = 0.0
+        kind = "substrate" if self.implant else "nwell"
+        return {"name": name, "kind": kind, "outer": [round(value, 4) for value in self.outer], "width": WIDTH,
+                "layers": layers}
+
     def label(self, canvas, net):
         canvas.label("Metal1.text", net, self.outer[0] + WIDTH / 2, (self.inner[1] + self.inner[3]) / 2)
 

@@ -117,14 +117,17 @@ class RppdUnit:
         cell = layout.create_cell(self.name)
         canvas = Canvas(layout, cell)
         canvas.place(unit_cell, 0, 0)
-        w, l = self.w, self.l
-        reach = self.implant_reach
-        ring = SubstrateRing((-SAL_OVER_BODY, -reach, w + SAL_OVER_BODY, l + reach), RING_MARGIN)
+        ring = self.ring()
         ring.draw(canvas)
+        w, l = self.w, self.l
         canvas.label("Metal1.text", "PLUS", w / 2, l + (PAD_LOW + PAD_HIGH) / 2)
         canvas.label("Metal1.text", "MINUS", PAD_INSET + 0.1, -(PAD_LOW + PAD_HIGH) / 2)
         ring.label(canvas, "VSS")
         return layout, self.subckt().text()
+
+    def ring(self):
+        reach = self.implant_reach
+        return SubstrateRing((-SAL_OVER_BODY, -reach, self.w + SAL_OVER_BODY, self.l + reach), RING_MARGIN)
 
     def description(self):
         return {
@@ -132,6 +135,7 @@ class RppdUnit:
             "layer": "PolyRes",
             "matched": [],
             "units": [{"device": "R", "weight": 1.0, "box": list(self.body())}],
+            "rings": [self.ring().describe("own")],
         }
 
 
@@ -387,7 +391,7 @@ class RppdArray:
         self._stubs(canvas)
         self._tracks(canvas)
         self._risers(canvas)
-        ring = SubstrateRing(self._extent(), RING_MARGIN)
+        ring = self.ring()
         ring.draw(canvas)
         self._dummy_straps(canvas, ring)
         ring.label(canvas, self.substrate)
@@ -434,6 +438,9 @@ class RppdArray:
                     canvas.rect("Via2", centre - via / 2, y - via / 2, centre + via / 2, y + via / 2)
             if net in self.ports:
                 canvas.label("Metal3.text", net, x, high)
+
+    def ring(self):
+        return SubstrateRing(self._extent(), RING_MARGIN)
 
     def _extent(self):
         reach = self.unit.implant_reach
@@ -490,7 +497,8 @@ class RppdArray:
             units.append({"device": resistor or "dummy", "weight": weights[kind],
                           "box": [round(x0, 4), round(y0, 4), round(x0 + self.w, 4), round(y0 + self.l, 4)]})
         return {"cell": self.name, "layer": "PolyRes",
-                "matched": [resistor["name"] for resistor in self.resistors], "units": units}
+                "matched": [resistor["name"] for resistor in self.resistors], "units": units,
+                "rings": [self.ring().describe("own")]}
 
     def build(self):
         layout = db.Layout()

@@ -128,3 +128,22 @@ def test_command_checks_every_listed_cell(tmp_path, capsys, monkeypatch):
     rewrite(str(tmp_path / "netlist" / "diffpair_p_w2_l2_ng2.spice"), "ng=2", "ng=1")
     assert fingers.main([config, "--build", str(tmp_path)]) == 1
     assert "diffpair_p_w2_l2_ng2: fingers of each transistor" in capsys.readouterr().err
+
+
+def test_wrapped_cell_counts_through_its_inner_subcircuit(tmp_path):
+    from antrim.guard import Guarded
+    wrapped = Guarded(MosDevice("pmos", 1, 0.4, fingers=4), "substrate", "VSS")
+    gds, netlist = written(wrapped, tmp_path)
+    assert check(gds, netlist, wrapped.name) == (1, 4)
+    rewrite(netlist, "ng=4", "ng=2")
+    with pytest.raises(FingerError, match=r"\[4\] in the layout, ng \[2\] in the netlist"):
+        check(gds, netlist, wrapped.name)
+
+
+def test_subcircuit_that_contains_itself_fails(tmp_path):
+    from antrim.guard import Guarded
+    wrapped = Guarded(MosDevice("pmos", 1, 0.4, fingers=4), "substrate", "VSS")
+    gds, netlist = written(wrapped, tmp_path)
+    rewrite(netlist, "XMM_1 D G S B sg13_hv_pmos", "XMM_1 D G S B hv_pmos_w1_l0p4_ng4_core")
+    with pytest.raises(FingerError, match="contains itself"):
+        check(gds, netlist, wrapped.name)
