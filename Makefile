@@ -13,7 +13,7 @@ PYTHON = $(VENV)/bin/python
 BENCHES = npn_dvbe rppd_ratio mirror
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all setup layouts benches centroid fingers structure test signoff clean
+.PHONY: all setup layouts benches centroid fingers structure kitrules test signoff clean
 
 all: layouts benches
 
@@ -41,6 +41,10 @@ centroid: layouts
 # lvs drops shorted dummies and treats taps as wires, so rings and dummies are checked here
 structure: layouts
 	$(PYTHON) -m antrim.structure signoff/primitives.toml --build $(BUILD)
+
+# rules LU.b and the wide-line spaces, measured apart from the kit's deck
+kitrules: layouts
+	$(PYTHON) -m antrim.kitrules signoff/primitives.toml --build $(BUILD)
 
 # signoff's lvs merges parallel fingers, so the finger count is checked here
 fingers: layouts

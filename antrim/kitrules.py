@@ -7,27 +7,13 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .build import ConfigError, listed_cells
-from .tech import DBU, LAYERS, Layer
-
-# layers that the project's layer table does not hold
-OWN_LAYERS = {
-    layer.name: layer
-    for layer in (
-        Layer("PWell.block", 46, 21),
-        Layer("Metal4", 50, 0),
-        Layer("Metal5", 67, 0),
-        Layer("TopMetal2", 134, 0),
-    )
-}
+from .tech import DBU, LAYERS
 
 # rule LU.b, SG13G2 Layout Rules section 7.2
 TIE_DISTANCE = 20.0
 
-# a 512-sided polygon whose inscribed radius is the distance reaches at most 0.4 nm further at 20 um
+# a 512-gon of inscribed radius r reaches r / cos(pi / 512), 0.4 nm past r at 20 um
 DISK_SIDES = 512
-
-# points sampled over the N+ area to guess the farthest point before the exact grow
-SAMPLES = 3000
 
 
 @dataclass(frozen=True)
@@ -76,10 +62,6 @@ def microns(point):
     return f"({point[0] * DBU:.3f}, {point[1] * DBU:.3f})"
 
 
-def spec(name):
-    return OWN_LAYERS.get(name) or LAYERS[name]
-
-
 def read_top(path, cell):
     if not os.path.isfile(path):
         raise KitRuleError(f"{path}: no such file")
@@ -98,7 +80,7 @@ def read_top(path, cell):
 
 
 def region(layout, top, name):
-    layer = spec(name)
+    layer = LAYERS[name]
     index = layout.find_layer(layer.number, layer.datatype)
     if index is None:
         return db.Region()
@@ -113,95 +95,28 @@ def disk(radius):
                        for angle in angles])
 
 
-def segments(shapes):
-    return [(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y)
-            for polygon in shapes.each() for edge in polygon.each_edge()]
+def grown(ties, radius):
+    # Region.minkowski_sum takes seconds on a tie ring with holes. Sweeping each edge by the disk gives
+    # the same grow in milliseconds.
+    shape = disk(radius)
+    swept = db.Region()
+    for edge in ties.edges().each():
+        swept.insert(shape.minkowski_sum(edge, False))
+    return swept + ties
 
 
-def distance_to(x, y, lines):
-    nearest = math.inf
-    for x1, y1, x2, y2 in lines:
-        dx, dy = x2 - x1, y2 - y1
-        length = dx * dx + dy * dy
-        along = 0.0 if length == 0 else min(1.0, max(0.0, ((x - x1) * dx + (y - y1) * dy) / length))
-        nearest = min(nearest, math.hypot(x - x1 - along * dx, y - y1 - along * dy))
-    return nearest
-
-
-def sample_points(polygon, step):
-    points = []
-    contours = [list(polygon.each_point_hull())]
-    contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
-    for contour in contours:
-        for first, second in zip(contour, contour[1:] + contour[:1]):
-            count = max(1, int(first.distance(second) // step))
-            for number in range(count):
-                points.append((round(first.x + (second.x - first.x) * number / count),
-                               round(first.y + (second.y - first.y) * number / count)))
-    box = polygon.bbox()
-    for x in range(box.left + step // 2, box.right, step):
-        for y in range(box.bottom + step // 2, box.top, step):
-            if polygon.inside(db.Point(x, y)):
-                points.append((x, y))
-    return points
-
-
-def climb(distance, point, polygon, step, lines):
-    while True:
-        x, y = point
-        moved = False
-        for dx in range(-2, 3):
-            for dy in range(-2, 3):
-                candidate = (x + dx * step, y + dy * step)
-                if (dx or dy) and polygon.inside(db.Point(*candidate)):
-                    value = distance_to(*candidate, lines)
-                    if value > distance:
-                        distance, point, moved = value, candidate, True
-        if not moved:
-            if step == 1:
-                return distance, point
-            step = max(1, step // 2)
-
-
-def farthest_sample(nplus, lines):
-    """Estimate of the N+ point farthest from every tie, in dbu."""
-    step = max(dbu(0.005), math.ceil(math.sqrt(nplus.area() / SAMPLES)))
-    scored = []
-    for polygon in nplus.each():
-        for point in sample_points(polygon, step):
-            scored.append((distance_to(*point, lines), point, polygon))
-    scored.sort(key=lambda entry: entry[0], reverse=True)
-    return max((climb(distance, point, polygon, step, lines) for distance, point, polygon in scored[:4]),
-               key=lambda entry: entry[0])
-
-
-def largest_distance(nplus, ties):
-    """Largest distance from the N+ area to the nearest tie, to 1 dbu, with the place it occurs."""
-    def uncovered(radius):
-        return nplus - ties.minkowski_sum(disk(radius))
-
-    estimate, place = farthest_sample(nplus, segments(ties))
-    radius = max(1, math.ceil(estimate - 1e-6))
-    left = uncovered(radius)
-    if left.is_empty():
-        return radius, place
-
-    # the estimate fell short: gallop up, then bisect
+def largest_distance(nplus, ties, cell):
+    """Largest distance from the N+ area to the nearest tie, to 1 dbu, and the place where it occurs."""
     box = nplus.bbox() + ties.bbox()
-    limit = math.ceil(math.hypot(box.width(), box.height())) + 2
-    low, place, step = radius, left.bbox().center(), 1
-    while True:
-        radius = min(low + step, limit)
-        left = uncovered(radius)
-        if left.is_empty():
-            high = radius
-            break
-        if radius == limit:
-            raise KitRuleError(f"N+ area at {microns((place.x, place.y))} is not covered by any grown tie")
-        low, place, step = radius, left.bbox().center(), step * 2
+    high = math.ceil(math.hypot(box.width(), box.height())) + 2
+    if not (nplus - grown(ties, high)).is_empty():
+        raise KitRuleError(f"{cell}: N+ area is not covered by the ties grown by {high * DBU:.3f} um")
+
+    # bisection from zero, which never covers N+ because N+ and ties are disjoint
+    low, place = 0, nplus.bbox().center()
     while high - low > 1:
         middle = (low + high) // 2
-        left = uncovered(middle)
+        left = nplus - grown(ties, middle)
         if left.is_empty():
             high = middle
         else:
@@ -222,7 +137,7 @@ def latchup(layout, top, cell):
         place = (centre.x, centre.y)
         return Finding("LU.b", cell, "-", -math.inf, place,
                        f"N+ area at {microns(place)} but no substrate tie in the cell")
-    distance, place = largest_distance(nplus, ties)
+    distance, place = largest_distance(nplus, ties, cell)
     limit = dbu(TIE_DISTANCE)
     return Finding("LU.b", cell, "-", round((limit - distance) * DBU, 3), place,
                    f"N+ at {microns(place)} lies {distance * DBU:.3f} um from the nearest substrate tie, "
@@ -251,7 +166,8 @@ def facing_run(pair, wide_edges):
     longest = 0
     for edge in (pair.first, pair.second):
         parts = sorted((max(low, start), min(high, end))
-                       for start, end in map(span, (db.Edges([edge]) & wide_edges).each()))
+                       for start, end in map(span, (db.Edges([edge]) & wide_edges).each())
+                       if start < high and end > low)
         start = end = None
         for part_start, part_end in parts:
             if end is None or part_start > end:
@@ -332,7 +248,7 @@ def violations(findings):
 
 def table(findings):
     worst = worst_by_rule(findings)
-    lines = [f"{'rule':<8} {'limit_um':>9} {'margin_um':>10}  {'cell':<32} {'layer':<10}"]
+    lines = [f"{'rule':<8} {'limit_um':>9} {'margin_um':>10}  {'cell':<32} layer"]
     for rule, limit in LIMITS.items():
         finding = worst.get(rule)
         if finding is None:

@@ -41,12 +41,14 @@ LAYERS = {
         Layer("Metal5", 67, 0),
         Layer("Metal5.text", 67, 25),
         Layer("NWell", 31, 0),
+        Layer("PWell.block", 46, 21),
         Layer("ThickGateOx", 44, 0),
         Layer("EmWind", 33, 0),
         Layer("HeatTrans", 51, 0),
         Layer("TEXT", 63, 0),
         Layer("EXTBlock", 111, 0),
         Layer("PolyRes", 128, 0),
+        Layer("TopMetal2", 134, 0),
     )
 }
 

@@ -36,7 +36,7 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 
 | Folder | Content |
 |---|---|
-| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives, the centroid script and the finger check |
+| antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives, guard rings, and the centroid, finger, structure and kit-rule checks |
 | benches/ | xschem testbenches and the symbols that they use; symbols.py writes the symbols of the rppd and mirror cells |
 | blocks/bandgap/ | the bandgap, not built yet, with its design rules |
 | signoff/ | configurations, exact copies of the locked limits files, and the pending list |
@@ -64,5 +64,7 @@ NumPy and SciPy are named by the plan for the hand analysis and the trim study, 
 | mirror_n_w5_l20_2to2 | NMOS mirror of 5/20 units at 2:2, 200 µm² of gate per device |
 | mirror_p_w2p5_l20_ng2_2to2_well | PMOS mirror of 2 × 2.5/20 units at 2:2, 200 µm² per device, n-well on a net of its own |
 | diffpair_n_w2_l1, diffpair_p_w2_l2_ng2 | common-centroid pairs, ABBA over BAAB, end dummies |
+| guard_p_npn_array_nx1, guard_p_rppd_odd, guard_p_mirror_n_w2_l20_1to2, guard_p_hv_pmos_w1_l0p4_ng4 | the named cell closed in a p+ substrate guard ring on VSS |
+| guard_n_npn_unit_nx1, guard_n_rppd_core, guard_n_mirror_n_w5_l20_2to2, guard_n_hv_pmos_w2_l20_ng1 | the named cell closed in an n-well guard ring with n+ tap on VDD |
 
-`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, and `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, and doc/centroid.rst the centroid script.
+`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist, `make structure` fails on a missing or open ring or a missing dummy, and `make kitrules` prints the least margin of rules LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR. CI runs all four after the build. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, doc/rings.rst the guard rings, the structure check and the kit-rule script, and doc/centroid.rst the centroid script.
