@@ -213,7 +213,14 @@ def test_command_fails_on_a_crash(tmp_path, capsys, monkeypatch):
     assert "kitrules: ValueError: broken geometry" in capsys.readouterr().err
 
 
-def test_built_cells_are_clean(capsys, monkeypatch):
+def test_built_cells_are_clean(tmp_path, capsys, monkeypatch):
+    from antrim.build import listed_cells, write_cell
+    from antrim.cells import catalogue
+    config = os.path.join(ROOT, "signoff", "primitives.toml")
+    names = listed_cells(config, ROOT)
+    for primitive in catalogue():
+        if primitive.name in names:
+            write_cell(primitive, str(tmp_path))
     monkeypatch.chdir(ROOT)
-    status = kitrules.main([os.path.join("signoff", "primitives.toml"), "--build", "build"])
+    status = kitrules.main([config, "--build", str(tmp_path)])
     assert status == 0, capsys.readouterr().err
