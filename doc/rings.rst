@@ -38,7 +38,7 @@ Every primitive of the catalogue has been wrapped in both rings in ``tests/test_
    guard_n_hv_pmos_w2_l20_ng1    nwell      VDD  D G S B VDD                            34.98 × 16.94    592.6
    ============================  =========  ===  =====================================  ===============  ========
 
-Sizes are the bounding boxes of the GDS that ``make all`` wrote at commit 39b5f39, and areas the figures of ``signoff run signoff/primitives.toml`` (signoff 1.6c) on that build, where all eight passed drc, lvs and pex and the run ended in SIGNOFF PASS.
+Sizes are the bounding boxes of the GDS that ``make all`` wrote at commit b560f6e, and areas the figures of ``signoff run signoff/primitives.toml`` (signoff 1.6c) in ``.ci/run`` on a clean clone of that commit, where all eight passed drc, lvs and pex and the run ended in SIGNOFF PASS.
 
 Structure check
 ---------------
@@ -72,7 +72,7 @@ Two [[fault]] entries of ``signoff/primitives.toml`` run the check as their comm
    dummy_deleted       the left dummy of every MOS row is not drawn             mirror_n_w2_l20_1to2: dummy 0 at (10.370, 1.700) is missing
    ==================  =======================================================  ==========================================================
 
-Both were caught in the signoff run at commit 39b5f39 (faults, 4 of 4). With the dummy patch applied, lvs still passed on all 28 cells, which is the reason for the check.
+Both were caught in the signoff run at commit b560f6e (faults, 4 of 4). In a trial with the dummy patch applied, lvs still passed on all 28 cells, which is the reason for the check.
 
 Kit-rule script
 ---------------
@@ -97,9 +97,9 @@ For LU.b the N+ area is Activ outside pSD, nSD.block, NWell and PWell.block, and
 
 For the spacing rules, "wider" and "more" are strict, as in the rule text. The wide part of a line is what remains after the merged metal is shrunk and regrown by half the width bound, so a line of exactly the bound drops out. Facing edge pairs up to the rule's space plus 1 µm are taken from a projection space check, space and notch alike, and a pair counts when the wide part of either edge faces the other over more than the run bound. The margin is the pair's space less the rule's space. Only Manhattan metal is decided, and a metal edge at any other angle fails the script.
 
-The script exits with status 1 on a negative margin (naming the rule, cell, layer and place), a missing or unreadable GDS, a top cell of another name, a database unit other than 1 nm, or a crash. The table at commit 39b5f39, on the 28 cells then listed:
+The script exits with status 1 on a negative margin (naming the rule, cell, layer and place), a missing or unreadable GDS, a top cell of another name, a database unit other than 1 nm, or a crash. The table at commit b560f6e, on the 28 cells then listed:
 
-.. table:: make kitrules at commit 39b5f39
+.. table:: make kitrules at commit b560f6e
 
    ======  ========  ==============  ============================  ======
    Rule    Limit µm  Least margin    Cell                          Layer
