@@ -10,12 +10,12 @@ export PDK = ihp-sg13g2
 BUILD = build
 VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = npn_dvbe rppd_ratio mirror
+BENCHES = npn_dvbe rppd_ratio mirror core_tc core_vce
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all setup layouts benches centroid fingers structure kitrules test signoff clean
+.PHONY: all setup layouts cores benches centroid fingers structure kitrules analysis core test signoff clean
 
-all: layouts benches
+all: layouts cores benches
 
 setup: $(PYTHON)
 
@@ -29,8 +29,25 @@ layouts: $(PYTHON)
 
 benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
 
+cores: $(BUILD)/netlist/core_a.spice $(BUILD)/netlist/core_b.spice
+
+$(BUILD)/netlist/core_%.spice: blocks/bandgap/core_%.sch benches/xschemrc
+	@mkdir -p $(BUILD)/netlist $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(BUILD)/netlist -N core_$*.spice $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+# the hand analysis and the core schematics it sizes; both write committed, generated files
+analysis: $(PYTHON)
+	$(PYTHON) -m analysis.hand --run $(BUILD)/analysis --out analysis/tables
+	$(PYTHON) blocks/bandgap/core.py
+
+# single-core benches on the schematic, tables into the build folder
+core: $(PYTHON) $(BUILD)/bench/core_tc.spice $(BUILD)/bench/core_vce.spice
+	$(PYTHON) -m analysis.core_bench tc --deck $(BUILD)/bench/core_tc.spice --run $(BUILD)/core --out $(BUILD)/tables
+	$(PYTHON) -m analysis.core_bench vce --deck $(BUILD)/bench/core_vce.spice --run $(BUILD)/core --out $(BUILD)/tables
+
 # xschem exits 0 on a missing symbol, so the deck is read back for the marker it leaves
-$(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc
+$(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc blocks/bandgap/*.sch blocks/bandgap/*.sym
 	@mkdir -p $(BUILD)/bench $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/bench -N $*.spice $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi

@@ -15,3 +15,4 @@ set env(PWD) [pwd]
 
 source $kit_rc
 append XSCHEM_LIBRARY_PATH :$bench_dir
+append XSCHEM_LIBRARY_PATH :[file normalize $bench_dir/../blocks/bandgap]

@@ -1,0 +1,193 @@
+"""Types out core_a.sch, core_b.sch and their symbols from analysis/tables/design.csv."""
+
+import csv
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+DESIGN = os.path.join(HERE, "..", "..", "analysis", "tables", "design.csv")
+NOTE = "written by blocks/bandgap/core.py from analysis/tables/design.csv"
+
+UNITS = 4
+EMITTER_RATIO = 5
+PORTS = ("VDD", "VSS", "VREF")
+
+# rppd unit of the arrays, and the kit's rppd value at 27 C scaled to it
+UNIT_W, UNIT_L = 0.5e-6, 86e-6
+HEAD = 70e-6
+SHEET = 260.0
+WIDTH_GROWTH = 6e-9
+
+
+def kit_value(length, width=UNIT_W):
+    return HEAD / width + SHEET * length / (width + WIDTH_GROWTH)
+
+
+def read_design(path=DESIGN):
+    values = {}
+    with open(path) as stream:
+        rows = [line for line in stream if not line.startswith("#")]
+    for row in csv.DictReader(rows):
+        values[row["quantity"]] = float(row["value"])
+    return values
+
+
+class Schematic:
+    """Instances on a grid, each pin tied to its net by a label at the pin."""
+
+    PINS = {
+        "npn": ("sg13g2_pr/npn13G2.sym", {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)}),
+        "nmos": ("sg13g2_pr/sg13_hv_nmos.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
+        "pmos": ("sg13g2_pr/sg13_hv_pmos.sym", {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}),
+        "rppd": ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)}),
+        "cap": ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)}),
+    }
+
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", f"K {{note=\"{NOTE}\"}}", "V {}",
+                      "S {}", "E {}"]
+        self.count = 0
+        self.labels = 0
+
+    def place(self, kind, name, nets, properties):
+        symbol, pins = self.PINS[kind]
+        x, y = 200 * (self.count % 20), 200 * (self.count // 20)
+        self.count += 1
+        text = " ".join(f"{key}={value}" for key, value in properties.items())
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {text}}}")
+        for pin, (dx, dy) in pins.items():
+            self.label(nets[pin], x + dx, y + dy)
+
+    def label(self, net, x, y):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def port(self, net, index):
+        self.lines.append(f"C {{iopin.sym}} {-400} {100 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def fets(schematic, kind, prefix, count, drain, gate, source, body, w, l):
+    for index in range(count):
+        name = f"M{prefix}{index + 1}" if count > 1 else f"M{prefix}"
+        schematic.place(kind, name, {"D": drain, "G": gate, "S": source, "B": body},
+                        {"w": f"{w}u", "l": f"{l}u", "ng": 1, "m": 1, "model": f"sg13_hv_{kind}", "spiceprefix": "X"})
+
+
+def npns(schematic, prefix, count, collector, base, emitter):
+    for index in range(count):
+        schematic.place("npn", f"Q{prefix}{index + 1}", {"C": collector, "B": base, "E": emitter, "S": "VSS"},
+                        {"model": "npn13G2", "spiceprefix": "X", "Nx": 1})
+
+
+def resistor(schematic, name, resistance, first, last, unit):
+    """One rppd of the length that gives the resistance at 27 C, scaled to the swept unit."""
+    scale = unit / kit_value(UNIT_L)
+    length = (resistance / scale - HEAD / UNIT_W) * (UNIT_W + WIDTH_GROWTH) / SHEET
+    schematic.place("rppd", f"R{name}", {"P": first, "M": last},
+                    {"w": UNIT_W, "l": f"{length:.6g}", "model": "rppd", "body": "VSS", "spiceprefix": "X",
+                     "b": 0, "m": 1})
+
+
+def core(name, design):
+    schematic = Schematic()
+    for index, port in enumerate(PORTS):
+        schematic.port(port, index)
+    unit = design["rppd unit at 27 C"] * 1e3
+    r1 = design["R1A+R1B"] * 1e3
+    r3 = design[f"core {name} R3"] * 1e3
+    r4 = design[f"core {name} R4"] * 1e3
+    r5 = design[f"core {name} R5"] * 1e3
+    rb = design["bias-cell resistor"] * 1e3
+
+    # stacked pairs, k units a device
+    npns(schematic, "N3_", UNITS, "c3", "v2bg", "e3")
+    npns(schematic, "N2_", UNITS, "e3", "e3", "e")
+    npns(schematic, "N4_", EMITTER_RATIO * UNITS, "c4", "v2bg", "e4")
+    npns(schematic, "N1_", EMITTER_RATIO * UNITS, "e4", "e4", "e1")
+
+    # off units on the 1-unit side, so that both top collectors leak through the same junction area
+    npns(schematic, "L3_", (EMITTER_RATIO - 1) * UNITS, "c3", "v2bg", "v2bg")
+    resistor(schematic, "1A", r1 / 2, "e1", "e1m", unit)
+    resistor(schematic, "1B", r1 / 2, "e1m", "e", unit)
+    resistor(schematic, "3", r3, "e", "VSS", unit)
+
+    # output divider
+    resistor(schematic, "4", r4, "VREF", "v2bg", unit)
+    resistor(schematic, "5", r5, "v2bg", "VSS", unit)
+
+    # ptat bias cell with its nmos cascode
+    npns(schematic, "B1_", 1, "nb1", "nb1", "VSS")
+    npns(schematic, "B5_", EMITTER_RATIO, "nc5", "nb1", "eb5")
+    resistor(schematic, "B", rb, "eb5", "VSS", unit)
+    fets(schematic, "nmos", "NB1", 1, "g1", "g1", "nb1", "VSS", 2, 4)
+    fets(schematic, "nmos", "NB2", 1, "g2", "g1", "nc5", "VSS", 2, 4)
+    fets(schematic, "pmos", "PB1", 1, "g1", "g2", "VDD", "VDD", 2, 20)
+    fets(schematic, "pmos", "PB2", 1, "g2", "g2", "VDD", "VDD", 2, 20)
+
+    # long-l sources at twice the stack current, common-gate devices in wells of their own
+    fets(schematic, "pmos", "PS3_", 6, "c3", "g2", "VDD", "VDD", 2, 20)
+    fets(schematic, "pmos", "PS4_", 6, "c4", "g2", "VDD", "VDD", 2, 20)
+    fets(schematic, "pmos", "PC3", 1, "x", "e4", "c3", "c3", 4, 2)
+    fets(schematic, "pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
+
+    # cascoded nmos mirror, input on the 5-unit side, with balanced keepers against the latched state
+    fets(schematic, "nmos", "NC3", 1, "x", "vcn", "m3", "VSS", 2, 2)
+    fets(schematic, "nmos", "NC4", 1, "d4", "vcn", "m4", "VSS", 2, 2)
+    fets(schematic, "nmos", "NM3_", 5, "m3", "d4", "VSS", "VSS", 2, 20)
+    fets(schematic, "nmos", "NM4_", 5, "m4", "d4", "VSS", "VSS", 2, 20)
+    fets(schematic, "pmos", "PV", 1, "vcn", "g2", "VDD", "VDD", 2, 20)
+    fets(schematic, "nmos", "NV", 1, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
+    fets(schematic, "nmos", "NK3", 1, "x", "vcn", "VSS", "VSS", 0.3, 200)
+    fets(schematic, "nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
+
+    # common-source device, pmos diode and output device
+    fets(schematic, "nmos", "NCS", 1, "pd", "x", "VSS", "VSS", 2, 4)
+    fets(schematic, "pmos", "PD", 1, "pd", "pd", "VDD", "VDD", 2, 2)
+    fets(schematic, "pmos", "PO_", 6, "VREF", "pd", "VDD", "VDD", 2, 2)
+    schematic.place("cap", "CX", {"c0": "x", "c1": "VSS"},
+                    {"model": "cap_cmim", "w": "20e-6", "l": "20e-6", "m": 1, "spiceprefix": "X"})
+
+    # start-up leg 1: pulls the bias cell's pmos diode while the mirror carries no current
+    fets(schematic, "pmos", "PSU1", 1, "su1", "VREF", "VDD", "VDD", 0.3, 20)
+    fets(schematic, "pmos", "PK", 1, "k", "g2", "VDD", "VDD", 0.5, 20)
+    fets(schematic, "nmos", "NKD", 1, "k", "k", "VSS", "VSS", 0.5, 4)
+    fets(schematic, "nmos", "NSD1", 1, "su1", "k", "VSS", "VSS", 2, 4)
+    fets(schematic, "nmos", "NST1", 1, "g2", "su1", "VSS", "VSS", 0.3, 50)
+
+    # start-up leg 2: pulls the pmos diode until the core's own tap passes about 1.5 V
+    fets(schematic, "pmos", "PSU2", 1, "su2", "g2", "VDD", "VDD", 0.3, 20)
+    fets(schematic, "nmos", "NSD2", 1, "su2", "v2bg", "s2", "VSS", 2, 1)
+    fets(schematic, "nmos", "NSD2B", 1, "s2", "s2", "VSS", "VSS", 0.5, 10)
+    fets(schematic, "nmos", "NST2", 1, "pd", "su2", "s3", "VSS", 0.3, 20)
+    fets(schematic, "nmos", "NST2B", 1, "s3", "s3", "VSS", "VSS", 0.3, 40)
+    return schematic.text()
+
+
+def symbol(name):
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "K {type=subcircuit", f'note="{NOTE}"',
+             'format="@name @pinlist @symname"', f'template="name=x1"}}',
+             "L 4 -60 -50 60 -50 {}", "L 4 60 -50 60 50 {}", "L 4 60 50 -60 50 {}", "L 4 -60 50 -60 -50 {}"]
+    for index, port in enumerate(PORTS):
+        y = -20 + 20 * index
+        lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+        lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={port} dir=inout}}")
+        lines.append(f"T {{{port}}} -55 {y - 6} 0 0 0.15 0.15 {{}}")
+    lines.append("T {@symname} -55 55 0 0 0.2 0.2 {}")
+    lines.append("T {@name} -55 -70 0 0 0.2 0.2 {}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    design = read_design()
+    for name in ("A", "B"):
+        cell = f"core_{name.lower()}"
+        with open(os.path.join(HERE, f"{cell}.sch"), "w") as stream:
+            stream.write(core(name, design))
+        with open(os.path.join(HERE, f"{cell}.sym"), "w") as stream:
+            stream.write(symbol(cell))
+
+
+if __name__ == "__main__":
+    main()
