@@ -297,3 +297,91 @@ Case R3.1 left the locked specification with no row that shows a dead core. The 
      - high
      - The locked row weaker_core_collector requires at least 0.2 µA in the least collector of any top-pair npn13G2 in either core at the end of the start-up run, at −40, 27 and 100 °C. The startup bench prints weaker_collector_ua beside weaker_core_ua, and the fault that disables core B's start-up gains an entry against the new row, while its entry against weaker_core stays a listed miss
      - startup bench in ``signoff run signoff/bandgap.toml`` at the three temperatures, and the fault entry, not written (bandgap:spec:weaker_core_collector, own:fault:bandgap_startup_b_disabled_collector)
+
+Review of the rules after R5
+----------------------------
+
+The rules that answered R5.1 to R5.5, and the plan with the locked row weaker_core_collector, went to a fourth reviewer who saw only the specification, the plan and the rules. The reviewer ran short ngspice decks of the bias cell alone, the core stacks alone and the folded-stage mirror alone, with sizes of its own choosing (bias cell 2/20 µm PMOS and 2/10 µm NMOS with 175 kΩ of rppd, k = 4, mirror and common-source device 10/20 µm), in scratch decks of the review that are not part of the project, and did not build a full bandgap. Every fix below went into blocks/bandgap/README.md. These changes have not had a review of their own (own:review:rules_after_r6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6.1
+     - weaker_collector_ua fails a healthy die when it is read per npn13G2 instance
+     - With k = 4 every QN4 instance carries I/20: 38 nA at tt 27 °C, 27 nA at slow −40 °C, 53 nA at fast 100 °C (run), under the 0.2 µA row, and QN3's instances carry 190 nA at tt 27 °C
+     - high
+     - The figure is the least of the summed collector currents of QN3 and of QN4 in each core, every instance of a device added. Device totals are 538 nA or more (slow, −40 °C, run)
+     - startup bench, not written (bandgap:spec:weaker_core_collector, own:fault:bandgap_startup_b_disabled_collector)
+   * - R6.2
+     - Injecting into the npn diode node does not start the cascoded bias cell
+     - 1 µA held into the 1-unit diode node left the PMOS current at 1.7 fA (slow, −40 °C), 1.1 fA (tt, 27 °C) and 2.9 pA (fast, 100 °C), with the cascode gate at 0.1 V (run). A 1 µA, 1 µs pulse into the NMOS diode's drain started the cell at all nine cases (171 to 334 nA, run)
+     - medium
+     - Leg 1 pulls the bias cell's PMOS diode gate, or injects into the NMOS diode's drain, and stops on the current of a PMOS copy of the mirror, never on the npn branch
+     - startup bench, not written (own:bandgap:startup_source_current, own:bandgap:startup_control_run). The core schematic pulls the PMOS diode gate and senses a PMOS copy
+   * - R6.3
+     - Leg 1's strength is not bounded, and a strong pull lifts the bias cell's 5-unit collector
+     - Largest VCE of the 5-unit device for a 1 µs pulse at slow −40 °C: 0.86 V at 1 µA, 1.13 V at 5 µA, 1.33 V at 10 µA, 1.60 V at 20 µA (run)
+     - medium
+     - Leg 1 is limited to about 5 µA, taken at the ff corner
+     - startup bench vce_peak_v, not written (bandgap:spec:vce_startup). The core schematic's MNST1 is 0.3/50 µm
+   * - R6.4
+     - The control run with the start-up removed cannot pass, because the start-up bench's void rules reject it
+     - An op without start-up finds the live cell at slow 100 °C, tt 100 °C, fast 27 and 100 °C and the dead cell elsewhere (run). A dead op fails the source-current check and voids the run, and a live op with a dead ramp misses VREF by more than 1 % and voids it (reasoned)
+     - medium
+     - The control run is judged on its transient alone, from the zero state, with no op and no voiding. It passes when the bias-cell current at the end of the start-up row's 200 µs window is under 1 % of the table value
+     - control run, not written (own:bandgap:startup_control_run)
+   * - R6.5
+     - With X at about one NMOS VGS the output cascode of the NMOS mirror leaves saturation, and the gain budget fails
+     - The mirror's output resistance is 2.9e10 Ω with X at 1.0 V but 9.7e7 Ω at 0.5 V (fast, 100 °C, run). A common-source device of the mirror's size puts X at 0.48 V there, so the gain from V2BG to X times 1.2 is about 95 against 1000 (hand)
+     - medium
+     - X is held 0.2 V or more above the cascode's source node at every corner, by a wide-swing cascode or a common-source device with a larger VGS. The core schematic biases the cascodes from a 0.5/20 µm diode (VCN near 1.1 V, the cascode sources near 0.3 V, X 0.48 to 0.72 V over the corners in the schematic DC sweeps), which the loop bench must confirm
+     - loop analysis, not written (own:bandgap:loop_analysis)
+   * - R6.6
+     - The bias cell's zero state is not stable and starts on leakage within milliseconds
+     - Without start-up the PMOS current grows from 1.35 pA at 0.37 ms to 4 nA at 1.34 ms (fast, 100 °C, 3.6 V, run). It stays under 1 pA for the first 300 µs at every corner
+     - low
+     - The control run lasts exactly the start-up row's window. Leg 1 is shown by the 10 µs ramps only, and a 1 ms ramp at fast 100 °C is checked for a solver abort
+     - control run and slow ramp, not written (own:bandgap:startup_control_run, own:bandgap:startup_mismatch_ramp)
+
+The fourth reviewer also found the following to hold (runs on the review's own sizes): the cascoded bias cell moves under 0.1 % between 3.0 and 3.6 V at every corner and temperature, its VCE stays at 0.47 to 0.69 V, and it keeps 1.28 V across the PMOS mirror output at slow −40 °C and 3.0 V. Leg 2's stop near 1.5 V works: the core's own difference current exceeds 3σ of the 0.4 % ratio error above a tap of 1.26 V at worst (hbt wcs, res bcs, −40 °C), and at 1.5 V it is 125 nA or more against 13 to 25 nA needed, so a threshold from 1.3 to 1.9 V serves. VT ln 5/R gives the bias current within 2 % of the run, and the 0.7 to 1.3 band is 4.4σ of the cell's 6.8 %.
+
+Findings of the first schematic
+-------------------------------
+
+Bringing up one core on the schematic (doc/bandgap_core.rst) found three cases that the plan and the reviews did not name. Each was found in a run of the project's own benches and is fixed in the core schematic and in blocks/bandgap/README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1.1
+     - The core has a latched state with X high and VREF at the supply
+     - A DC sweep of the first schematic at ss, wcs, wcs, 3.0 V found VREF at 2.99 V with X at 2.2 to 3.2 V at several temperatures. With both top collectors taking the whole source current, no current reaches the NMOS mirror and nothing pulls X down
+     - high
+     - Two equal keepers (0.3/200 µm NMOS, about 14 nA) on X and on the mirror input. They cancel in normal operation and pull X down in the latched state
+     - core_vce and core_tc DC sweeps at every corner (make core); the start-up bench will show it from the zero state, not written (bandgap:spec:startup)
+   * - S1.2
+     - The top collectors leak through junction areas of 1 : 5
+     - Core B's zero-TC point lay 9.8 °C from the analysis (74.8 against 65 °C) and the collector currents differed by 0.019 % at −40 °C and 0.054 % at 100 °C (core_tc and a collector-current run, tt)
+     - medium
+     - 16 off npn13G2 units (collector on QN3's collector, base and emitter on V2BG) give both collectors the area of 20 units
+     - core_tc (make core)
+   * - S1.3
+     - The sources of the two collectors run at different drain voltages
+     - With each common-gate device on its own top emitter the collectors were 43 mV apart, which left 0.005 to 0.011 % between the source currents and core B's zero-TC point at 71.9 °C (core_tc, tt)
+     - medium
+     - Both common-gate gates on QN4's emitter, so both collectors sit at one voltage (core B's zero-TC point 68.2 °C, within the 5 °C of the check)
+     - core_tc (make core)

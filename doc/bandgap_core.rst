@@ -1,0 +1,141 @@
+Bandgap core: hand analysis and schematic
+=========================================
+
+One core of the bandgap is drawn at transistor level and sized from a hand analysis that runs on the kit's own models. The analysis (``analysis/hand.py``) sweeps npn13G2 units and the rppd unit in ngspice at every corner of the bandgap's specification, and from those sweeps computes the resistor ratios, the output divider, the base-current error and the bias currents. ``blocks/bandgap/core.py`` reads its design table and types out the two core schematics, core_a.sch (zero TC at −5 °C) and core_b.sch (65 °C), which differ only in R3 and the divider. ``make analysis`` reruns both and rewrites the committed tables and schematics, which say that they are generated.
+
+Circuit of one core
+-------------------
+
+.. table:: devices of one core as drawn
+
+   =========================  =====================================================  ==========================
+   Group                      Devices                                                Size
+   =========================  =====================================================  ==========================
+   top pair                   QN3 (4 units), QN4 (20 units), bases on V2BG           npn13G2, Nx = 1 each
+   bottom pair                QN2 (4 units) under QN3, QN1 (20 units) under QN4,     npn13G2, Nx = 1 each
+                              diode connected
+   leakage units              16 units, collector on QN3's collector, base and       npn13G2, Nx = 1 each
+                              emitter on V2BG
+   resistors                  R1A, R1B, R3, R4, R5, one rppd each                    w = 0.5 µm
+   bias cell                  QB1 (1 unit), QB5 (5 units) with RB, NMOS diode MNB1   2/4 µm NMOS, 2/20 µm PMOS
+                              on QB1, cascode MNB2 on QB5, PMOS mirror MPB1, MPB2
+   sources                    MPS3, MPS4, six 2/20 µm units each, gates on the bias  6 × 40 µm² each
+                              cell's PMOS diode
+   common-gate devices        MPC3, MPC4, each in a well tied to its source, both    4/2 µm
+                              gates on QN4's emitter
+   NMOS mirror                MNM3, MNM4, five 2/20 µm units each, cascodes MNC3,    200 µm² each
+                              MNC4 (2/2 µm) on VCN from MNV (0.5/20 µm)
+   keepers                    MNK3 on X, MNK4 on the mirror input, gates on VCN      0.3/200 µm, about 14 nA
+   output                     MNCS (2/4 µm) on X, PMOS diode MPD (2/2 µm), output    MIM 20 × 20 µm on X
+                              MPO (six 2/2 µm units), CX on X
+   start-up leg 1             MNST1 (0.3/50 µm) pulls the bias cell's PMOS diode     pull-up MPSU1 gate on VREF
+                              while the PMOS copy MPK carries no current
+   start-up leg 2             MNST2 (0.3/20 µm, on a diode) pulls MPD while the      pull-up MPSU2 from the bias
+                              tap is under the threshold of MNSD2 on a diode
+   =========================  =====================================================  ==========================
+
+Three parts were added while the schematic was brought up, each for a case found in a run.
+
+- The keepers hold X low when both top collectors take all the source current. Without them a DC sweep at the slow corner (ss, wcs, wcs, 3.0 V) found a latched state with X near 2.9 V and VREF at the supply. The two keepers are equal, so in normal operation they cancel.
+- The leakage units give QN3's collector the same junction area as QN4's 20 units. Without them the collector currents differed by 0.019 % at −40 °C and 0.054 % at 100 °C, which moved core B's zero-TC point by about 10 °C.
+- Both common-gate devices have their gate on QN4's emitter. With each on its own top emitter the two collectors, and so the two source drains, were 43 mV apart, and the sources' output resistance left a 0.012 % current error.
+
+The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim, IPTAT and the shared divider of the two-core reference are not drawn yet.
+
+Hand analysis
+-------------
+
+The sweep runs a PTAT current (0.75 µA at 27 °C) through a diode-connected 1-unit device (four Nx = 1 units) and a 5-unit device (twenty units), and 250 nA through a single unit and five units for the bias cell, from −40 to 100 °C in 5 °C steps. With equal collector currents I in the two stacks
+
+    I (R1A + R1B) = 2 ΔVBE,   V2BG = 2 VBE + 4 ΔVBE · R3/(R1A + R1B)
+
+and VREF = V2BG (1 + R4/R5) + IB R4, where IB is the base current of the top pair drawn through R4 (equation 8 of "A 2.6 ppm/°C 2.5 V Piece-Wise Compensated Bandgap Reference with Low Beta Bipolar"). R1A + R1B is set for 0.75 µA at 27 °C. For each core the ratio R3/(R1A + R1B) is solved so that dVREF/dT = 0 at its zero-TC point, and R4/R5 so that VREF is 2.500 V there, on a string of 2.5 MΩ. The stack current follows the rppd's temperature coefficient, and VBE is corrected from the swept PTAT current to that current by the model's own ideality.
+
+.. table:: design values at tt (make analysis at commit 3e54a9c)
+
+   ===============================================  ============  ============
+   Quantity                                         Core A        Core B
+   ===============================================  ============  ============
+   zero-TC point                                    −5 °C         65 °C
+   R1A + R1B                                        113.607 kΩ    113.607 kΩ
+   R3/(R1A + R1B)                                   4.88195       4.98231
+   same, base current left out                      4.89480       4.99724
+   R3                                               554.62 kΩ     566.03 kΩ
+   V2BG at the zero-TC point                        2.07469 V     2.09132 V
+   V2BG at 27 °C                                    2.07397 V     2.09107 V
+   R4/R5                                            0.204616      0.194717
+   R4                                               424.65 kΩ     407.45 kΩ
+   R5                                               2075.35 kΩ    2092.55 kΩ
+   VREF peak to peak, −40 to 100 °C                 5.64 mV       5.55 mV
+   ===============================================  ============  ============
+
+R1A + R1B is 2.59 units of the 43.812 kΩ rppd unit (w = 0.5 µm, l = 86 µm). In the schematic each resistor is one rppd of the length that gives its value at 27 °C. The arrays of the layout will round them to half units, and the trim, not yet placed, takes up the rest.
+
+The larger of the two curves has a peak to peak of 0.69 mV, which is the typical-corner figure of the plan (2 ppm/°C), before trim and mismatch.
+
+Equation 6 of the paper, as printed, gives R3/(R1A + R1B) = (q/kT0)(VBE(T0) − VG0)/(2 ln N), which is negative, because dVBE/dT is negative. The derivation from equations 3 to 5 gives (q/kT0)(VG0 − VBE(T0))/(2 ln N) to first order, and with the η term of equation 3 kept, (q/kT0)(VG0 − VBE(T0) + (η − 1)kT0/q)/(2 ln N). The analysis uses neither closed form. It solves the swept VBE numerically, and prints the closed forms beside it with VG0 and η fitted to the swept VBE. The fit is poor (VG0 = 0.98 V, η = 4.1), because the model's VBE does not follow equation 3 over this range, so the closed forms miss the swept ratio by 13 % and 7 %.
+
+.. table:: equation 6 against the swept ratio
+
+   =====  ======  ==========  ===========  ========  ======
+   Core   T0      As printed  First order  With η    Swept
+   =====  ======  ==========  ===========  ========  ======
+   A      −5 °C   −4.250      4.250        5.209     4.882
+   B      65 °C   −4.462      4.462        5.433     4.982
+   =====  ======  ==========  ===========  ========  ======
+
+The base current of the top pair through R4 adds 1.11 mV to VREF of core A at tt and 27 °C, and 1.90 mV at hbt wcs. After a PTAT trim at 27 °C, which removes a PTAT error exactly, what is left is largest at 100 °C: 0.95 mV for core A and 0.91 mV for core B at hbt wcs (slow, and slow transistors with fast passives), 0.54 mV at tt and 0.30 mV at hbt bcs. That is within the plan's 1.5 mV at hbt wcs.
+
+.. table:: bias-cell and PMOS source currents, the fixed table of the start-up check (nA)
+
+   ===============================  ===========  ===========  ===========
+   Corner                           −40 °C       27 °C        100 °C
+   ===============================  ===========  ===========  ===========
+   tt                               193.8, 1163  250.0, 1500  310.2, 1861
+   slow                             176.3, 1058  227.4, 1364  282.1, 1693
+   fast                             215.3, 1292  277.7, 1666  344.5, 2067
+   slow_transistors_fast_passives   215.3, 1292  277.7, 1666  344.6, 2068
+   fast_transistors_slow_passives   176.3, 1058  227.3, 1364  282.1, 1692
+   ===============================  ===========  ===========  ===========
+
+Each cell gives the bias-cell branch current and the source current (six times it). The bias resistor is 170.4 kΩ, set for 250 nA at tt and 27 °C. The table is analysis/tables/bias_currents.csv. The full sweep is analysis/tables/vbe.csv, with VBE, ΔVBE, the current gain and the rppd unit at every corner and temperature (at tt, ΔVBE is 32.7 mV at −40 °C and 53.6 mV at 100 °C, and the current gain of the 1-unit device falls from 1056 to 441).
+
+``tests/test_analysis.py`` checks the analysis against a synthetic model whose zero-TC ratio has a closed form, and covers each bound of the sweep check, the bow, the design values and the bias table, as well as missing or garbled ngspice output.
+
+Benches on the schematic
+------------------------
+
+``make core`` netlists the benches core_tc and core_vce (benches/) with both cores, runs them through ``python -m analysis.core_bench`` at the corners of signoff/bandgap.limits.toml, and checks the figures. CI runs it after the build. A figure that misses fails the command unless signoff/pending lists it.
+
+core_tc runs core A alone and core B alone from −40 to 100 °C in 1 °C steps at tt and finds each zero-TC point where dVREF/dT crosses zero. The check asks for the zero-TC point within 5 °C of the analysis and V2BG at 27 °C within 1 %. This is the analysis's one comparison with a second simulation.
+
+.. table:: core_tc at tt (make core at commit 3e54a9c)
+
+   ========================  ==========  ==========  ==========  ======
+   Quantity                  Schematic   Analysis    Difference  Limit
+   ========================  ==========  ==========  ==========  ======
+   core A zero-TC point      −5.10 °C    −5 °C       −0.10 °C    5 °C
+   core B zero-TC point      68.15 °C    65 °C       +3.15 °C    5 °C
+   core A V2BG at 27 °C      2.07374 V   2.07397 V   −0.011 %    1 %
+   core B V2BG at 27 °C      2.09084 V   2.09107 V   −0.011 %    1 %
+   ========================  ==========  ==========  ==========  ======
+
+VREF at 27 °C was 2.4992 V for core A and 2.4990 V for core B, with no trim. Before the leakage units and the shared common-gate node, the same bench put core B's zero-TC point at 74.8 °C and then at 71.9 °C. What remains at the hot end is a collector-current error that still grows from 0.002 % at −40 °C to 0.012 % at 100 °C, which the analysis does not model.
+
+core_vce sweeps both cores from −40 to 100 °C in 5 °C steps at 3.0 and 3.6 V, and measures the VCE of every npn13G2 of the stacks and of the bias cell from its terminal voltages.
+
+.. table:: core_vce, largest and least VCE of any npn13G2 (make core at commit 3e54a9c)
+
+   ===============================  ==========  ==========  ===============================
+   Corner                           Largest V   Least V     Row 1.2 V, design target 0.95 V
+   ===============================  ==========  ==========  ===============================
+   tt                               0.859       0.457       met
+   slow                             0.906       0.464       met
+   fast                             0.813       0.453       met
+   slow_transistors_fast_passives   0.921       0.471       met
+   fast_transistors_slow_passives   0.798       0.447       met
+   ===============================  ==========  ==========  ===============================
+
+The least VCE is that of a bottom diode, which is its VBE. At tt the bench's bottom diodes are compared with the swept VBE at −40 and 100 °C and agree within 0.07 mV, against a 2 mV bound of the check (``tests/test_core_bench.py`` holds the cases either side of each bound).
+
+Not done in this step: start-up, the loop and its compensation, IPTAT, trim, mismatch, the two-core reference and any layout. The DC sweeps above start from the first temperature and follow the solution, because isolated operating points at 100 °C in the slow corner did not converge in trial runs.
