@@ -10,7 +10,7 @@ export PDK = ihp-sg13g2
 BUILD = build
 VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = npn_dvbe rppd_ratio mirror core_tc core_vce
+BENCHES = npn_dvbe rppd_ratio mirror core_tc core_vce core_loop core_iptat core_startup core_control
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 .PHONY: all setup layouts cores benches centroid fingers structure kitrules analysis core test signoff clean
@@ -42,9 +42,13 @@ analysis: $(PYTHON)
 	$(PYTHON) blocks/bandgap/core.py
 
 # single-core benches on the schematic, tables into the build folder
-core: $(PYTHON) $(BUILD)/bench/core_tc.spice $(BUILD)/bench/core_vce.spice
-	$(PYTHON) -m analysis.core_bench tc --deck $(BUILD)/bench/core_tc.spice --run $(BUILD)/core --out $(BUILD)/tables
-	$(PYTHON) -m analysis.core_bench vce --deck $(BUILD)/bench/core_vce.spice --run $(BUILD)/core --out $(BUILD)/tables
+CORE_BENCHES = tc vce loop iptat startup control
+
+core: $(PYTHON) $(CORE_BENCHES:%=$(BUILD)/bench/core_%.spice)
+	for kind in $(CORE_BENCHES); do \
+	  $(PYTHON) -m analysis.core_bench $$kind --deck $(BUILD)/bench/core_$$kind.spice --run $(BUILD)/core \
+	    --out $(BUILD)/tables || exit 1; \
+	done
 
 # xschem exits 0 on a missing symbol, so the deck is read back for the marker it leaves
 $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc blocks/bandgap/*.sch blocks/bandgap/*.sym

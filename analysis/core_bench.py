@@ -16,26 +16,39 @@ T0_LIMIT = 5.0
 V2BG_LIMIT = 0.01
 VCE_LIMIT = 1.2
 VCE_TARGET = 0.95
-PENDING = {"tc": "own:bandgap:core_tc", "vce": "own:bandgap:core_vce"}
+PENDING = {"tc": "own:bandgap:core_tc", "vce": "own:bandgap:core_vce", "loop": "own:bandgap:loop_analysis",
+           "iptat": "own:bandgap:iptat_bench", "startup": "own:bandgap:core_startup",
+           "control": "own:bandgap:startup_control_run"}
+PHASE_LIMIT = 45.0
+GAIN_LIMIT = 1000.0
+IPTAT_LIMIT = 0.05
+LOOP_TEMPS = (-40, 27, 100)
+LOOP_CASES = ("a5", "a0", "b5", "b0")
+KELVIN = 273.15
 
 
-def corner_deck(body, corner):
+def corner_deck(body, corner, temp=None):
     root = models()
     lines = body.splitlines()
     if not lines:
         raise AnalysisError("empty bench deck")
-    return "\n".join([
-        f"* {lines[0].lstrip('* ').strip()} at {corner['name']}",
+    where = corner["name"] if temp is None else f"{corner['name']}, {temp} C"
+    head = [f"* {lines[0].lstrip('* ').strip()} at {where}"]
+    if temp is not None:
+        head.append(f".temp {temp}")
+    return "\n".join(head + [
         f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
         f".lib {root}/cornerHBT.lib hbt_{corner['hbt']}",
         f".lib {root}/cornerRES.lib res_{corner['res']}",
         f".lib {root}/cornerCAP.lib cap_typ",
         f".param vdd={corner['vdd']}",
+        # operating points at ss and 100 C converge only with a shunt on every node; 1e13 ohm draws 0.25 pA
+        ".option rshunt=1e13",
     ] + lines[1:]) + "\n"
 
 
-def parse_printed(text, names, source):
-    """Values printed as name = number; every name must appear with a finite number."""
+def parse_printed(text, names, source, optional=()):
+    """Values printed as name = number; every name must appear with a finite number, an optional one may not."""
     found = {}
     for line in text.splitlines():
         match = PRINTED.match(line.strip())
@@ -47,13 +60,14 @@ def parse_printed(text, names, source):
     missing = [name for name in names if name not in found]
     if missing:
         raise AnalysisError(f"{source}: no value printed for {', '.join(missing)}")
-    for name in names:
+    wanted = list(names) + [name for name in optional if name in found]
+    for name in wanted:
         if found[name] != found[name] or found[name] in (float("inf"), float("-inf")):
             raise AnalysisError(f"{source}: {name} is {found[name]}")
-    return {name: found[name] for name in names}
+    return {name: found[name] for name in wanted}
 
 
-def run_bench(deck, folder, names):
+def run_bench(deck, folder, names, optional=()):
     if shutil.which("ngspice") is None:
         raise AnalysisError("missing tool: ngspice")
     os.makedirs(folder, exist_ok=True)
@@ -68,7 +82,7 @@ def run_bench(deck, folder, names):
         raise AnalysisError(f"{folder}: ngspice ran over {TIMEOUT} s") from None
     with open(os.path.join(folder, "bench.log"), "w") as stream:
         stream.write(done.stdout + done.stderr)
-    return parse_printed(done.stdout, names, os.path.join(folder, "bench.log"))
+    return parse_printed(done.stdout, names, os.path.join(folder, "bench.log"), optional)
 
 
 def read_design(path):
@@ -165,6 +179,141 @@ def diode_check(values, vbe, corner="tt"):
     return rows
 
 
+def loop_names():
+    names = [f"{quantity}_{case}" for case in LOOP_CASES for quantity in ("pm", "ugf", "loop_db")]
+    return names + ["divider_a", "divider_b", "gain_x_a", "gain_x_b"]
+
+
+def loop_row(corner, temp, values):
+    """Least phase margin of both cores with 0 and 5 pF, and the gain budget where it is asked (ff, 100 C)."""
+    worst = min(LOOP_CASES, key=lambda case: values[f"pm_{case}"])
+    margin = values[f"pm_{worst}"]
+    gain = min(values["gain_x_a"] * values["divider_a"], values["gain_x_b"] * values["divider_b"])
+    status = "met" if margin >= PHASE_LIMIT else "miss"
+    if corner == "fast" and temp == 100 and gain < GAIN_LIMIT:
+        status = "miss"
+    return {"corner": corner, "temp": temp, "phase_margin": margin, "worst_case": worst,
+            "ugf_khz": values[f"ugf_{worst}"] / 1e3, "loop_db": values[f"loop_db_{worst}"],
+            "gain_x_divider": gain, "status": status}
+
+
+def iptat_names():
+    return [f"iptat_{load}_{temp}" for load in ("05", "15") for temp in ("m40", "27", "100")]
+
+
+def iptat_rows(corner, values):
+    """Deviation of IPTAT from the line through 0 K and its own 27 C value, into 0.5 V and into 1.5 V."""
+    rows = []
+    for load, volts in (("05", 0.5), ("15", 1.5)):
+        nominal = values[f"iptat_{load}_27"]
+        if nominal <= 0:
+            raise AnalysisError(f"{corner}: IPTAT into {volts} V is {nominal} A at 27 C")
+        deviations = []
+        for label, temp in (("m40", -40), ("100", 100)):
+            line = nominal * (temp + KELVIN) / (27 + KELVIN)
+            deviations.append(values[f"iptat_{load}_{label}"] / line - 1)
+        worst = max(deviations, key=abs)
+        rows.append({"corner": corner, "load_v": volts, "iptat_m40_na": 1e9 * values[f"iptat_{load}_m40"],
+                     "iptat_27_na": 1e9 * nominal, "iptat_100_na": 1e9 * values[f"iptat_{load}_100"],
+                     "deviation_pct": 100 * worst, "status": "met" if abs(worst) <= IPTAT_LIMIT else "miss"})
+    return rows
+
+
+def bias_check(rows, table_path):
+    """IPTAT at tt and 27 C against the analysis's bias-cell current: (load, bench nA, analysis nA, error)."""
+    try:
+        with open(table_path, newline="") as stream:
+            table = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+        expected = next(float(row["bias_na"]) for row in table if row["corner"] == "tt" and row["temp"] == "27")
+    except (FileNotFoundError, StopIteration, KeyError, ValueError):
+        raise AnalysisError(f"{table_path}: no bias current at tt and 27 C") from None
+    found = [(row["load_v"], row["iptat_27_na"]) for row in rows if row["corner"] == "tt"]
+    if not found:
+        raise AnalysisError("no IPTAT row at tt")
+    result = []
+    for load, bench in found:
+        error = bench / expected - 1
+        if abs(error) > IPTAT_LIMIT:
+            raise AnalysisError(f"IPTAT into {load} V at tt and 27 C is {bench:.1f} nA, {100 * error:+.1f} % from "
+                                f"the analysis's {expected:.1f} nA")
+        result.append((load, bench, expected, error))
+    return result
+
+
+STARTUP_TEMPS = (-40, 27, 100)
+SOURCE_BAND = (0.7, 1.3)
+SETTLE_LIMIT = 200.0
+COLLECTOR_LIMIT = 0.2
+CORE_LIMIT = 0.2
+FINAL_BAND = 0.01
+CONTROL_LIMIT = 0.01
+STARTUP_NAMES = ("vref_op", "bias_op_na", "source_op_na", "vref_end", "weaker_collector_ua", "weaker_core_ua",
+                 "vce_peak_v", "bias_end_na", "source_end_na")
+
+
+def read_bias(path):
+    """The fixed table of the hand analysis: (corner, temp) to (bias-cell nA, source nA)."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    except FileNotFoundError:
+        raise AnalysisError(f"{path}: no such file") from None
+    table = {}
+    for row in rows:
+        try:
+            table[row["corner"], int(row["temp"])] = (float(row["bias_na"]), float(row["source_na"]))
+        except (KeyError, ValueError):
+            raise AnalysisError(f"{path}: {row!r} is not corner,temp,bias_na,source_na") from None
+    return table
+
+
+def in_band(ratio):
+    return SOURCE_BAND[0] <= ratio <= SOURCE_BAND[1]
+
+
+def startup_row(corner, temp, values, table):
+    """One start-up run: void on a bad operating point or a final value off the op, else the rows and the check."""
+    try:
+        bias, source = table[corner, temp]
+    except KeyError:
+        raise AnalysisError(f"bias table has no row for {corner} at {temp} C") from None
+    row = {"corner": corner, "temp": temp, "settle_us": values.get("settle_us", float("inf")),
+           "weaker_collector_ua": values["weaker_collector_ua"], "weaker_core_ua": values["weaker_core_ua"],
+           "vce_peak_v": values["vce_peak_v"], "bias_op": values["bias_op_na"] / bias,
+           "source_op": values["source_op_na"] / source, "bias_end": values["bias_end_na"] / bias,
+           "source_end": values["source_end_na"] / source}
+    reasons = []
+    if not (in_band(row["bias_op"]) and in_band(row["source_op"])):
+        reasons.append("void: source-current check failed at the operating point")
+    if abs(values["vref_end"] / values["vref_op"] - 1) > FINAL_BAND:
+        reasons.append("void: VREF did not end within 1 % of the operating point")
+    if not reasons:
+        if not (in_band(row["bias_end"]) and in_band(row["source_end"])):
+            reasons.append("source-current check failed at the end")
+        if not row["settle_us"] <= SETTLE_LIMIT:
+            reasons.append("settle_us over 200")
+        if row["weaker_collector_ua"] < COLLECTOR_LIMIT:
+            reasons.append("weaker_collector_ua under 0.2")
+        if row["weaker_core_ua"] < CORE_LIMIT:
+            reasons.append("weaker_core_ua under 0.2")
+        if row["vce_peak_v"] > VCE_LIMIT:
+            reasons.append("vce_peak_v over 1.2")
+    row["status"] = "met" if not reasons else ("void" if reasons[0].startswith("void") else "miss")
+    row["reason"] = "; ".join(reasons) or "-"
+    return row
+
+
+def control_row(corner, temp, values, table):
+    """The run without start-up passes when the bias cell stays under 1 % of its table value."""
+    try:
+        bias, _ = table[corner, temp]
+    except KeyError:
+        raise AnalysisError(f"bias table has no row for {corner} at {temp} C") from None
+    share = values["bias_end_na"] / bias
+    return {"corner": corner, "temp": temp, "bias_end_na": values["bias_end_na"], "share_of_table": share,
+            "status": "met" if share < CONTROL_LIMIT else "miss"}
+
+
 def pending_keys(path):
     try:
         with open(path) as stream:
@@ -174,7 +323,7 @@ def pending_keys(path):
 
 
 def verdict(kind, rows, pending):
-    misses = [row for row in rows if row["status"] == "miss"]
+    misses = [row for row in rows if row["status"] != "met"]
     if not misses:
         return 0, "met"
     if PENDING[kind] in pending:
@@ -184,12 +333,13 @@ def verdict(kind, rows, pending):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m analysis.core_bench")
-    parser.add_argument("kind", choices=("tc", "vce"))
+    parser.add_argument("kind", choices=("tc", "vce", "loop", "iptat", "startup", "control"))
     parser.add_argument("--deck", required=True)
     parser.add_argument("--limits", default="signoff/bandgap.limits.toml")
     parser.add_argument("--design", default="analysis/tables/design.csv")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--vbe", default="analysis/tables/vbe.csv")
+    parser.add_argument("--bias", default="analysis/tables/bias_currents.csv")
     parser.add_argument("--run", default="build/core")
     parser.add_argument("--out", default="analysis/tables")
     args = parser.parse_args(argv)
@@ -206,6 +356,43 @@ def main(argv=None):
             values = run_bench(corner_deck(body, typical[0]), os.path.join(args.run, "tc"), names)
             rows = tc_rows(values, read_design(args.design))
             columns = ("quantity", "bench", "analysis", "difference", "limit", "unit", "status")
+        elif args.kind == "loop":
+            rows = []
+            for corner in found:
+                for temp in LOOP_TEMPS:
+                    folder = os.path.join(args.run, "loop", f"{corner['name']}_{temp}")
+                    values = run_bench(corner_deck(body, corner, temp), folder, loop_names())
+                    rows.append(loop_row(corner["name"], temp, values))
+            columns = ("corner", "temp", "phase_margin", "worst_case", "ugf_khz", "loop_db", "gain_x_divider",
+                       "status")
+        elif args.kind in ("startup", "control"):
+            table = read_bias(args.bias)
+            rows = []
+            for corner in found:
+                for temp in STARTUP_TEMPS:
+                    folder = os.path.join(args.run, args.kind, f"{corner['name']}_{temp}")
+                    deck = corner_deck(body, corner, temp)
+                    if args.kind == "startup":
+                        values = run_bench(deck, folder, STARTUP_NAMES, ("settle_us",))
+                        rows.append(startup_row(corner["name"], temp, values, table))
+                    else:
+                        values = run_bench(deck, folder, ("bias_end_na",))
+                        rows.append(control_row(corner["name"], temp, values, table))
+            if args.kind == "startup":
+                columns = ("corner", "temp", "settle_us", "weaker_collector_ua", "weaker_core_ua", "vce_peak_v",
+                           "bias_op", "source_op", "bias_end", "source_end", "status", "reason")
+            else:
+                columns = ("corner", "temp", "bias_end_na", "share_of_table", "status")
+        elif args.kind == "iptat":
+            rows = []
+            for corner in found:
+                values = run_bench(corner_deck(body, corner), os.path.join(args.run, "iptat", corner["name"]),
+                                   iptat_names())
+                rows += iptat_rows(corner["name"], values)
+            for load, bench, expected, error in bias_check(rows, args.bias):
+                print(f"hand check iptat at tt, 27 C into {load} V: bench {bench:.1f} nA, analysis {expected:.1f} nA "
+                      f"({100 * error:+.2f} %)")
+            columns = ("corner", "load_v", "iptat_m40_na", "iptat_27_na", "iptat_100_na", "deviation_pct", "status")
         else:
             rows = []
             for corner in found:

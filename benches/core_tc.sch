@@ -8,13 +8,18 @@ C {core_a.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -80 -20 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {gnd.sym} -80 0 0 0 {name=l2 lab=0}
 C {lab_pin.sym} -80 20 0 0 {name=l3 sig_type=std_logic lab=vrefa}
+C {lab_pin.sym} -80 40 0 0 {name=l3i sig_type=std_logic lab=ipt}
 C {core_b.sym} 400 0 0 0 {name=x2}
 C {lab_pin.sym} 320 -20 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {gnd.sym} 320 0 0 0 {name=l5 lab=0}
 C {lab_pin.sym} 320 20 0 0 {name=l6 sig_type=std_logic lab=vrefb}
+C {lab_pin.sym} 320 40 0 0 {name=l6i sig_type=std_logic lab=ipt}
 C {vsource.sym} -300 -100 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} -300 -130 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {gnd.sym} -300 -70 0 0 {name=l8 lab=0}
+C {vsource.sym} -500 -100 0 0 {name=Vipt value=1}
+C {lab_pin.sym} -500 -130 0 0 {name=l9 sig_type=std_logic lab=ipt}
+C {gnd.sym} -500 -70 0 0 {name=l10 lab=0}
 C {code_shown.sym} -300 150 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1

@@ -151,3 +151,134 @@ def test_diode_vce_past_two_millivolts_fails(shift, key):
 def test_diode_check_needs_both_ends():
     with pytest.raises(AnalysisError, match="no row"):
         core_bench.diode_check(diode_values(), {("tt", -40): (0.7177, 0.6850)})
+
+
+# loop
+
+def loop_values(margins=(50.0, 80.0, 50.0, 80.0), gains=(900.0, 900.0), divider=1.2):
+    values = {}
+    for case, margin in zip(core_bench.LOOP_CASES, margins):
+        values[f"pm_{case}"] = margin
+        values[f"ugf_{case}"] = 1e4
+        values[f"loop_db_{case}"] = 57.0
+    values.update({"gain_x_a": gains[0], "gain_x_b": gains[1], "divider_a": divider, "divider_b": divider})
+    return values
+
+
+@pytest.mark.parametrize("margin, status", [(44.9, "miss"), (45.1, "met")])
+def test_phase_margin_either_side_of_45(margin, status):
+    assert core_bench.loop_row("tt", 27, loop_values((80.0, margin, 80.0, 80.0)))["status"] == status
+
+
+@pytest.mark.parametrize("margins, worst", [((50.0, 46.0, 80.0, 80.0), "a0"), ((46.0, 50.0, 80.0, 80.0), "a5")])
+def test_least_margin_in_either_order(margins, worst):
+    row = core_bench.loop_row("tt", 27, loop_values(margins))
+    assert (row["worst_case"], row["phase_margin"]) == (worst, 46.0)
+
+
+@pytest.mark.parametrize("gain, status", [(832.0, "miss"), (834.0, "met")])
+def test_gain_budget_only_at_fast_and_hot(gain, status):
+    # 832 x 1.2 = 998.4 and 834 x 1.2 = 1000.8
+    assert core_bench.loop_row("fast", 100, loop_values(gains=(gain, 2000.0)))["status"] == status
+    assert core_bench.loop_row("fast", 100, loop_values(gains=(2000.0, gain)))["status"] == status
+    assert core_bench.loop_row("tt", 100, loop_values(gains=(gain, gain)))["status"] == "met"
+
+
+# iptat
+
+def iptat_values(cold=1.0, hot=1.0, nominal=250e-9):
+    values = {}
+    for load in ("05", "15"):
+        values[f"iptat_{load}_27"] = nominal
+        values[f"iptat_{load}_m40"] = cold * nominal * 233.15 / 300.15
+        values[f"iptat_{load}_100"] = hot * nominal * 373.15 / 300.15
+    return values
+
+
+@pytest.mark.parametrize("factor, status", [(1.049, "met"), (1.051, "miss"), (0.951, "met"), (0.949, "miss")])
+def test_iptat_either_side_of_five_percent(factor, status):
+    rows = core_bench.iptat_rows("tt", iptat_values(hot=factor))
+    assert [row["status"] for row in rows] == [status, status]
+    rows = core_bench.iptat_rows("tt", iptat_values(cold=factor))
+    assert [row["status"] for row in rows] == [status, status]
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(1.02, 0.97, -3.0), (0.97, 1.02, -3.0), (1.04, 0.99, 4.0)])
+def test_iptat_larger_deviation_in_either_order(cold, hot, worst):
+    assert core_bench.iptat_rows("tt", iptat_values(cold, hot))[0]["deviation_pct"] == pytest.approx(worst)
+
+
+def test_iptat_of_zero_fails():
+    with pytest.raises(AnalysisError, match="IPTAT into 0.5 V"):
+        core_bench.iptat_rows("tt", iptat_values(nominal=0.0))
+
+
+def test_iptat_against_the_analysis(tmp_path):
+    path = tmp_path / "bias.csv"
+    path.write_text("# generated\ncorner,temp,bias_na,source_na\ntt,27,250,1500\n")
+    rows = core_bench.iptat_rows("tt", iptat_values(nominal=249e-9))
+    assert core_bench.bias_check(rows, str(path))[0][3] == pytest.approx(-0.004)
+    with pytest.raises(AnalysisError, match="from the analysis"):
+        core_bench.bias_check(core_bench.iptat_rows("tt", iptat_values(nominal=125e-9)), str(path))
+    with pytest.raises(AnalysisError, match="no bias current"):
+        core_bench.bias_check(rows, str(tmp_path / "none.csv"))
+
+
+# start-up and control run
+
+TABLE = {("tt", 27): (250.0, 1500.0)}
+
+
+def startup_values(**changes):
+    values = {"vref_op": 2.5, "bias_op_na": 250.0, "source_op_na": 1500.0, "vref_end": 2.5, "settle_us": 150.0,
+              "weaker_collector_ua": 0.75, "weaker_core_ua": 1.5, "vce_peak_v": 1.0, "bias_end_na": 250.0,
+              "source_end_na": 1500.0}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("key, good, bad", [
+    ("bias_end_na", 0.71 * 250, 0.69 * 250), ("bias_end_na", 1.29 * 250, 1.31 * 250),
+    ("source_end_na", 0.71 * 1500, 0.69 * 1500), ("source_end_na", 1.29 * 1500, 1.31 * 1500),
+    ("settle_us", 200.0, 200.1), ("weaker_collector_ua", 0.21, 0.19), ("weaker_core_ua", 0.21, 0.19),
+    ("vce_peak_v", 1.19, 1.21),
+])
+def test_startup_rows_either_side(key, good, bad):
+    assert core_bench.startup_row("tt", 27, startup_values(**{key: good}), TABLE)["status"] == "met"
+    assert core_bench.startup_row("tt", 27, startup_values(**{key: bad}), TABLE)["status"] == "miss"
+
+
+@pytest.mark.parametrize("changes", [{"bias_op_na": 0.69 * 250}, {"source_op_na": 1.31 * 1500},
+                                     {"vref_end": 2.5 * 1.0101}, {"vref_end": 2.5 * 0.9899}])
+def test_startup_void_cases(changes):
+    row = core_bench.startup_row("tt", 27, startup_values(**changes), TABLE)
+    assert row["status"] == "void"
+
+
+def test_startup_without_settling_is_a_miss():
+    values = startup_values()
+    del values["settle_us"]
+    assert core_bench.startup_row("tt", 27, values, TABLE)["reason"] == "settle_us over 200"
+
+
+def test_startup_needs_its_table_row():
+    with pytest.raises(AnalysisError, match="no row for slow at 27 C"):
+        core_bench.startup_row("slow", 27, startup_values(), TABLE)
+
+
+@pytest.mark.parametrize("bias, status", [(2.49, "met"), (2.51, "miss")])
+def test_control_run_either_side_of_one_percent(bias, status):
+    assert core_bench.control_row("tt", 27, {"bias_end_na": bias}, TABLE)["status"] == status
+
+
+def test_optional_value_may_be_missing():
+    assert parse_printed("t0_a = 1\n", ["t0_a"], "log", ("settle_us",)) == {"t0_a": 1.0}
+    with pytest.raises(AnalysisError, match="settle_us is nan"):
+        parse_printed("t0_a = 1\nsettle_us = nan\n", ["t0_a"], "log", ("settle_us",))
+
+
+def test_bias_table_garbled(tmp_path):
+    path = tmp_path / "bias.csv"
+    path.write_text("# generated\ncorner,temp,bias_na,source_na\ntt,warm,250,1500\n")
+    with pytest.raises(AnalysisError, match="is not corner,temp"):
+        core_bench.read_bias(str(path))

@@ -8,8 +8,10 @@ DESIGN = os.path.join(HERE, "..", "..", "analysis", "tables", "design.csv")
 NOTE = "written by blocks/bandgap/core.py from analysis/tables/design.csv"
 
 UNITS = 4
+SOURCE_DEGENERATION = 2.0e6
 EMITTER_RATIO = 5
-PORTS = ("VDD", "VSS", "VREF")
+PORTS = ("VDD", "VSS", "VREF", "IPTAT")
+LOOP_PORTS = ("X", "XG")
 
 # rppd unit of the arrays, and the kit's rppd value at 27 C scaled to it
 UNIT_W, UNIT_L = 0.5e-6, 86e-6
@@ -90,10 +92,14 @@ def resistor(schematic, name, resistance, first, last, unit):
                      "b": 0, "m": 1})
 
 
-def core(name, design):
+def core(name, design, loop=False, startup=True):
+    """loop=True leaves the common-source gate on a port of its own (XG) beside X, for the loop-gain bench;
+    startup=False leaves out both start-up legs, for the control run."""
     schematic = Schematic()
-    for index, port in enumerate(PORTS):
+    for index, port in enumerate(PORTS + (LOOP_PORTS if loop else ())):
         schematic.port(port, index)
+    gate = "XG" if loop else "x"
+    node_x = "X" if loop else "x"
     unit = design["rppd unit at 27 C"] * 1e3
     r1 = design["R1A+R1B"] * 1e3
     r3 = design[f"core {name} R3"] * 1e3
@@ -129,25 +135,33 @@ def core(name, design):
     # long-l sources at twice the stack current, common-gate devices in wells of their own
     fets(schematic, "pmos", "PS3_", 6, "c3", "g2", "VDD", "VDD", 2, 20)
     fets(schematic, "pmos", "PS4_", 6, "c4", "g2", "VDD", "VDD", 2, 20)
-    fets(schematic, "pmos", "PC3", 1, "x", "e4", "c3", "c3", 4, 2)
+    fets(schematic, "pmos", "PC3", 1, node_x, "e4", "c3", "c3", 4, 2)
     fets(schematic, "pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
 
     # cascoded nmos mirror, input on the 5-unit side, with balanced keepers against the latched state
-    fets(schematic, "nmos", "NC3", 1, "x", "vcn", "m3", "VSS", 2, 2)
+    fets(schematic, "nmos", "NC3", 1, node_x, "vcn", "m3", "VSS", 2, 2)
     fets(schematic, "nmos", "NC4", 1, "d4", "vcn", "m4", "VSS", 2, 2)
     fets(schematic, "nmos", "NM3_", 5, "m3", "d4", "VSS", "VSS", 2, 20)
     fets(schematic, "nmos", "NM4_", 5, "m4", "d4", "VSS", "VSS", 2, 20)
     fets(schematic, "pmos", "PV", 1, "vcn", "g2", "VDD", "VDD", 2, 20)
     fets(schematic, "nmos", "NV", 1, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
-    fets(schematic, "nmos", "NK3", 1, "x", "vcn", "VSS", "VSS", 0.3, 200)
+    fets(schematic, "nmos", "NK3", 1, node_x, "vcn", "VSS", "VSS", 0.3, 200)
     fets(schematic, "nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
 
-    # common-source device, pmos diode and output device
-    fets(schematic, "nmos", "NCS", 1, "pd", "x", "VSS", "VSS", 2, 4)
-    fets(schematic, "pmos", "PD", 1, "pd", "pd", "VDD", "VDD", 2, 2)
+    # common-source device, degenerated to bring the gain from X to VREF near 4, pmos diode and output device;
+    # with X the dominant pole this keeps 45 degrees into 5 pF (doc/bandgap_core.rst)
+    fets(schematic, "nmos", "NCS", 1, "pd", gate, "scs", "VSS", 2, 4)
+    resistor(schematic, "CS", SOURCE_DEGENERATION, "scs", "VSS", unit)
+    fets(schematic, "pmos", "PD_", 3, "pd", "pd", "VDD", "VDD", 2, 2)
     fets(schematic, "pmos", "PO_", 6, "VREF", "pd", "VDD", "VDD", 2, 2)
-    schematic.place("cap", "CX", {"c0": "x", "c1": "VSS"},
-                    {"model": "cap_cmim", "w": "20e-6", "l": "20e-6", "m": 1, "spiceprefix": "X"})
+    schematic.place("cap", "CX", {"c0": node_x, "c1": "VSS"},
+                    {"model": "cap_cmim", "w": "85e-6", "l": "85e-6", "m": 1, "spiceprefix": "X"})
+
+    # iptat, a copy of the bias cell's branch current
+    fets(schematic, "pmos", "PI", 1, "IPTAT", "g2", "VDD", "VDD", 2, 20)
+
+    if not startup:
+        return schematic.text()
 
     # start-up leg 1: pulls the bias cell's pmos diode while the mirror carries no current
     fets(schematic, "pmos", "PSU1", 1, "su1", "VREF", "VDD", "VDD", 0.3, 20)
@@ -160,21 +174,23 @@ def core(name, design):
     fets(schematic, "pmos", "PSU2", 1, "su2", "g2", "VDD", "VDD", 0.3, 20)
     fets(schematic, "nmos", "NSD2", 1, "su2", "v2bg", "s2", "VSS", 2, 1)
     fets(schematic, "nmos", "NSD2B", 1, "s2", "s2", "VSS", "VSS", 0.5, 10)
-    fets(schematic, "nmos", "NST2", 1, "pd", "su2", "s3", "VSS", 0.3, 20)
-    fets(schematic, "nmos", "NST2B", 1, "s3", "s3", "VSS", "VSS", 0.3, 40)
+    fets(schematic, "nmos", "NST2", 1, "pd", "su2", "s3", "VSS", 1, 10)
+    fets(schematic, "nmos", "NST2B", 1, "s3", "s3", "VSS", "VSS", 0.5, 20)
     return schematic.text()
 
 
-def symbol(name):
+def symbol(name, ports=PORTS):
+    bottom = max(50, 20 * len(ports) - 10)
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "K {type=subcircuit", f'note="{NOTE}"',
              'format="@name @pinlist @symname"', f'template="name=x1"}}',
-             "L 4 -60 -50 60 -50 {}", "L 4 60 -50 60 50 {}", "L 4 60 50 -60 50 {}", "L 4 -60 50 -60 -50 {}"]
-    for index, port in enumerate(PORTS):
+             f"L 4 -60 -50 60 -50 {{}}", f"L 4 60 -50 60 {bottom} {{}}", f"L 4 60 {bottom} -60 {bottom} {{}}",
+             f"L 4 -60 {bottom} -60 -50 {{}}"]
+    for index, port in enumerate(ports):
         y = -20 + 20 * index
         lines.append(f"L 4 -80 {y} -60 {y} {{}}")
         lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={port} dir=inout}}")
         lines.append(f"T {{{port}}} -55 {y - 6} 0 0 0.15 0.15 {{}}")
-    lines.append("T {@symname} -55 55 0 0 0.2 0.2 {}")
+    lines.append(f"T {{@symname}} -55 {bottom + 5} 0 0 0.2 0.2 {{}}")
     lines.append("T {@name} -55 -70 0 0 0.2 0.2 {}")
     return "\n".join(lines) + "\n"
 
@@ -187,6 +203,14 @@ def main():
             stream.write(core(name, design))
         with open(os.path.join(HERE, f"{cell}.sym"), "w") as stream:
             stream.write(symbol(cell))
+        with open(os.path.join(HERE, f"{cell}_nostart.sch"), "w") as stream:
+            stream.write(core(name, design, startup=False))
+        with open(os.path.join(HERE, f"{cell}_nostart.sym"), "w") as stream:
+            stream.write(symbol(f"{cell}_nostart"))
+        with open(os.path.join(HERE, f"{cell}_loop.sch"), "w") as stream:
+            stream.write(core(name, design, loop=True))
+        with open(os.path.join(HERE, f"{cell}_loop.sym"), "w") as stream:
+            stream.write(symbol(f"{cell}_loop", PORTS + LOOP_PORTS))
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 200 0 0 {name=p3 lab=VREF}
+C {iopin.sym} -400 300 0 0 {name=p4 lab=IPTAT}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QN3_1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=c3}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=v2bg}
@@ -548,93 +549,111 @@ C {lab_pin.sym} 1820 1000 0 0 {name=l428 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MNCS w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 0 {name=l429 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l430 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2020 1030 0 0 {name=l431 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1030 0 0 {name=l431 sig_type=std_logic lab=scs}
 C {lab_pin.sym} 2020 1000 0 0 {name=l432 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1000 0 0 {name=MPD w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1030 0 0 {name=l433 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2180 1000 0 0 {name=l434 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2220 970 0 0 {name=l435 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 1000 0 0 {name=l436 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1000 0 0 {name=MPO_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1030 0 0 {name=l437 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2380 1000 0 0 {name=l438 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2420 970 0 0 {name=l439 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 1000 0 0 {name=l440 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1000 0 0 {name=MPO_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1030 0 0 {name=l441 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2580 1000 0 0 {name=l442 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2620 970 0 0 {name=l443 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 1000 0 0 {name=l444 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1000 0 0 {name=MPO_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1030 0 0 {name=l445 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2780 1000 0 0 {name=l446 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2820 970 0 0 {name=l447 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 1000 0 0 {name=l448 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1000 0 0 {name=MPO_4 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1030 0 0 {name=l449 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2980 1000 0 0 {name=l450 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 3020 970 0 0 {name=l451 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 1000 0 0 {name=l452 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MPO_5 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1030 0 0 {name=l453 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 3180 1000 0 0 {name=l454 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 3220 970 0 0 {name=l455 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3220 1000 0 0 {name=l456 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 1000 0 0 {name=MPO_6 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 1030 0 0 {name=l457 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 3380 1000 0 0 {name=l458 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 3420 970 0 0 {name=l459 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3420 1000 0 0 {name=l460 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 3600 1000 0 0 {name=CX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 970 0 0 {name=l461 sig_type=std_logic lab=x}
-C {lab_pin.sym} 3600 1030 0 0 {name=l462 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1000 0 0 {name=MPSU1 w=0.3u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 1030 0 0 {name=l463 sig_type=std_logic lab=su1}
-C {lab_pin.sym} 3780 1000 0 0 {name=l464 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/rppd.sym} 2200 1000 0 0 {name=RCS w=5e-07 l=0.00393803 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 970 0 0 {name=l433 sig_type=std_logic lab=scs}
+C {lab_pin.sym} 2200 1030 0 0 {name=l434 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1000 0 0 {name=MPD_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1030 0 0 {name=l435 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2380 1000 0 0 {name=l436 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2420 970 0 0 {name=l437 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1000 0 0 {name=l438 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1000 0 0 {name=MPD_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1030 0 0 {name=l439 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2580 1000 0 0 {name=l440 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2620 970 0 0 {name=l441 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 1000 0 0 {name=l442 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1000 0 0 {name=MPD_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1030 0 0 {name=l443 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2780 1000 0 0 {name=l444 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2820 970 0 0 {name=l445 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 1000 0 0 {name=l446 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1000 0 0 {name=MPO_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1030 0 0 {name=l447 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2980 1000 0 0 {name=l448 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3020 970 0 0 {name=l449 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 1000 0 0 {name=l450 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MPO_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1030 0 0 {name=l451 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3180 1000 0 0 {name=l452 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3220 970 0 0 {name=l453 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 1000 0 0 {name=l454 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 1000 0 0 {name=MPO_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 1030 0 0 {name=l455 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3380 1000 0 0 {name=l456 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3420 970 0 0 {name=l457 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 1000 0 0 {name=l458 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1000 0 0 {name=MPO_4 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1030 0 0 {name=l459 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3580 1000 0 0 {name=l460 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3620 970 0 0 {name=l461 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 1000 0 0 {name=l462 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1000 0 0 {name=MPO_5 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 1030 0 0 {name=l463 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3780 1000 0 0 {name=l464 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3820 970 0 0 {name=l465 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3820 1000 0 0 {name=l466 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPK w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=l467 sig_type=std_logic lab=k}
-C {lab_pin.sym} -20 1200 0 0 {name=l468 sig_type=std_logic lab=g2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPO_6 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l467 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} -20 1200 0 0 {name=l468 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 1170 0 0 {name=l469 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1200 0 0 {name=l470 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MNKD w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 0 {name=l471 sig_type=std_logic lab=k}
-C {lab_pin.sym} 180 1200 0 0 {name=l472 sig_type=std_logic lab=k}
-C {lab_pin.sym} 220 1230 0 0 {name=l473 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 1200 0 0 {name=l474 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=MNSD1 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l475 sig_type=std_logic lab=su1}
-C {lab_pin.sym} 380 1200 0 0 {name=l476 sig_type=std_logic lab=k}
-C {lab_pin.sym} 420 1230 0 0 {name=l477 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1200 0 0 {name=l478 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MNST1 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l479 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 580 1200 0 0 {name=l480 sig_type=std_logic lab=su1}
-C {lab_pin.sym} 620 1230 0 0 {name=l481 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1200 0 0 {name=l482 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MPSU2 w=0.3u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=l483 sig_type=std_logic lab=su2}
-C {lab_pin.sym} 780 1200 0 0 {name=l484 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 820 1170 0 0 {name=l485 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1200 0 0 {name=l486 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MNSD2 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1170 0 0 {name=l487 sig_type=std_logic lab=su2}
-C {lab_pin.sym} 980 1200 0 0 {name=l488 sig_type=std_logic lab=v2bg}
-C {lab_pin.sym} 1020 1230 0 0 {name=l489 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1020 1200 0 0 {name=l490 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MNSD2B w=0.5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l491 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1180 1200 0 0 {name=l492 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1220 1230 0 0 {name=l493 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1200 0 0 {name=l494 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MNST2 w=0.3u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l495 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1380 1200 0 0 {name=l496 sig_type=std_logic lab=su2}
-C {lab_pin.sym} 1420 1230 0 0 {name=l497 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1420 1200 0 0 {name=l498 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MNST2B w=0.3u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l499 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1580 1200 0 0 {name=l500 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1620 1230 0 0 {name=l501 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1200 0 0 {name=l502 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CX model=cap_cmim w=85e-6 l=85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l471 sig_type=std_logic lab=x}
+C {lab_pin.sym} 200 1230 0 0 {name=l472 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MPI w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 0 {name=l473 sig_type=std_logic lab=IPTAT}
+C {lab_pin.sym} 380 1200 0 0 {name=l474 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 420 1170 0 0 {name=l475 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1200 0 0 {name=l476 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MPSU1 w=0.3u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 0 {name=l477 sig_type=std_logic lab=su1}
+C {lab_pin.sym} 580 1200 0 0 {name=l478 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 620 1170 0 0 {name=l479 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1200 0 0 {name=l480 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MPK w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 0 {name=l481 sig_type=std_logic lab=k}
+C {lab_pin.sym} 780 1200 0 0 {name=l482 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 820 1170 0 0 {name=l483 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1200 0 0 {name=l484 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MNKD w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l485 sig_type=std_logic lab=k}
+C {lab_pin.sym} 980 1200 0 0 {name=l486 sig_type=std_logic lab=k}
+C {lab_pin.sym} 1020 1230 0 0 {name=l487 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1200 0 0 {name=l488 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MNSD1 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l489 sig_type=std_logic lab=su1}
+C {lab_pin.sym} 1180 1200 0 0 {name=l490 sig_type=std_logic lab=k}
+C {lab_pin.sym} 1220 1230 0 0 {name=l491 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1200 0 0 {name=l492 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MNST1 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 0 {name=l493 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1380 1200 0 0 {name=l494 sig_type=std_logic lab=su1}
+C {lab_pin.sym} 1420 1230 0 0 {name=l495 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1200 0 0 {name=l496 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1200 0 0 {name=MPSU2 w=0.3u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1230 0 0 {name=l497 sig_type=std_logic lab=su2}
+C {lab_pin.sym} 1580 1200 0 0 {name=l498 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1620 1170 0 0 {name=l499 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1200 0 0 {name=l500 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MNSD2 w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l501 sig_type=std_logic lab=su2}
+C {lab_pin.sym} 1780 1200 0 0 {name=l502 sig_type=std_logic lab=v2bg}
+C {lab_pin.sym} 1820 1230 0 0 {name=l503 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1820 1200 0 0 {name=l504 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MNSD2B w=0.5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 0 {name=l505 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1980 1200 0 0 {name=l506 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 2020 1230 0 0 {name=l507 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1200 0 0 {name=l508 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=MNST2 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1170 0 0 {name=l509 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2180 1200 0 0 {name=l510 sig_type=std_logic lab=su2}
+C {lab_pin.sym} 2220 1230 0 0 {name=l511 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2220 1200 0 0 {name=l512 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=MNST2B w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 0 {name=l513 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2380 1200 0 0 {name=l514 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 2420 1230 0 0 {name=l515 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 1200 0 0 {name=l516 sig_type=std_logic lab=VSS}
