@@ -26,12 +26,14 @@ Circuit of one core
    NMOS mirror                MNM3, MNM4, five 2/20 µm units each, cascodes MNC3,    200 µm² each
                               MNC4 (2/2 µm) on VCN from MNV (0.5/20 µm)
    keepers                    MNK3 on X, MNK4 on the mirror input, gates on VCN      0.3/200 µm, about 14 nA
-   output                     MNCS (2/4 µm) on X, PMOS diode MPD (2/2 µm), output    MIM 20 × 20 µm on X
-                              MPO (six 2/2 µm units), CX on X
+   output                     MNCS (2/4 µm) on X with 2 MΩ of rppd in its source,    CX: MIM 85 × 85 µm on X
+                              PMOS diode MPD (three 2/2 µm units), output MPO (six
+                              2/2 µm units)
+   IPTAT                      MPI (2/20 µm), a copy of the bias cell's branch        one unit, like MPB1
    start-up leg 1             MNST1 (0.3/50 µm) pulls the bias cell's PMOS diode     pull-up MPSU1 gate on VREF
                               while the PMOS copy MPK carries no current
-   start-up leg 2             MNST2 (0.3/20 µm, on a diode) pulls MPD while the      pull-up MPSU2 from the bias
-                              tap is under the threshold of MNSD2 on a diode
+   start-up leg 2             MNST2 (1/10 µm, on a 0.5/20 µm diode) pulls MPD while  pull-up MPSU2 from the bias
+                              the tap is under the threshold of MNSD2 on a diode
    =========================  =====================================================  ==========================
 
 Three parts were added while the schematic was brought up, each for a case found in a run.
@@ -40,7 +42,9 @@ Three parts were added while the schematic was brought up, each for a case found
 - The leakage units give QN3's collector the same junction area as QN4's 20 units. Without them the collector currents differed by 0.019 % at −40 °C and 0.054 % at 100 °C, which moved core B's zero-TC point by about 10 °C.
 - Both common-gate devices have their gate on QN4's emitter. With each on its own top emitter the two collectors, and so the two source drains, were 43 mV apart, and the sources' output resistance left a 0.012 % current error.
 
-The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim, IPTAT and the shared divider of the two-core reference are not drawn yet.
+The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim and the shared divider of the two-core reference are not drawn yet.
+
+The loop is compensated at X, which is the dominant pole. With X on a plain common-source device the gain from X to VREF is about 60 (hand), and a trial run of the loop at tt put the unity-gain frequency at 280 kHz with 1° of phase margin into 5 pF, because VREF's own pole (2.5 MΩ of divider with 5 pF) lies near 13 kHz. No capacitor at X of a buildable size brings a gain of 60 below that pole. The 2 MΩ in MNCS's source and the 1 : 2 ratio of MPD to MPO bring the gain from X to VREF to about 2 (hand), and CX (85 × 85 µm of MIM, about 11 pF) then puts the crossing near 12 kHz with 47° or more. The source resistor also raises X to about 1.9 V, which keeps the mirror's output cascode well in saturation. This choice costs a slow start-up, because X has to charge across CX.
 
 Hand analysis
 -------------
@@ -109,33 +113,104 @@ Benches on the schematic
 
 core_tc runs core A alone and core B alone from −40 to 100 °C in 1 °C steps at tt and finds each zero-TC point where dVREF/dT crosses zero. The check asks for the zero-TC point within 5 °C of the analysis and V2BG at 27 °C within 1 %. This is the analysis's one comparison with a second simulation.
 
-.. table:: core_tc at tt (make core at commit 3e54a9c)
+.. table:: core_tc at tt (make core at commit 19a8091)
 
    ========================  ==========  ==========  ==========  ======
    Quantity                  Schematic   Analysis    Difference  Limit
    ========================  ==========  ==========  ==========  ======
-   core A zero-TC point      −5.10 °C    −5 °C       −0.10 °C    5 °C
-   core B zero-TC point      68.15 °C    65 °C       +3.15 °C    5 °C
-   core A V2BG at 27 °C      2.07374 V   2.07397 V   −0.011 %    1 %
-   core B V2BG at 27 °C      2.09084 V   2.09107 V   −0.011 %    1 %
+   core A zero-TC point      −5.52 °C    −5 °C       −0.52 °C    5 °C
+   core B zero-TC point      65.90 °C    65 °C       +0.90 °C    5 °C
+   core A V2BG at 27 °C      2.07353 V   2.07397 V   −0.021 %    1 %
+   core B V2BG at 27 °C      2.09063 V   2.09107 V   −0.021 %    1 %
    ========================  ==========  ==========  ==========  ======
 
-VREF at 27 °C was 2.4992 V for core A and 2.4990 V for core B, with no trim. Before the leakage units and the shared common-gate node, the same bench put core B's zero-TC point at 74.8 °C and then at 71.9 °C. What remains at the hot end is a collector-current error that still grows from 0.002 % at −40 °C to 0.012 % at 100 °C, which the analysis does not model.
+Before the leakage units and the shared common-gate node, the same bench put core B's zero-TC point at 74.8 °C and then at 71.9 °C, and with them at 68.2 °C (commit 3e54a9c, before the compensation of this page). What remains at the hot end is a collector-current error that still grows from 0.002 % at −40 °C to 0.012 % at 100 °C, which the analysis does not model.
 
 core_vce sweeps both cores from −40 to 100 °C in 5 °C steps at 3.0 and 3.6 V, and measures the VCE of every npn13G2 of the stacks and of the bias cell from its terminal voltages.
 
-.. table:: core_vce, largest and least VCE of any npn13G2 (make core at commit 3e54a9c)
+.. table:: core_vce, largest and least VCE of any npn13G2 (make core at commit 19a8091)
 
    ===============================  ==========  ==========  ===============================
    Corner                           Largest V   Least V     Row 1.2 V, design target 0.95 V
    ===============================  ==========  ==========  ===============================
-   tt                               0.859       0.457       met
-   slow                             0.906       0.464       met
-   fast                             0.813       0.453       met
-   slow_transistors_fast_passives   0.921       0.471       met
-   fast_transistors_slow_passives   0.798       0.447       met
+   tt                               0.860       0.457       met
+   slow                             0.907       0.464       met
+   fast                             0.814       0.453       met
+   slow_transistors_fast_passives   0.922       0.471       met
+   fast_transistors_slow_passives   0.799       0.447       met
    ===============================  ==========  ==========  ===============================
 
 The least VCE is that of a bottom diode, which is its VBE. At tt the bench's bottom diodes are compared with the swept VBE at −40 and 100 °C and agree within 0.07 mV, against a 2 mV bound of the check (``tests/test_core_bench.py`` holds the cases either side of each bound).
 
-Not done in this step: start-up, the loop and its compensation, IPTAT, trim, mismatch, the two-core reference and any layout. The DC sweeps above start from the first temperature and follow the solution, because isolated operating points at 100 °C in the slow corner did not converge in trial runs.
+The DC sweeps above start from the first temperature and follow the solution. Every bench run also carries ``.option rshunt=1e13``, because isolated operating points at ss and 100 °C did not converge without it in trial runs. The shunt draws 0.25 pA at 2.5 V.
+
+Loop
+----
+
+core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1 GH from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
+
+.. table:: core_loop, least phase margin of both cores and both loads (make core at commit 19a8091)
+
+   ===============================  =======  ========  ==========  ==============  ============================
+   Corner                           −40 °C   27 °C     100 °C      Crossing        Gain V2BG to X × VREF/V2BG
+   ===============================  =======  ========  ==========  ==============  ============================
+   tt                               47.4°    47.6°     47.9°       11.6–12.2 kHz   534 to 547
+   slow                             48.0°    48.3°     48.7°       10.5–11.0 kHz   485 to 496
+   fast                             47.1°    47.3°     47.5°       13.0–13.6 kHz   594 to 608
+   slow_transistors_fast_passives   48.1°    48.5°     48.9°       12.7–13.3 kHz   591 to 605
+   fast_transistors_slow_passives   47.6°    47.7°     48.0°       10.6–11.1 kHz   486 to 498
+   ===============================  =======  ========  ==========  ==============  ============================
+
+The least margin is always the case with 5 pF. Without load the margin is near 88°. The DC loop gain is 56 to 58 dB. The gain from V2BG to X times VREF/V2BG is 594 at ff and 100 °C, against the 1000 of the budget, so that item is a miss of signoff/pending (own:bandgap:loop_analysis). X's impedance is the limit, about 0.6 GΩ by the plan's core transconductance of 0.82 µS (hand).
+
+IPTAT
+-----
+
+core_iptat runs core A with IPTAT into 0.5 V and into 1.5 V from −40 to 100 °C at every corner. The check asks that IPTAT at −40 and at 100 °C lie within 5 % of the line through 0 K and its own 27 °C value. At tt and 27 °C the bench is compared with the analysis's bias-cell current (250 nA), within the same 5 %.
+
+.. table:: core_iptat into 0.5 V, nA (make core at commit 19a8091)
+
+   ===============================  =======  =======  =======  ===================
+   Corner                           −40 °C   27 °C    100 °C   Worst off the line
+   ===============================  =======  =======  =======  ===================
+   tt                               193.8    249.5    309.2    −0.34 %
+   slow                             175.8    226.1    279.8    −0.45 %
+   fast                             215.7    277.9    344.5    −0.28 %
+   slow_transistors_fast_passives   214.8    276.3    341.9    −0.45 %
+   fast_transistors_slow_passives   176.3    227.2    281.7    −0.27 %
+   ===============================  =======  =======  =======  ===================
+
+Into 1.5 V the currents are 0.1 % lower and the deviations the same within 0.01 %. At tt and 27 °C the bench gives 249.5 nA (0.5 V) and 249.4 nA (1.5 V) against 250.0 nA from the analysis. The fault that replaces the bias cell with a constant current is not written yet (own:fault:bandgap_constant_bias).
+
+Start-up
+--------
+
+core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control block it takes the operating point at the corner's supply, then a transient of 200 µs from zero with the supply ramped from 0 V in 10 µs. It prints the settling time to within 1 % of the operating point, weaker_collector_ua (the smaller of QN3's and QN4's collector currents, each summed over all of the device's instances), weaker_core_ua (the R3 current), vce_peak_v (every npn13G2 of the core, leakage units and bias cell included) and the bias-cell and source currents at the operating point and at the end. The check voids a run whose operating point fails the source-current check or whose VREF does not end within 1 % of the operating point, and otherwise asks for settling within 200 µs, both currents at least 0.2 µA, a VCE peak of 1.2 V at most and both currents within 0.7 to 1.3 times the table of the hand analysis at the end.
+
+.. table:: core_startup (make core at commit 19a8091)
+
+   ===============================  ======  ===========  ==============  ==========  ======
+   Corner                           Temp    Settle µs    Collector µA    VCE peak V  Status
+   ===============================  ======  ===========  ==============  ==========  ======
+   tt                               −40 °C  186.0        0.567           1.419       miss
+   tt                               27 °C   148.6        0.750           1.354       miss
+   tt                               100 °C  150.7        0.929           1.204       miss
+   slow                             −40 °C  196.9        0.533           1.426       miss
+   slow                             27 °C   165.4        0.668           1.367       miss
+   slow                             100 °C  144.9        0.843           1.251       miss
+   fast                             −40 °C  164.7        0.640           1.407       miss
+   fast                             27 °C   132.4        0.833           1.330       miss
+   fast                             100 °C  136.1        1.031           1.153       met
+   slow_transistors_fast_passives   −40 °C  164.4        0.639           1.431       miss
+   slow_transistors_fast_passives   27 °C   139.0        0.832           1.375       miss
+   slow_transistors_fast_passives   100 °C  122.1        1.029           1.259       miss
+   fast_transistors_slow_passives   −40 °C  not settled  0.317           1.372       void
+   fast_transistors_slow_passives   27 °C   172.0        0.663           1.295       miss
+   fast_transistors_slow_passives   100 °C  168.4        0.847           1.120       met
+   ===============================  ======  ===========  ==============  ==========  ======
+
+The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. Two figures miss (own:bandgap:core_startup). The VCE of QN3 and of the leakage units peaks near the end of the supply ramp, up to 1.43 V, when the sources already run and V2BG is still low: the whole source current then flows through the common-gate device, whose VSG is near 1.2 V at −40 °C, and QN4's emitter stands about 0.3 V above QN3's. Widening the common-gate devices to 16/2 µm raised the peak to 1.52 V and was not kept. Settling takes 122 to 197 µs, most of it the charging of CX to X's operating point, and at fast_transistors_slow_passives and −40 °C VREF is still 10 % low at 200 µs (2.233 V against 2.483 V), so that run is void.
+
+core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.34 pA at fast and 100 °C, the largest), against the 1 % of the check, so the start-up is what starts the cell.
+
+Not done in this step: the start-up runs with mismatch samples and with a 1 ms ramp (own:bandgap:startup_mismatch_ramp), the constant-current fault, trim, the two-core reference and any layout.

@@ -39,3 +39,5 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 **Latched state.** With both top collectors taking all the source current, no current reaches the NMOS mirror and X has no pull-down, so the core can latch with VREF at the supply (S1.1). Two equal keepers, on X and on the mirror input, pull both down by about 14 nA. They cancel in normal operation.
 
 **Matched collectors.** QN3's collector carries 16 off npn13G2 units (collector on the collector, base and emitter on V2BG), so that both top collectors leak through the junction area of 20 units (S1.2), and both common-gate devices have their gates on QN4's emitter, so that both collectors and both source drains sit at one voltage (S1.3). Each imbalance alone moved core B's zero-TC point by 3 to 7 °C.
+
+**Compensation.** X is the dominant pole. The common-source device carries 2 MΩ of rppd in its source and the PMOS diode is half the output device, so the gain from X to VREF is about 2, and 85 × 85 µm of MIM at X puts the crossing near 12 kHz with 47° or more into 5 pF at every corner (doc/bandgap_core.rst). A plain common-source device gives about 60, which no buildable capacitor at X can compensate below VREF's own pole of about 13 kHz with 5 pF.
