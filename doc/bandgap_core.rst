@@ -209,7 +209,7 @@ core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control bl
    fast_transistors_slow_passives   100 °C  168.4        0.847           1.120       met
    ===============================  ======  ===========  ==============  ==========  ======
 
-The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. Two figures miss (own:bandgap:core_startup). The VCE of QN3 and of the leakage units peaks near the end of the supply ramp, up to 1.43 V, when the sources already run and V2BG is still low: the whole source current then flows through the common-gate device, whose VSG is near 1.2 V at −40 °C, and QN4's emitter stands about 0.3 V above QN3's. Widening the common-gate devices to 16/2 µm raised the peak to 1.52 V and was not kept. Settling takes 122 to 197 µs, most of it the charging of CX to X's operating point, and at fast_transistors_slow_passives and −40 °C VREF is still 10 % low at 200 µs (2.233 V against 2.483 V), so that run is void.
+The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. Two figures miss (own:bandgap:core_startup). The VCE of QN3 and of the leakage units peaks near the end of the supply ramp, up to 1.43 V, when the sources already run and V2BG is still low: the whole source current then flows through the common-gate device, whose VSG is near 1.2 V at −40 °C, and QN4's emitter stands about 0.3 V above QN3's. Widening the common-gate devices to 16/2 µm raised the peak to 1.52 V and was not kept. Leg 2 leaks 159 pA into the PMOS diode at ff and 100 °C in a trial operating point, over the plan's 50 pA, and the longer diode that brought it to 56 pA left the core stuck at VREF = 1.3 V at slow and −40 °C (own:bandgap:startup_leakage). Settling takes 122 to 197 µs, most of it the charging of CX to X's operating point, and at fast_transistors_slow_passives and −40 °C VREF is still 10 % low at 200 µs (2.233 V against 2.483 V), so that run is void.
 
 core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.34 pA at fast and 100 °C, the largest), against the 1 % of the check, so the start-up is what starts the cell.
 

@@ -355,7 +355,7 @@ The fourth reviewer also found the following to hold (runs on the review's own s
 Findings of the first schematic
 -------------------------------
 
-Bringing up one core on the schematic (doc/bandgap_core.rst) found three cases that the plan and the reviews did not name. Each was found in a run of the project's own benches and is fixed in the core schematic and in blocks/bandgap/README.md.
+Bringing up one core on the schematic (doc/bandgap_core.rst) found six cases that the plan and the reviews did not name, each in a run of the project's own benches. S1.1 to S1.4 are fixed in the core schematic and in blocks/bandgap/README.md. S1.5 is fixed with a leakage that stays a miss, and S1.6 is open.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +385,21 @@ Bringing up one core on the schematic (doc/bandgap_core.rst) found three cases t
      - medium
      - Both common-gate gates on QN4's emitter, so both collectors sit at one voltage (core B's zero-TC point 68.2 °C, within the 5 °C of the check)
      - core_tc (make core)
+   * - S1.4
+     - A plain common-source device at X leaves the loop without phase margin into 5 pF
+     - With the gain from X to VREF at about 60 (hand), a trial loop run at tt put the crossing at 280 kHz with 1° of margin into 5 pF and 17° with no load, because VREF's pole with 5 pF lies near 13 kHz
+     - high
+     - 2 MΩ of rppd in the common-source device's source, the PMOS diode made half the output device, and 85 × 85 µm of MIM at X: 47.1° at worst over every corner, temperature and load
+     - core_loop (make core)
+   * - S1.5
+     - With the PMOS diode three times larger, leg 2 no longer lifts VREF past its stop point
+     - At slow and −40 °C the core stayed at VREF = 1.0 V with the top collectors at picoamperes (core_startup trial run), because leg 2 could not sink the diode's current
+     - high
+     - Leg 2's pull-down widened to 1/10 µm on a 0.5/20 µm diode. Its leakage into the PMOS diode is then 159 pA at ff and 100 °C (trial op), over the plan's 50 pA. A longer diode (0.3/60 µm) gave 56 pA but no start-up at slow and −40 °C, so the leakage stays a miss (own:bandgap:startup_leakage)
+     - core_startup (make core)
+   * - S1.6
+     - QN3's VCE peaks above 1.2 V at the end of the supply ramp
+     - When the sources run and V2BG is still low, the whole source current flows through the common-gate device (VSG near 1.2 V at −40 °C) and QN4's emitter stands 0.3 V above QN3's: 1.43 V at slow and −40 °C (core_startup). Wider common-gate devices gave 1.52 V
+     - high
+     - none yet, listed as a miss (own:bandgap:core_startup)
+     - core_startup (make core)
