@@ -10,10 +10,10 @@ export PDK = ihp-sg13g2
 BUILD = build
 VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = npn_dvbe rppd_ratio mirror core_tc core_vce core_loop core_iptat core_startup core_control
+BENCHES = npn_dvbe rppd_ratio mirror core_tc core_vce core_loop core_iptat core_startup core_control core_mc
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all setup layouts cores benches centroid fingers structure kitrules analysis core test signoff clean
+.PHONY: all setup layouts cores benches mc centroid fingers structure kitrules analysis core test signoff clean
 
 all: layouts cores benches
 
@@ -42,7 +42,7 @@ analysis: $(PYTHON)
 	$(PYTHON) blocks/bandgap/core.py
 
 # single-core benches on the schematic, tables into the build folder
-CORE_BENCHES = tc vce loop iptat startup control
+CORE_BENCHES = tc vce loop iptat startup control mc
 
 core: $(PYTHON) $(CORE_BENCHES:%=$(BUILD)/bench/core_%.spice)
 	for kind in $(CORE_BENCHES); do \
@@ -55,6 +55,14 @@ $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc blocks/band
 	@mkdir -p $(BUILD)/bench $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/bench -N $*.spice $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
+
+# start-up of core A at 3.0 V over 40 mismatch samples, with the 10 us and the 1 ms ramp, at three temperatures;
+# make core runs the first 4 and the first 1 of them at 27 C
+MC_JOBS = 2
+
+mc: $(PYTHON) $(BUILD)/bench/core_mc.spice
+	$(PYTHON) -m analysis.core_bench mc --deck $(BUILD)/bench/core_mc.spice --run $(BUILD)/mc --out $(BUILD)/mc_tables \
+	  --fast 40 --slow 40 --temps -40 27 100 --jobs $(MC_JOBS)
 
 centroid: layouts
 	$(PYTHON) -m antrim.centroid signoff/primitives.toml --build $(BUILD)

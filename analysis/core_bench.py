@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from .hand import corners, write_csv
 from .ngspice import AnalysisError, models, spiceinit
@@ -18,7 +19,7 @@ VCE_LIMIT = 1.2
 VCE_TARGET = 0.95
 PENDING = {"tc": "own:bandgap:core_tc", "vce": "own:bandgap:core_vce", "loop": "own:bandgap:loop_analysis",
            "iptat": "own:bandgap:iptat_bench", "startup": "own:bandgap:core_startup",
-           "control": "own:bandgap:startup_control_run"}
+           "control": "own:bandgap:startup_control_run", "mc": "own:bandgap:startup_mismatch"}
 PHASE_LIMIT = 45.0
 GAIN_LIMIT = 1000.0
 IPTAT_LIMIT = 0.05
@@ -27,8 +28,10 @@ LOOP_CASES = ("a5", "a0", "b5", "b0")
 KELVIN = 273.15
 
 
-def corner_deck(body, corner, temp=None):
+def corner_deck(body, corner, temp=None, extra=()):
+    """The bench under one corner's model sections; a corner with mismatch takes the kit's mismatch sections."""
     root = models()
+    tail = "_mismatch" if corner.get("mismatch") else ""
     lines = body.splitlines()
     if not lines:
         raise AnalysisError("empty bench deck")
@@ -37,11 +40,12 @@ def corner_deck(body, corner, temp=None):
     if temp is not None:
         head.append(f".temp {temp}")
     return "\n".join(head + [
-        f".lib {root}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {root}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {root}/cornerRES.lib res_{corner['res']}",
-        f".lib {root}/cornerCAP.lib cap_typ",
+        f".lib {root}/cornerMOShv.lib mos_{corner['process']}{tail}",
+        f".lib {root}/cornerHBT.lib hbt_{corner['hbt']}{tail}",
+        f".lib {root}/cornerRES.lib res_{corner['res']}{tail}",
+        f".lib {root}/cornerCAP.lib cap_typ{tail}",
         f".param vdd={corner['vdd']}",
+    ] + list(extra) + [
         # operating points at ss and 100 C converge only with a shunt on every node; 1e13 ohm draws 0.25 pA
         ".option rshunt=1e13",
     ] + lines[1:]) + "\n"
@@ -247,8 +251,10 @@ COLLECTOR_LIMIT = 0.2
 CORE_LIMIT = 0.2
 FINAL_BAND = 0.01
 CONTROL_LIMIT = 0.01
+LEAK_LIMIT = 50.0
+LEAK_NODES = ("x", "pd", "g2")
 STARTUP_NAMES = ("vref_op", "bias_op_na", "source_op_na", "vref_end", "weaker_collector_ua", "weaker_core_ua",
-                 "vce_peak_v", "bias_end_na", "source_end_na")
+                 "vce_peak_v", "bias_end_na", "source_end_na") + tuple(f"leak_{node}_pa" for node in LEAK_NODES)
 
 
 def read_bias(path):
@@ -282,6 +288,8 @@ def startup_row(corner, temp, values, table):
            "vce_peak_v": values["vce_peak_v"], "bias_op": values["bias_op_na"] / bias,
            "source_op": values["source_op_na"] / source, "bias_end": values["bias_end_na"] / bias,
            "source_end": values["source_end_na"] / source}
+    node = max(LEAK_NODES, key=lambda name: values[f"leak_{name}_pa"])
+    row["leak_pa"], row["leak_node"] = values[f"leak_{node}_pa"], node
     reasons = []
     if not (in_band(row["bias_op"]) and in_band(row["source_op"])):
         reasons.append("void: source-current check failed at the operating point")
@@ -298,6 +306,8 @@ def startup_row(corner, temp, values, table):
             reasons.append("weaker_core_ua under 0.2")
         if row["vce_peak_v"] > VCE_LIMIT:
             reasons.append("vce_peak_v over 1.2")
+        if row["leak_pa"] > LEAK_LIMIT:
+            reasons.append(f"start-up leakage into {node} over 50 pA")
     row["status"] = "met" if not reasons else ("void" if reasons[0].startswith("void") else "miss")
     row["reason"] = "; ".join(reasons) or "-"
     return row
@@ -312,6 +322,88 @@ def control_row(corner, temp, values, table):
     share = values["bias_end_na"] / bias
     return {"corner": corner, "temp": temp, "bias_end_na": values["bias_end_na"], "share_of_table": share,
             "status": "met" if share < CONTROL_LIMIT else "miss"}
+
+
+MC_VDD = 3.0
+MC_FIGURES = ("vref_op", "vref_end", "weaker_collector_ua", "bias_op", "bias_end", "source_end", "vce_peak_v")
+MC_CORNER = "tt"
+# supply ramp, run length and time step of each series
+RAMPS = {"fast": ("10u", "200u", "0.1u"), "slow": ("1m", "1.2m", "1u")}
+
+
+def mc_deck(body, corner, ramp, temp, seed):
+    """One mismatch sample: the seed picks the die, so a seed is the same die at every ramp and temperature."""
+    tramp, tstop, tstep = RAMPS[ramp]
+    sample = dict(corner, vdd=MC_VDD, mismatch=True)
+    return corner_deck(body, sample, temp, (f".param tramp={tramp} tstop={tstop} tstep={tstep}",
+                                            f".option seed={seed}"))
+
+
+def mc_runs(fast, slow, temps):
+    """(ramp, temp, seed) of every run; seeds count from 1 in each series, so a short run is a prefix of a long one."""
+    if fast < 0 or slow < 0 or fast + slow == 0:
+        raise AnalysisError(f"no mismatch runs asked for ({fast} fast, {slow} slow)")
+    if not temps:
+        raise AnalysisError("no temperature asked for")
+    return [(ramp, temp, seed) for ramp, count in (("fast", fast), ("slow", slow)) for temp in temps
+            for seed in range(1, count + 1)]
+
+
+def mc_row(ramp, temp, seed, values, table):
+    """A mismatch or slow-ramp run: sources and bias cell at the end, VREF against its own operating point,
+    and every top-pair collector alive. A run that printed nothing usable comes as a message and fails."""
+    try:
+        bias, source = table[MC_CORNER, temp]
+    except KeyError:
+        raise AnalysisError(f"bias table has no row for {MC_CORNER} at {temp} C") from None
+    if isinstance(values, str):
+        row = {"ramp": ramp, "temp": temp, "seed": seed}
+        row.update({key: float("nan") for key in MC_FIGURES})
+        row.update(status="error", reason=values)
+        return row
+    row = {"ramp": ramp, "temp": temp, "seed": seed, "vref_op": values["vref_op"], "vref_end": values["vref_end"],
+           "weaker_collector_ua": values["weaker_collector_ua"], "bias_op": values["bias_op_na"] / bias,
+           "bias_end": values["bias_end_na"] / bias, "source_end": values["source_end_na"] / source,
+           "vce_peak_v": values["vce_peak_v"]}
+    reasons = []
+    if not (in_band(row["bias_op"]) and in_band(values["source_op_na"] / source)):
+        reasons.append("void: source-current check failed at the operating point")
+    else:
+        if not (in_band(row["bias_end"]) and in_band(row["source_end"])):
+            reasons.append("source-current check failed at the end")
+        if abs(values["vref_end"] / values["vref_op"] - 1) > FINAL_BAND:
+            reasons.append("VREF did not end within 1 % of the operating point")
+        if row["weaker_collector_ua"] < COLLECTOR_LIMIT:
+            reasons.append("weaker_collector_ua under 0.2")
+    row["status"] = "met" if not reasons else ("void" if reasons[0].startswith("void") else "miss")
+    row["reason"] = "; ".join(reasons) or "-"
+    return row
+
+
+def mc_summary(rows):
+    """Per series and temperature: runs, misses, least collector current, widest source ratio, VREF spread."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["ramp"], row["temp"]), []).append(row)
+    summary = []
+    for (ramp, temp), everything in groups.items():
+        group = [row for row in everything if row["status"] != "error"]
+        if not group:
+            summary.append({"ramp": ramp, "temp": temp, "runs": len(everything), "not_met": len(everything),
+                            **{key: float("nan") for key in ("least_collector_ua", "least_ratio", "greatest_ratio",
+                                                             "vref_mean", "vref_sigma_mv", "vce_peak_v")}})
+            continue
+        ratios = [row[key] for row in group for key in ("bias_end", "source_end")]
+        vrefs = [row["vref_end"] for row in group]
+        mean = sum(vrefs) / len(vrefs)
+        spread = (sum((value - mean) ** 2 for value in vrefs) / (len(vrefs) - 1)) ** 0.5 if len(vrefs) > 1 else 0.0
+        summary.append({"ramp": ramp, "temp": temp, "runs": len(everything),
+                        "not_met": sum(row["status"] != "met" for row in everything),
+                        "least_collector_ua": min(row["weaker_collector_ua"] for row in group),
+                        "least_ratio": min(ratios), "greatest_ratio": max(ratios),
+                        "vref_mean": mean, "vref_sigma_mv": 1e3 * spread,
+                        "vce_peak_v": max(row["vce_peak_v"] for row in group)})
+    return summary
 
 
 def pending_keys(path):
@@ -333,7 +425,7 @@ def verdict(kind, rows, pending):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m analysis.core_bench")
-    parser.add_argument("kind", choices=("tc", "vce", "loop", "iptat", "startup", "control"))
+    parser.add_argument("kind", choices=("tc", "vce", "loop", "iptat", "startup", "control", "mc"))
     parser.add_argument("--deck", required=True)
     parser.add_argument("--limits", default="signoff/bandgap.limits.toml")
     parser.add_argument("--design", default="analysis/tables/design.csv")
@@ -342,6 +434,10 @@ def main(argv=None):
     parser.add_argument("--bias", default="analysis/tables/bias_currents.csv")
     parser.add_argument("--run", default="build/core")
     parser.add_argument("--out", default="analysis/tables")
+    parser.add_argument("--fast", type=int, default=4, help="mismatch samples with the 10 us ramp (mc)")
+    parser.add_argument("--slow", type=int, default=1, help="mismatch samples with the 1 ms ramp (mc)")
+    parser.add_argument("--temps", type=int, nargs="+", default=[27], help="temperatures of the mc runs")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, each in its own folder (mc)")
     args = parser.parse_args(argv)
     try:
         with open(args.deck) as stream:
@@ -365,6 +461,29 @@ def main(argv=None):
                     rows.append(loop_row(corner["name"], temp, values))
             columns = ("corner", "temp", "phase_margin", "worst_case", "ugf_khz", "loop_db", "gain_x_divider",
                        "status")
+        elif args.kind == "mc":
+            table = read_bias(args.bias)
+            typical = [corner for corner in found if corner["name"] == MC_CORNER]
+            if not typical:
+                raise AnalysisError(f"{args.limits}: no corner named {MC_CORNER}")
+            runs = mc_runs(args.fast, args.slow, args.temps)
+
+            def one(run):
+                ramp, temp, seed = run
+                folder = os.path.join(args.run, "mc", f"{ramp}_{temp}_{seed}")
+                try:
+                    return run_bench(mc_deck(body, typical[0], ramp, temp, seed), folder, STARTUP_NAMES)
+                except AnalysisError as error:
+                    return f"no result: {error}"
+
+            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                results = list(pool.map(one, runs))
+            rows = [mc_row(ramp, temp, seed, values, table) for (ramp, temp, seed), values in zip(runs, results)]
+            summary = mc_summary(rows)
+            summary_columns = ("ramp", "temp", "runs", "not_met", "least_collector_ua", "least_ratio",
+                               "greatest_ratio", "vref_mean", "vref_sigma_mv", "vce_peak_v")
+            columns = ("ramp", "temp", "seed", "vref_op", "vref_end", "weaker_collector_ua", "bias_op", "bias_end",
+                       "source_end", "vce_peak_v", "status", "reason")
         elif args.kind in ("startup", "control"):
             table = read_bias(args.bias)
             rows = []
@@ -380,7 +499,7 @@ def main(argv=None):
                         rows.append(control_row(corner["name"], temp, values, table))
             if args.kind == "startup":
                 columns = ("corner", "temp", "settle_us", "weaker_collector_ua", "weaker_core_ua", "vce_peak_v",
-                           "bias_op", "source_op", "bias_end", "source_end", "status", "reason")
+                           "bias_op", "source_op", "bias_end", "source_end", "leak_pa", "leak_node", "status", "reason")
             else:
                 columns = ("corner", "temp", "bias_end_na", "share_of_table", "status")
         elif args.kind == "iptat":
@@ -414,6 +533,13 @@ def main(argv=None):
     for row in rows:
         print("  ".join(f"{row[column]:.6g}" if isinstance(row[column], float) else str(row[column])
                         for column in columns))
+    if args.kind == "mc":
+        write_csv(os.path.join(args.out, "core_mc_summary.csv"), summary, summary_columns,
+                  "written by python -m analysis.core_bench, do not edit")
+        print("  ".join(summary_columns))
+        for row in summary:
+            print("  ".join(f"{row[column]:.6g}" if isinstance(row[column], float) else str(row[column])
+                            for column in summary_columns))
     print(f"core_{args.kind}: {word}")
     return status
 

@@ -232,7 +232,7 @@ TABLE = {("tt", 27): (250.0, 1500.0)}
 def startup_values(**changes):
     values = {"vref_op": 2.5, "bias_op_na": 250.0, "source_op_na": 1500.0, "vref_end": 2.5, "settle_us": 150.0,
               "weaker_collector_ua": 0.75, "weaker_core_ua": 1.5, "vce_peak_v": 1.0, "bias_end_na": 250.0,
-              "source_end_na": 1500.0}
+              "source_end_na": 1500.0, "leak_x_pa": 1.0, "leak_pd_pa": 2.0, "leak_g2_pa": 3.0}
     values.update(changes)
     return values
 
@@ -241,7 +241,7 @@ def startup_values(**changes):
     ("bias_end_na", 0.71 * 250, 0.69 * 250), ("bias_end_na", 1.29 * 250, 1.31 * 250),
     ("source_end_na", 0.71 * 1500, 0.69 * 1500), ("source_end_na", 1.29 * 1500, 1.31 * 1500),
     ("settle_us", 200.0, 200.1), ("weaker_collector_ua", 0.21, 0.19), ("weaker_core_ua", 0.21, 0.19),
-    ("vce_peak_v", 1.19, 1.21),
+    ("vce_peak_v", 1.19, 1.21), ("leak_x_pa", 49.0, 51.0), ("leak_pd_pa", 49.0, 51.0), ("leak_g2_pa", 49.0, 51.0),
 ])
 def test_startup_rows_either_side(key, good, bad):
     assert core_bench.startup_row("tt", 27, startup_values(**{key: good}), TABLE)["status"] == "met"
@@ -282,3 +282,102 @@ def test_bias_table_garbled(tmp_path):
     path.write_text("# generated\ncorner,temp,bias_na,source_na\ntt,warm,250,1500\n")
     with pytest.raises(AnalysisError, match="is not corner,temp"):
         core_bench.read_bias(str(path))
+
+
+# start-up over mismatch and ramp
+
+def mc_values(**changes):
+    values = startup_values(**changes)
+    values.pop("settle_us")
+    return values
+
+
+@pytest.mark.parametrize("key, good, bad", [
+    ("bias_end_na", 0.71 * 250, 0.69 * 250), ("bias_end_na", 1.29 * 250, 1.31 * 250),
+    ("source_end_na", 0.71 * 1500, 0.69 * 1500), ("source_end_na", 1.29 * 1500, 1.31 * 1500),
+    ("vref_end", 2.5 * 1.0099, 2.5 * 1.0101), ("vref_end", 2.5 * 0.9901, 2.5 * 0.9899),
+    ("weaker_collector_ua", 0.21, 0.19),
+])
+def test_mc_rows_either_side(key, good, bad):
+    assert core_bench.mc_row("fast", 27, 1, mc_values(**{key: good}), TABLE)["status"] == "met"
+    assert core_bench.mc_row("fast", 27, 1, mc_values(**{key: bad}), TABLE)["status"] == "miss"
+
+
+def test_mc_row_is_not_judged_on_settling_or_vce():
+    row = core_bench.mc_row("slow", 27, 3, mc_values(vce_peak_v=1.5, weaker_core_ua=0.1), TABLE)
+    assert row["status"] == "met"
+
+
+@pytest.mark.parametrize("changes", [{"bias_op_na": 0.69 * 250}, {"source_op_na": 1.31 * 1500}])
+def test_mc_void_on_the_operating_point(changes):
+    assert core_bench.mc_row("fast", 27, 1, mc_values(**changes), TABLE)["status"] == "void"
+
+
+def test_mc_needs_its_table_row():
+    with pytest.raises(AnalysisError, match="no row for tt at 100 C"):
+        core_bench.mc_row("fast", 100, 1, mc_values(), TABLE)
+
+
+def mc_rows(collectors, ratios, vrefs):
+    return [core_bench.mc_row("fast", 27, seed, mc_values(weaker_collector_ua=collector, bias_end_na=250 * ratio,
+                                                         vref_op=vref, vref_end=vref), TABLE)
+            for seed, (collector, ratio, vref) in enumerate(zip(collectors, ratios, vrefs), 1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mc_summary_in_either_order(order):
+    rows = mc_rows((0.7, 0.5, 0.19)[::order], (0.8, 1.2, 1.0)[::order], (2.49, 2.51, 2.50)[::order])
+    (summary,) = core_bench.mc_summary(rows)
+    assert summary["runs"] == 3 and summary["not_met"] == 1
+    assert summary["least_collector_ua"] == 0.19
+    assert summary["least_ratio"] == 0.8 and summary["greatest_ratio"] == 1.2
+    assert summary["vref_mean"] == pytest.approx(2.50)
+    assert summary["vref_sigma_mv"] == pytest.approx(10.0)
+
+
+def test_mc_runs_are_prefixes():
+    short = core_bench.mc_runs(4, 1, [27])
+    long = core_bench.mc_runs(40, 40, [-40, 27, 100])
+    assert len(short) == 5 and len(long) == 240
+    assert set(short) <= set(long)
+    assert short[0] == ("fast", 27, 1) and short[-1] == ("slow", 27, 1)
+
+
+@pytest.mark.parametrize("fast, slow, temps", [(0, 0, [27]), (-1, 1, [27]), (4, 1, [])])
+def test_mc_runs_refuse_an_empty_or_negative_series(fast, slow, temps):
+    with pytest.raises(AnalysisError):
+        core_bench.mc_runs(fast, slow, temps)
+
+
+def test_mc_deck_takes_mismatch_sections_seed_and_ramp():
+    corner = {"name": "tt", "process": "tt", "hbt": "typ", "res": "typ", "vdd": 3.3}
+    deck = core_bench.mc_deck("** sch_path: bench\nx1 a b c core_a\n.end\n", corner, "slow", -40, 7)
+    lines = deck.splitlines()
+    assert lines[1] == ".temp -40"
+    assert lines[2].endswith("mos_tt_mismatch") and lines[3].endswith("hbt_typ_mismatch")
+    assert lines[4].endswith("res_typ_mismatch") and lines[5].endswith("cap_typ_mismatch")
+    assert ".param vdd=3.0" in lines and ".option seed=7" in lines
+    assert ".param tramp=1m tstop=1.2m tstep=1u" in lines
+
+
+def test_mc_garbled_output_fails():
+    with pytest.raises(AnalysisError, match="vref_end"):
+        parse_printed("vref_op = 2.5\n", core_bench.STARTUP_NAMES, "log")
+
+
+@pytest.mark.parametrize("x, pd, node", [(40.0, 60.0, "pd"), (60.0, 40.0, "x")])
+def test_startup_leakage_largest_in_either_order(x, pd, node):
+    row = core_bench.startup_row("tt", 27, startup_values(leak_x_pa=x, leak_pd_pa=pd), TABLE)
+    assert (row["leak_pa"], row["leak_node"]) == (60.0, node)
+    assert row["reason"] == f"start-up leakage into {node} over 50 pA"
+
+
+def test_mc_run_without_result_fails_and_is_counted():
+    good = core_bench.mc_row("fast", 27, 1, mc_values(), TABLE)
+    bad = core_bench.mc_row("fast", 27, 2, "no result: log: no value printed for vref_end", TABLE)
+    assert bad["status"] == "error" and "vref_end" in bad["reason"]
+    assert verdict("mc", [good, bad], set())[0] == 1
+    (summary,) = core_bench.mc_summary([good, bad])
+    assert summary["runs"] == 2 and summary["not_met"] == 1 and summary["least_collector_ua"] == 0.75
+    (alone,) = core_bench.mc_summary([bad])
+    assert alone["not_met"] == 1 and alone["vref_mean"] != alone["vref_mean"]

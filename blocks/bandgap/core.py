@@ -143,8 +143,9 @@ def core(name, design, loop=False, startup=True):
     fets(schematic, "nmos", "NC4", 1, "d4", "vcn", "m4", "VSS", 2, 2)
     fets(schematic, "nmos", "NM3_", 5, "m3", "d4", "VSS", "VSS", 2, 20)
     fets(schematic, "nmos", "NM4_", 5, "m4", "d4", "VSS", "VSS", 2, 20)
-    fets(schematic, "pmos", "PV", 1, "vcn", "g2", "VDD", "VDD", 2, 20)
-    fets(schematic, "nmos", "NV", 1, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
+    # three units, so that vcn keeps up with the sources during the ramp (S1.6)
+    fets(schematic, "pmos", "PV_", 3, "vcn", "g2", "VDD", "VDD", 2, 20)
+    fets(schematic, "nmos", "NV_", 3, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
     fets(schematic, "nmos", "NK3", 1, node_x, "vcn", "VSS", "VSS", 0.3, 200)
     fets(schematic, "nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
 
@@ -156,6 +157,9 @@ def core(name, design, loop=False, startup=True):
     fets(schematic, "pmos", "PO_", 6, "VREF", "pd", "VDD", "VDD", 2, 2)
     schematic.place("cap", "CX", {"c0": node_x, "c1": "VSS"},
                     {"model": "cap_cmim", "w": "85e-6", "l": "85e-6", "m": 1, "spiceprefix": "X"})
+    # holds QN4's emitter down while the common-gate gates couple up at the ramp (S1.6)
+    schematic.place("cap", "CE4", {"c0": "e4", "c1": "VSS"},
+                    {"model": "cap_cmim", "w": "12e-6", "l": "12e-6", "m": 1, "spiceprefix": "X"})
 
     # iptat, a copy of the bias cell's branch current
     fets(schematic, "pmos", "PI", 1, "IPTAT", "g2", "VDD", "VDD", 2, 20)
@@ -167,15 +171,22 @@ def core(name, design, loop=False, startup=True):
     fets(schematic, "pmos", "PSU1", 1, "su1", "VREF", "VDD", "VDD", 0.3, 20)
     fets(schematic, "pmos", "PK", 1, "k", "g2", "VDD", "VDD", 0.5, 20)
     fets(schematic, "nmos", "NKD", 1, "k", "k", "VSS", "VSS", 0.5, 4)
-    fets(schematic, "nmos", "NSD1", 1, "su1", "k", "VSS", "VSS", 2, 4)
+    fets(schematic, "nmos", "NSD1_", 4, "su1", "k", "VSS", "VSS", 2, 4)
     fets(schematic, "nmos", "NST1", 1, "g2", "su1", "VSS", "VSS", 0.3, 50)
 
-    # start-up leg 2: pulls the pmos diode until the core's own tap passes about 1.5 V
+    # start-up leg 2: until the core's own tap passes about 1.5 V, pulls the pmos diode and charges X;
+    # the bleeder takes the pull-down's leakage, so that nothing reaches X or the diode once it stops
     fets(schematic, "pmos", "PSU2", 1, "su2", "g2", "VDD", "VDD", 0.3, 20)
     fets(schematic, "nmos", "NSD2", 1, "su2", "v2bg", "s2", "VSS", 2, 1)
     fets(schematic, "nmos", "NSD2B", 1, "s2", "s2", "VSS", "VSS", 0.5, 10)
-    fets(schematic, "nmos", "NST2", 1, "pd", "su2", "s3", "VSS", 1, 10)
+    fets(schematic, "nmos", "NST2", 1, "j", "su2", "s3", "VSS", 1, 10)
     fets(schematic, "nmos", "NST2B", 1, "s3", "s3", "VSS", "VSS", 0.5, 20)
+    fets(schematic, "pmos", "PJ", 1, "j", "j", "VDD", "VDD", 2, 2)
+    fets(schematic, "pmos", "PBL", 1, "j", "g2", "VDD", "VDD", 0.3, 20)
+    fets(schematic, "pmos", "PJX_", 2, node_x, "j", "VDD", "VDD", 2, 2)
+    fets(schematic, "pmos", "PJY", 1, "nq", "j", "VDD", "VDD", 2, 2)
+    fets(schematic, "nmos", "NQD", 1, "nq", "nq", "VSS", "VSS", 1, 10)
+    fets(schematic, "nmos", "NQ", 1, "pd", "nq", "VSS", "VSS", 1, 10)
     return schematic.text()
 
 

@@ -526,84 +526,107 @@ C {lab_pin.sym} 1020 970 0 0 {name=l409 sig_type=std_logic lab=m4}
 C {lab_pin.sym} 980 1000 0 0 {name=l410 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1020 1030 0 0 {name=l411 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1000 0 0 {name=l412 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPV w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MPV_1 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 0 {name=l413 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 1000 0 0 {name=l414 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1220 970 0 0 {name=l415 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1000 0 0 {name=l416 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MNV w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 0 {name=l417 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1380 1000 0 0 {name=l418 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1420 1030 0 0 {name=l419 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 1000 0 0 {name=l420 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MNK3 w=0.3u l=200u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 0 {name=l421 sig_type=std_logic lab=x}
-C {lab_pin.sym} 1580 1000 0 0 {name=l422 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1620 1030 0 0 {name=l423 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1000 0 0 {name=l424 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MNK4 w=0.3u l=200u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 0 {name=l425 sig_type=std_logic lab=d4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1000 0 0 {name=MPV_2 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1030 0 0 {name=l417 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1380 1000 0 0 {name=l418 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1420 970 0 0 {name=l419 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1000 0 0 {name=l420 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1000 0 0 {name=MPV_3 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1030 0 0 {name=l421 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1580 1000 0 0 {name=l422 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1620 970 0 0 {name=l423 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1000 0 0 {name=l424 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1000 0 0 {name=MNV_1 w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 0 {name=l425 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1780 1000 0 0 {name=l426 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1820 1030 0 0 {name=l427 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1000 0 0 {name=l428 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MNCS w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 0 {name=l429 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1980 1000 0 0 {name=l430 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2020 1030 0 0 {name=l431 sig_type=std_logic lab=scs}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=MNV_2 w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l429 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1980 1000 0 0 {name=l430 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2020 1030 0 0 {name=l431 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1000 0 0 {name=l432 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2200 1000 0 0 {name=RCS w=5e-07 l=0.00393803 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 970 0 0 {name=l433 sig_type=std_logic lab=scs}
-C {lab_pin.sym} 2200 1030 0 0 {name=l434 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1000 0 0 {name=MPD_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1030 0 0 {name=l435 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2380 1000 0 0 {name=l436 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2420 970 0 0 {name=l437 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 1000 0 0 {name=l438 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1000 0 0 {name=MPD_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 1030 0 0 {name=l439 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2580 1000 0 0 {name=l440 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2620 970 0 0 {name=l441 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 1000 0 0 {name=l442 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1000 0 0 {name=MPD_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1030 0 0 {name=l443 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2780 1000 0 0 {name=l444 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 2820 970 0 0 {name=l445 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 1000 0 0 {name=l446 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1000 0 0 {name=MPO_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1030 0 0 {name=l447 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 2980 1000 0 0 {name=l448 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 3020 970 0 0 {name=l449 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 1000 0 0 {name=l450 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MPO_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1030 0 0 {name=l451 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1000 0 0 {name=MNV_3 w=0.5u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 0 {name=l433 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2180 1000 0 0 {name=l434 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2220 1030 0 0 {name=l435 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 1000 0 0 {name=l436 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1000 0 0 {name=MNK3 w=0.3u l=200u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l437 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2380 1000 0 0 {name=l438 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2420 1030 0 0 {name=l439 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 1000 0 0 {name=l440 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1000 0 0 {name=MNK4 w=0.3u l=200u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 0 {name=l441 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 2580 1000 0 0 {name=l442 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2620 1030 0 0 {name=l443 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 1000 0 0 {name=l444 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1000 0 0 {name=MNCS w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 970 0 0 {name=l445 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2780 1000 0 0 {name=l446 sig_type=std_logic lab=x}
+C {lab_pin.sym} 2820 1030 0 0 {name=l447 sig_type=std_logic lab=scs}
+C {lab_pin.sym} 2820 1000 0 0 {name=l448 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 3000 1000 0 0 {name=RCS w=5e-07 l=0.00393803 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 970 0 0 {name=l449 sig_type=std_logic lab=scs}
+C {lab_pin.sym} 3000 1030 0 0 {name=l450 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MPD_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1030 0 0 {name=l451 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3180 1000 0 0 {name=l452 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3220 970 0 0 {name=l453 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 1000 0 0 {name=l454 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 1000 0 0 {name=MPO_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 1030 0 0 {name=l455 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 1000 0 0 {name=MPD_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 1030 0 0 {name=l455 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3380 1000 0 0 {name=l456 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3420 970 0 0 {name=l457 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 1000 0 0 {name=l458 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1000 0 0 {name=MPO_4 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 1030 0 0 {name=l459 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1000 0 0 {name=MPD_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1030 0 0 {name=l459 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3580 1000 0 0 {name=l460 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3620 970 0 0 {name=l461 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 1000 0 0 {name=l462 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1000 0 0 {name=MPO_5 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1000 0 0 {name=MPO_1 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 1030 0 0 {name=l463 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3780 1000 0 0 {name=l464 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3820 970 0 0 {name=l465 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3820 1000 0 0 {name=l466 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPO_6 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MPO_2 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l467 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -20 1200 0 0 {name=l468 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 1170 0 0 {name=l469 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1200 0 0 {name=l470 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CX model=cap_cmim w=85e-6 l=85e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l471 sig_type=std_logic lab=x}
-C {lab_pin.sym} 200 1230 0 0 {name=l472 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MPI w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 0 {name=l473 sig_type=std_logic lab=IPTAT}
-C {lab_pin.sym} 380 1200 0 0 {name=l474 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 420 1170 0 0 {name=l475 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1200 0 0 {name=l476 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MPO_3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1230 0 0 {name=l471 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 180 1200 0 0 {name=l472 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 1170 0 0 {name=l473 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1200 0 0 {name=l474 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MPO_4 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 0 {name=l475 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 380 1200 0 0 {name=l476 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 1170 0 0 {name=l477 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1200 0 0 {name=l478 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=MPO_5 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 0 {name=l479 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 580 1200 0 0 {name=l480 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 620 1170 0 0 {name=l481 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1200 0 0 {name=l482 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MPO_6 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 0 {name=l483 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 780 1200 0 0 {name=l484 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 820 1170 0 0 {name=l485 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1200 0 0 {name=l486 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=CX model=cap_cmim w=85e-6 l=85e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l487 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1000 1230 0 0 {name=l488 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CE4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l489 sig_type=std_logic lab=e4}
+C {lab_pin.sym} 1200 1230 0 0 {name=l490 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1200 0 0 {name=MPI w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1230 0 0 {name=l491 sig_type=std_logic lab=IPTAT}
+C {lab_pin.sym} 1380 1200 0 0 {name=l492 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1420 1170 0 0 {name=l493 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1200 0 0 {name=l494 sig_type=std_logic lab=VDD}

@@ -18,17 +18,17 @@ Each core (SBGRA, SBGRB) stacks two npn13G2 pairs at a 1:5 emitter ratio, with R
 
 ## Design rules from review
 
-The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4), from the four reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7, R5.1 to R5.5 and R6.1 to R6.6) and from the first schematic (S1.1 to S1.3). Each is binding.
+The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4), from the four reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7, R5.1 to R5.5 and R6.1 to R6.6) and from the first schematic (S1.1 to S1.7). Each is binding.
 
 **PMOS source bias.** The long-L PMOS sources of each core are biased from a PTAT bias cell of that core: a self-biased ΔVBE pair of npn13G2 units with an rppd resistor, mirrored up so that the sources carry about twice the core's collector current over temperature and resistor corner. The bias cell's mismatch moves both sources of a core together, which the folded stage rejects. A constant bias is not allowed. No bias may be derived from the core's own collector current. A copy of the folded current, and a replica unit read through a common-gate PMOS, both return the source current minus the collector current with a gain of 2, which has no stable point between a dead state and a runaway one (103 µA and VCE 1.47 V at ff, 3.6 V, −40 °C, review case R4.1). The 5-unit collector of the bias cell is held by an NMOS cascode whose gate sits on a diode-connected NMOS stacked on the 1-unit diode, so that no collector of the bias cell follows VDD. Without it that collector sits one PMOS VSG below VDD, at a VCE of 1.95 to 2.64 V, and the cell's current moves 9 % between 3.0 and 3.6 V (R5.1, R5.5). The bias-cell units are counted in the vce bench and in vce_peak_v like the core's. The bias cells of both cores are budgeted at 1.0 µA in all (250 nA per branch, third review), which puts the design target at about 9 µA against the 12 µA limit.
 
 **IPTAT.** IPTAT is a copy of core A's bias-cell current, not of its sources, so that it does not move when core A loses the max selection. Its own bench measures it at −40, 27 and 100 °C, into 0.5 V and 1.5 V, at every corner of the specification, and `make mc` repeats it over the mismatch samples. A check fails when IPTAT lies more than 5 % from the PTAT line through 0 K and its 27 °C value. A fault entry that replaces the bias cell with a constant current must fail that check.
 
-**Start-up of each core.** Each core's start-up branch has two legs. The bias cell has a zero-current state of its own, and the core's sources follow it, so the first leg injects into that core's bias cell and stops on the bias-cell current. With the sources running and VREF at 0 the collectors carry nothing, and below a V2BG of about 1.06 V the 0.4 % ratio error alone decides X (R5.2), so a core can sit with X at ground and its output off. The first leg pulls the gate of the bias cell's PMOS diode (or injects into the drain of the NMOS diode), never the npn diode node, which does not start the cascoded cell, and it stops on the current of a PMOS copy of the bias mirror. Its pull is limited to about 5 µA at the ff corner, because a stronger pull lifts the 5-unit collector of the bias cell past 1.2 V (R6.2, R6.3). The second leg therefore pulls the core's PMOS diode until the core's own divider tap passes about 1.5 V. When the other core already holds that tap the second leg stops early, which does no harm because VREF is then up. Neither leg stops on the R3 current, because a core with its sources off still carries 0.88 to 1.26 µA in R3 (base current of both stacks drawn through its divider tap, R3.1).
+**Start-up of each core.** Each core's start-up branch has two legs. The bias cell has a zero-current state of its own, and the core's sources follow it, so the first leg injects into that core's bias cell and stops on the bias-cell current. With the sources running and VREF at 0 the collectors carry nothing, and below a V2BG of about 1.06 V the 0.4 % ratio error alone decides X (R5.2), so a core can sit with X at ground and its output off. The first leg pulls the gate of the bias cell's PMOS diode (or injects into the drain of the NMOS diode), never the npn diode node, which does not start the cascoded cell, and it stops on the current of a PMOS copy of the bias mirror. Its pull is limited to about 5 µA at the ff corner, because a stronger pull lifts the 5-unit collector of the bias cell past 1.2 V (R6.2, R6.3). The second leg therefore pulls the core's PMOS diode until the core's own divider tap passes about 1.5 V, and with the same current charges X, because X must stand near 2 V before the common-source device takes over and the folded stage can charge X only with the small difference of two starved collector currents (S1.7). Its pull-down feeds a PMOS diode with a bleeder of about 40 nA from the bias mirror, and both the pull on the PMOS diode and the charge into X are copies of that diode's current. The bleeder takes the pull-down's subthreshold leakage, so that the leg puts no more than 50 pA into X, the PMOS diode or the bias cell's gate at the operating point at every corner and temperature (S1.5). When the other core already holds that tap the second leg stops early, which does no harm because VREF is then up. The first leg releases at about a quarter of the bias-cell current, and QN4's emitter carries about 0.2 pF of MIM to ground. With a later release the bias cell overshoots to nearly five times its current at the end of the ramp, and the common-gate gates couple QN4's emitter 0.3 V above QN3's, which together put 1.43 V across QN3 (S1.6). Neither leg stops on the R3 current, because a core with its sources off still carries 0.88 to 1.26 µA in R3 (base current of both stacks drawn through its divider tap, R3.1).
 
 **Start-up bench.** The final value of VREF comes from an operating point at the same supply, temperature and trim code, taken in the same control block as the transient with no reset between them, so that both see the same mismatch draw. A run in which VREF does not end within 1 % of that value is voided, so the row fails instead of reporting a settling time shorter than the run. Every run prints each core's bias-cell current and PMOS source current at the operating point and at the end of the transient. A check fails when either lies outside 0.7 to 1.3 times its nominal value, taken from a fixed table of the hand analysis for each corner and temperature and committed with the bench. The lower bound catches a dead cell, the upper one the runaway of a bias drawn from the collector current, and the band is more than 4σ of the bias cell's mismatch (6.8 % at 1σ, R5.4). A failure at the operating point voids the run. At the end of the ramp the bench prints weaker_core_ua, the R3 current of the core that carries less, and beside it weaker_collector_ua, the least collector current of any top-pair device in either core, each device's current being the sum over all of its npn13G2 instances (QN4 is 5k instances, each carrying a fifth of a k-th of the device, R6.1). Only the second shows a core whose sources are dead (R3.1). A control run with the start-up removed is committed with the bench. It must show the bias cell staying at zero at every corner and temperature of the start-up row, because a cell that starts by itself hides a broken start-up. It is judged on its transient alone, from the zero state, with no operating point and no voiding, and it passes when the bias-cell current at the end of the start-up row's 200 µs window is under 1 % of the table value. It lasts exactly that window, because the zero state starts on leakage within milliseconds at 100 °C (R6.4, R6.6). Where it does not stay at zero, the fault entries on the start-up are listed as misses with that reason.
 
-**Start-up over mismatch and slow ramps.** The start-up is also run at 3.0 V with mismatch samples and with a 1 ms supply ramp, at −40, 27 and 100 °C. These runs are judged by the source-current check above, read at the end of each run, and on VREF, which must end within 1 % of the operating point and within the trim range about 2.500 V. They are not judged by the settling row. `make mc` runs 40 samples of each. CI runs 4 mismatch samples and one 1 ms ramp at 27 °C.
+**Start-up over mismatch and slow ramps.** The start-up is also run at 3.0 V with mismatch samples and with a 1 ms supply ramp, at −40, 27 and 100 °C. These runs are judged by the source-current check above, read at the end of each run, and on VREF, which must end within 1 % of the operating point and within the trim range about 2.500 V. They are not judged by the settling row, and a run with no result fails. Both series use the kit's mismatch sections at tt, and sample n of either series is drawn with seed n, so the slow ramp meets the same die as the fast one. `make mc` runs 40 samples of each. CI runs the first 4 mismatch samples and the first 1 ms ramp at 27 °C. Until the trim range is placed, the single core is judged on VREF against its own operating point only, and every top-pair collector must carry 0.2 µA or more at the end, which catches a core that stays stuck with VREF at 0 (R5.2) even when its operating point is stuck as well.
 
 **Trim steps over mismatch.** The trim range is the span from the 0.5 % to the 99.5 % quantile of VREF of the larger of two mismatched cores at the chosen k, widened by the ±25 mV spread of the corners. The 16 codes are centred on the mean of the larger core at that k (σ/√π, about +14 mV at k = 4), and every step is 8 mV or less. Where 16 codes cannot span the range at 8 mV, k is raised (about 9 by the estimate of R4.3), and the area row carries the cost. `make mc` prints the share of samples whose trimmed VREF at 27 °C lies within 2.495 to 2.505 V, beside the share above 25 ppm/°C, and fails when that share is below 99 %. It also runs the line bench on its samples at 27 °C, because the ratio error of a mismatched die multiplies any supply dependence of the source current. A test fails on any step of the trim-study table above 8 mV.
 
@@ -36,8 +36,10 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 
 **Node X and the NMOS mirror.** X must sit 0.2 V or more above the source node of the mirror's output cascode at every corner and temperature, or the cascode leaves saturation and the gain from V2BG to X falls far below the budget (R6.5). The core uses a wide-swing cascode, its gates on a long diode fed from the bias cell, and the loop bench prints X and the cascode's source node.
 
+**Cascode bias.** The gate line of the mirror's cascodes and keepers (VCN) is fed by three unit copies of the bias mirror into three unit diodes, so that it follows the sources during the supply ramp. Fed by one unit it lagged by about 2 µs, and the mirror's input rose until QN4 saw 1.37 V (S1.6).
+
 **Latched state.** With both top collectors taking all the source current, no current reaches the NMOS mirror and X has no pull-down, so the core can latch with VREF at the supply (S1.1). Two equal keepers, on X and on the mirror input, pull both down by about 14 nA. They cancel in normal operation.
 
 **Matched collectors.** QN3's collector carries 16 off npn13G2 units (collector on the collector, base and emitter on V2BG), so that both top collectors leak through the junction area of 20 units (S1.2), and both common-gate devices have their gates on QN4's emitter, so that both collectors and both source drains sit at one voltage (S1.3). Each imbalance alone moved core B's zero-TC point by 3 to 7 °C.
 
-**Compensation.** X is the dominant pole. The common-source device carries 2 MΩ of rppd in its source and the PMOS diode is half the output device, so the gain from X to VREF is about 2, and 85 × 85 µm of MIM at X puts the crossing near 12 kHz with 47° or more into 5 pF at every corner (doc/bandgap_core.rst). A plain common-source device gives about 60, which no buildable capacitor at X can compensate below VREF's own pole of about 13 kHz with 5 pF.
+**Compensation.** X is the dominant pole. The common-source device carries 2 MΩ of rppd in its source and the PMOS diode is half the output device, so the gain from X to VREF is about 2, and 85 × 85 µm of MIM at X puts the crossing near 12 kHz with 46° or more into 5 pF at every corner (doc/bandgap_core.rst). The capacitor on QN4's emitter lies inside the loop and costs about 1° at 0.2 pF and 8° at 2 pF, so it stays small. A plain common-source device gives about 60, which no buildable capacitor at X can compensate below VREF's own pole of about 13 kHz with 5 pF.
