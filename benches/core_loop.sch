@@ -40,18 +40,19 @@ C {lab_pin.sym} 1120 60 0 0 {name=lx44 sig_type=std_logic lab=xb0}
 C {lab_pin.sym} 1120 80 0 0 {name=lx45 sig_type=std_logic lab=gb0}
 C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="
 * loop broken at the common-source gate: dc through the inductor, ac into the gate
+* 1e15 H, because X's own resistance is near 10 Gohm and 1e9 H loaded it with 0.63 Gohm at 0.1 Hz
 Cla5 vrefa5 0 5p
 Clb5 vrefb5 0 5p
-Lba5 xa5 ga5 1e9
+Lba5 xa5 ga5 1e15
 Cba5 ga5 ia5 1
 Vaca5 ia5 0 dc 0 ac 1
-Lba0 xa0 ga0 1e9
+Lba0 xa0 ga0 1e15
 Cba0 ga0 ia0 1
 Vaca0 ia0 0 dc 0 ac 1
-Lbb5 xb5 gb5 1e9
+Lbb5 xb5 gb5 1e15
 Cbb5 gb5 ib5 1
 Vacb5 ib5 0 dc 0 ac 1
-Lbb0 xb0 gb0 1e9
+Lbb0 xb0 gb0 1e15
 Cbb0 gb0 ib0 1
 Vacb0 ib0 0 dc 0 ac 1
 .control

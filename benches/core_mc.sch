@@ -13,8 +13,9 @@ C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="
 * start-up over mismatch and ramp: the runner sets tramp, tstop, tstep and the seed
 .csparam tstop=\{tstop\}
 .csparam tstep=\{tstep\}
-* trapezoidal integration stopped on a time step too small at 8 us in a trial sample (seed 2)
-.option method=gear
+* a time step too small near 8 us, where the sources start, stopped 8 of the 240 runs of make mc with gear and
+* abstol alone, and trial samples with the default options; the tighter reltol carries all of them through
+.option method=gear abstol=1e-14 reltol=1e-4
 Vdd vdd 0 dc \{vdd\} pwl(0 0 \{tramp\} \{vdd\})
 Vipt ipt 0 1
 Cl vref 0 5p

@@ -24,23 +24,30 @@ Circuit of one core
    common-gate devices        MPC3, MPC4, each in a well tied to its source, both    4/2 µm
                               gates on QN4's emitter
    NMOS mirror                MNM3, MNM4, five 2/20 µm units each, cascodes MNC3,    200 µm² each
-                              MNC4 (2/2 µm) on VCN from MNV (0.5/20 µm)
+                              MNC4 (2/2 µm) on VCN, fed by three 2/20 µm copies of
+                              the bias mirror (MPV) into three 0.5/20 µm diodes (MNV)
    keepers                    MNK3 on X, MNK4 on the mirror input, gates on VCN      0.3/200 µm, about 14 nA
    output                     MNCS (2/4 µm) on X with 2 MΩ of rppd in its source,    CX: MIM 85 × 85 µm on X
                               PMOS diode MPD (three 2/2 µm units), output MPO (six
                               2/2 µm units)
+   emitter capacitor          CE4 from QN4's emitter to ground                       MIM 12 × 12 µm, 0.2 pF
    IPTAT                      MPI (2/20 µm), a copy of the bias cell's branch        one unit, like MPB1
-   start-up leg 1             MNST1 (0.3/50 µm) pulls the bias cell's PMOS diode     pull-up MPSU1 gate on VREF
-                              while the PMOS copy MPK carries no current
-   start-up leg 2             MNST2 (1/10 µm, on a 0.5/20 µm diode) pulls MPD while  pull-up MPSU2 from the bias
-                              the tap is under the threshold of MNSD2 on a diode
+   start-up leg 1             MNST1 (0.3/50 µm) pulls the bias cell's PMOS diode     pull-up MPSU1 gate on VREF,
+                              until the PMOS copy MPK, through MNSD1 (four 2/4 µm    release near a quarter of
+                              units), turns it off                                   the cell current
+   start-up leg 2             MNST2 (1/10 µm, on a 0.5/20 µm diode), on while the    pull-up MPSU2 from the bias
+                              tap is under the threshold of MNSD2 on a diode, feeds  mirror, bleeder MPBL
+                              the PMOS diode MPJ (2/2 µm). MPJX (two 2/2 µm units)   (0.3/20 µm), about 40 nA
+                              charges X, and MPJY, MNQD and MNQ pull MPD
    =========================  =====================================================  ==========================
 
-Three parts were added while the schematic was brought up, each for a case found in a run.
+Six parts were added while the schematic was brought up, each for a case found in a run (design review, S1.1 to S1.7).
 
 - The keepers hold X low when both top collectors take all the source current. Without them a DC sweep at the slow corner (ss, wcs, wcs, 3.0 V) found a latched state with X near 2.9 V and VREF at the supply. The two keepers are equal, so in normal operation they cancel.
 - The leakage units give QN3's collector the same junction area as QN4's 20 units. Without them the collector currents differed by 0.019 % at −40 °C and 0.054 % at 100 °C, which moved core B's zero-TC point by about 10 °C.
 - Both common-gate devices have their gate on QN4's emitter. With each on its own top emitter the two collectors, and so the two source drains, were 43 mV apart, and the sources' output resistance left a 0.012 % current error.
+- Leg 2 charges X as well as pulling MPD, and acts through a PMOS diode with a bleeder, so that its off-state leakage goes to the bleeder and not into the core. The parts of the start-up section below follow from it.
+- CE4 on QN4's emitter, the three VCN feeds and the four-unit release device of leg 1 keep every npn13G2 under 1.2 V during the supply ramp.
 
 The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim and the shared divider of the two-core reference are not drawn yet.
 
@@ -147,28 +154,30 @@ The DC sweeps above start from the first temperature and follow the solution. Ev
 Loop
 ----
 
-core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1 GH from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
+core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1e15 H from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
 
-.. table:: core_loop, least phase margin of both cores and both loads (make core at commit 19a8091)
+.. table:: core_loop, least phase margin of both cores and both loads (make core CORE_BENCHES=loop at commit COMMIT)
 
    ===============================  =======  ========  ==========  ==============  ============================
    Corner                           −40 °C   27 °C     100 °C      Crossing        Gain V2BG to X × VREF/V2BG
    ===============================  =======  ========  ==========  ==============  ============================
-   tt                               47.4°    47.6°     47.9°       11.6–12.2 kHz   534 to 547
-   slow                             48.0°    48.3°     48.7°       10.5–11.0 kHz   485 to 496
-   fast                             47.1°    47.3°     47.5°       13.0–13.6 kHz   594 to 608
-   slow_transistors_fast_passives   48.1°    48.5°     48.9°       12.7–13.3 kHz   591 to 605
-   fast_transistors_slow_passives   47.6°    47.7°     48.0°       10.6–11.1 kHz   486 to 498
+   tt                               46.5°    46.7°     47.0°       11.6–12.2 kHz   5968 to 8492
+   slow                             47.1°    47.4°     47.8°       10.4–11.0 kHz   4593 to 6950
+   fast                             46.2°    46.4°     46.6°       13.0–13.6 kHz   7370 to 9084
+   slow_transistors_fast_passives   47.2°    47.6°     48.0°       12.7–13.3 kHz   4796 to 7007
+   fast_transistors_slow_passives   46.7°    46.8°     47.1°       10.6–11.1 kHz   6597 to 7941
    ===============================  =======  ========  ==========  ==============  ============================
 
-The least margin is always the case with 5 pF. Without load the margin is near 88°. The DC loop gain is 56 to 58 dB. The gain from V2BG to X times VREF/V2BG is 594 at ff and 100 °C, against the 1000 of the budget, so that item is a miss of signoff/pending (own:bandgap:loop_analysis). X's impedance is the limit, about 0.6 GΩ by the plan's core transconductance of 0.82 µS (hand).
+The least margin is always the case with 5 pF. Without load the margin is near 88°. CE4 lies inside the loop and costs about 1° against the run at commit 19a8091. The DC loop gain is 75 to 81 dB, and the gain from V2BG to X times VREF/V2BG is 9084 at ff and 100 °C against the budget of 1000. The gain is measured at 0.1 Hz, where CX (147 GΩ) is about 15 times X's own resistance. The first form of the bench fed the DC through 1 GH, whose 0.63 GΩ at 0.1 Hz loaded X and held that figure near 594, a miss that the pending list carried until the bench was corrected.
+
+A second simulation checks the figure at ff and 100 °C. With the loop of core A opened and the gate of MNCS held by a DC source swept in 20 µV steps through X's operating point, X moves 7000 to 7500 times as far as V2BG, against 7720 from the AC run. The gain falls off fast away from the operating point, to about 1600 with X 0.26 V above it.
 
 IPTAT
 -----
 
 core_iptat runs core A with IPTAT into 0.5 V and into 1.5 V from −40 to 100 °C at every corner. The check asks that IPTAT at −40 and at 100 °C lie within 5 % of the line through 0 K and its own 27 °C value. At tt and 27 °C the bench is compared with the analysis's bias-cell current (250 nA), within the same 5 %.
 
-.. table:: core_iptat into 0.5 V, nA (make core at commit 19a8091)
+.. table:: core_iptat into 0.5 V, nA (make core at commit d694c5d)
 
    ===============================  =======  =======  =======  ===================
    Corner                           −40 °C   27 °C    100 °C   Worst off the line
@@ -180,37 +189,39 @@ core_iptat runs core A with IPTAT into 0.5 V and into 1.5 V from −40 to 100 °
    fast_transistors_slow_passives   176.3    227.2    281.7    −0.27 %
    ===============================  =======  =======  =======  ===================
 
-Into 1.5 V the currents are 0.1 % lower and the deviations the same within 0.01 %. At tt and 27 °C the bench gives 249.5 nA (0.5 V) and 249.4 nA (1.5 V) against 250.0 nA from the analysis. The fault that replaces the bias cell with a constant current is not written yet (own:fault:bandgap_constant_bias).
+Into 1.5 V the currents are 0.1 % lower and the deviations the same within 0.01 %. At tt and 27 °C the bench gives 249.5 nA (0.5 V) and 249.4 nA (1.5 V) against 250.0 nA from the analysis. The fault entry bandgap_constant_bias of signoff/bandgap.toml feeds the bias cell's PMOS diode from 8.8 MΩ of rppd instead of the PTAT branch, and the IPTAT check fails on it in ``signoff run`` (faults check).
 
 Start-up
 --------
 
-core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control block it takes the operating point at the corner's supply, then a transient of 200 µs from zero with the supply ramped from 0 V in 10 µs. It prints the settling time to within 1 % of the operating point, weaker_collector_ua (the smaller of QN3's and QN4's collector currents, each summed over all of the device's instances), weaker_core_ua (the R3 current), vce_peak_v (every npn13G2 of the core, leakage units and bias cell included) and the bias-cell and source currents at the operating point and at the end. The check voids a run whose operating point fails the source-current check or whose VREF does not end within 1 % of the operating point, and otherwise asks for settling within 200 µs, both currents at least 0.2 µA, a VCE peak of 1.2 V at most and both currents within 0.7 to 1.3 times the table of the hand analysis at the end.
+core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control block it takes the operating point at the corner's supply, then a transient of 200 µs from zero with the supply ramped from 0 V in 10 µs. It prints the settling time to within 1 % of the operating point, weaker_collector_ua (the smaller of QN3's and QN4's collector currents, each summed over all of the device's instances), weaker_core_ua (the R3 current), vce_peak_v (every npn13G2 of the core, leakage units and bias cell included), the bias-cell and source currents at the operating point and at the end, and the drain currents of the start-up devices that reach X (MPJX), the PMOS diode (MNQ) and the bias cell's gate (MNST1) at the operating point. The check voids a run whose operating point fails the source-current check or whose VREF does not end within 1 % of the operating point, and otherwise asks for settling within 200 µs, both currents at least 0.2 µA, a VCE peak of 1.2 V at most, both currents within 0.7 to 1.3 times the table of the hand analysis at the end, and 50 pA at most from the start-up into any of the three nodes.
 
-.. table:: core_startup (make core at commit 19a8091)
+.. table:: core_startup (make core at commit d694c5d)
 
-   ===============================  ======  ===========  ==============  ==========  ======
-   Corner                           Temp    Settle µs    Collector µA    VCE peak V  Status
-   ===============================  ======  ===========  ==============  ==========  ======
-   tt                               −40 °C  186.0        0.567           1.419       miss
-   tt                               27 °C   148.6        0.750           1.354       miss
-   tt                               100 °C  150.7        0.929           1.204       miss
-   slow                             −40 °C  196.9        0.533           1.426       miss
-   slow                             27 °C   165.4        0.668           1.367       miss
-   slow                             100 °C  144.9        0.843           1.251       miss
-   fast                             −40 °C  164.7        0.640           1.407       miss
-   fast                             27 °C   132.4        0.833           1.330       miss
-   fast                             100 °C  136.1        1.031           1.153       met
-   slow_transistors_fast_passives   −40 °C  164.4        0.639           1.431       miss
-   slow_transistors_fast_passives   27 °C   139.0        0.832           1.375       miss
-   slow_transistors_fast_passives   100 °C  122.1        1.029           1.259       miss
-   fast_transistors_slow_passives   −40 °C  not settled  0.317           1.372       void
-   fast_transistors_slow_passives   27 °C   172.0        0.663           1.295       miss
-   fast_transistors_slow_passives   100 °C  168.4        0.847           1.120       met
-   ===============================  ======  ===========  ==============  ==========  ======
+   ===============================  ======  =========  ============  ==========  =============  ======
+   Corner                           Temp    Settle µs  Collector µA  VCE peak V  Leakage pA     Status
+   ===============================  ======  =========  ============  ==========  =============  ======
+   tt                               −40 °C  98.3       0.580         1.042       0.0003 (MPD)   met
+   tt                               27 °C   96.3       0.747         0.987       0.20 (MPD)     met
+   tt                               100 °C  118.3      0.927         0.908       6.2 (MPD)      met
+   slow                             −40 °C  105.2      0.527         1.093       0.0001 (MPD)   met
+   slow                             27 °C   105.2      0.679         1.036       0.008 (X)      met
+   slow                             100 °C  103.7      0.842         0.955       3.2 (X)        met
+   fast                             −40 °C  94.8       0.645         0.993       1.7 (MPD)      met
+   fast                             27 °C   108.3      0.832         0.938       6.2 (MPD)      met
+   fast                             100 °C  110.9      1.032         0.861       28.8 (MPD)     met
+   slow_transistors_fast_passives   −40 °C  88.2       0.645         1.096       0.0001 (MPD)   met
+   slow_transistors_fast_passives   27 °C   88.0       0.830         1.040       0.008 (X)      met
+   slow_transistors_fast_passives   100 °C  87.3       1.029         0.961       3.2 (X)        met
+   fast_transistors_slow_passives   −40 °C  119.2      0.529         0.974       0.35 (MPD)     met
+   fast_transistors_slow_passives   27 °C   134.0      0.681         0.917       1.9 (MPD)      met
+   fast_transistors_slow_passives   100 °C  133.7      0.844         0.836       15.2 (MPD)     met
+   ===============================  ======  =========  ============  ==========  =============  ======
 
-The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. Two figures miss (own:bandgap:core_startup). The VCE of QN3 and of the leakage units peaks near the end of the supply ramp, up to 1.43 V, when the sources already run and V2BG is still low: the whole source current then flows through the common-gate device, whose VSG is near 1.2 V at −40 °C, and QN4's emitter stands about 0.3 V above QN3's. Widening the common-gate devices to 16/2 µm raised the peak to 1.52 V and was not kept. Leg 2 leaks 159 pA into the PMOS diode at ff and 100 °C in a trial operating point, over the plan's 50 pA, and the longer diode that brought it to 56 pA left the core stuck at VREF = 1.3 V at slow and −40 °C (own:bandgap:startup_leakage). Settling takes 122 to 197 µs, most of it the charging of CX to X's operating point, and at fast_transistors_slow_passives and −40 °C VREF is still 10 % low at 200 µs (2.233 V against 2.483 V), so that run is void.
+The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. The leakage column gives the largest of the three start-up currents and the node that it reaches. At the operating point MPJ carries no current, so J sits 0.5 mV below VDD and the copies MPJX and MPJY conduct only their off current. At fast and 100 °C the 28.8 pA into MPD is MPJY's off current repeated by MNQD and MNQ. A lone 2/2 µm PMOS at ff and 100 °C with the same terminal voltages (VSG 0.5 mV, drain at 0.151 V, second simulation) conducts 28.0 pA.
 
-core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.34 pA at fast and 100 °C, the largest), against the 1 % of the check, so the start-up is what starts the cell.
+The VCE peak falls near the end of the supply ramp, when the sources already run and V2BG is still low, so that the common-gate devices carry the whole source current. Before the fixes of S1.6 it reached 1.43 V at slow and −40 °C. The bench sets the nodes of leg 2 (J at VDD, the gate of MNQ at 0) as a nodeset for the operating point, because at slow_transistors_fast_passives and 27 °C the operating point found no solution without it and ngspice fell back to a state with VDD at 0.
+
+core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.33 pA at fast and 100 °C, the largest, make core at commit d694c5d), against the 1 % of the check, so the start-up is what starts the cell.
 
 Not done in this step: the start-up runs with mismatch samples and with a 1 ms ramp (own:bandgap:startup_mismatch_ramp), the constant-current fault, trim, the two-core reference and any layout.

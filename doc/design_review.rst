@@ -355,7 +355,7 @@ The fourth reviewer also found the following to hold (runs on the review's own s
 Findings of the first schematic
 -------------------------------
 
-Bringing up one core on the schematic (doc/bandgap_core.rst) found six cases that the plan and the reviews did not name, each in a run of the project's own benches. S1.1 to S1.4 are fixed in the core schematic and in blocks/bandgap/README.md. S1.5 is fixed with a leakage that stays a miss, and S1.6 is open.
+Bringing up one core on the schematic (doc/bandgap_core.rst) found seven cases that the plan and the reviews did not name, each in a run of the project's own benches. Each is fixed in the core schematic and in blocks/bandgap/README.md.
 
 .. list-table::
    :header-rows: 1
@@ -395,11 +395,65 @@ Bringing up one core on the schematic (doc/bandgap_core.rst) found six cases tha
      - With the PMOS diode three times larger, leg 2 no longer lifts VREF past its stop point
      - At slow and −40 °C the core stayed at VREF = 1.0 V with the top collectors at picoamperes (core_startup trial run), because leg 2 could not sink the diode's current
      - high
-     - Leg 2's pull-down widened to 1/10 µm on a 0.5/20 µm diode. Its leakage into the PMOS diode is then 159 pA at ff and 100 °C (trial op), over the plan's 50 pA. A longer diode (0.3/60 µm) gave 56 pA but no start-up at slow and −40 °C, so the leakage stays a miss (own:bandgap:startup_leakage)
-     - core_startup (make core)
+     - Leg 2's pull-down widened to 1/10 µm on a 0.5/20 µm diode. Its leakage into the PMOS diode was then 159 pA at ff and 100 °C (trial op), over the plan's 50 pA, and a longer diode (0.3/60 µm) gave 56 pA but no start-up at slow and −40 °C. The pull-down now feeds a PMOS diode with a bleeder of about 40 nA from the bias mirror, and the leg acts through copies of that diode's current, so its leakage is the copies' own off current: 28.8 pA into the PMOS diode at ff and 100 °C, the largest of every corner and temperature
+     - core_startup, leakage row (make core)
    * - S1.6
      - QN3's VCE peaks above 1.2 V at the end of the supply ramp
-     - When the sources run and V2BG is still low, the whole source current flows through the common-gate device (VSG near 1.2 V at −40 °C) and QN4's emitter stands 0.3 V above QN3's: 1.43 V at slow and −40 °C (core_startup). Wider common-gate devices gave 1.52 V
+     - When the sources run and V2BG is still low, the whole source current flows through the common-gate device (VSG near 1.2 V at −40 °C) and QN4's emitter stands 0.3 V above QN3's: 1.43 V at slow and −40 °C (core_startup). Trial runs at that corner traced it to three causes. Leg 1 let go only when the bias cell carried about 830 nA, nearly five times its 176 nA, so the sources ran at 5 µA. The gates of both common-gate devices coupled QN4's emitter up by 0.3 V, which nothing pulls down while V2BG is low. The cascode line VCN lagged the sources by about 2 µs, so the mirror's input and QN4's collector rose to 1.37 V. Wider common-gate devices (1.52 V) were tried first and not kept
      - high
-     - none yet, listed as a miss (own:bandgap:core_startup)
+     - Leg 1's release device made four units (release near a quarter of the cell current), 0.2 pF of MIM from QN4's emitter to ground, VCN fed by three units into three diodes: 1.096 V at worst over every corner and temperature. A 2 pF emitter capacitor gave 1.05 V but took 8° of phase margin, and 0.2 pF takes about 1°
      - core_startup (make core)
+   * - S1.7
+     - The core settles slowly after leg 2 stops
+     - Leg 2 lifted VREF through the PMOS diode while X stayed near 0.4 V. X has to reach about 2 V before the common-source device takes over, and the folded stage charges CX only with the difference of two starved collector currents, so VREF sat near 1.95 V for 60 µs at slow and −40 °C and settled at 197 µs, and at fast_transistors_slow_passives and −40 °C it had not settled at 200 µs (core_startup)
+     - high
+     - Leg 2 also charges X, with twice its diode current: settling 87 to 134 µs over every corner and temperature. Charging X alone, without the pull on the PMOS diode, left VREF at 0 for 20 µs and overshot to 2.78 V (trial run)
+     - core_startup (make core)
+
+Review of the rules after R6 and the first schematic
+----------------------------------------------------
+
+The rules that answered R6.1 to R6.6 and S1.1 to S1.7 went, with the specification, to a fifth reviewer who saw neither the schematic nor the benches nor any earlier case. The reviewer drew minimal circuits of its own from the kit's devices with sizes of its own choosing (common-gate PMOS 2/1 µm, common-source NMOS 1/2 µm, sources 2/20 and 6/20 µm, bias cell 2/20 µm PMOS, 2/4 µm NMOS and 0.5/320 µm rppd) and ran them in scratch decks of the review, one thread each and without mismatch. Where a finding names a figure of the core itself, the figure comes from the core's own operating point at commit d694c5d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7.1
+     - At the handover temperature both cores drive VREF, and the loop gain nearly doubles
+     - The 2 MΩ source resistor keeps each core's gain from X to VREF almost the same when the load is shared (2.30 at half share against 2.37 alone), so the loop gain rises 1.94 times, the crossing moves from 12 to 18.3 kHz against VREF's pole near 13 kHz, and the phase margin falls to about 33° (hand)
+     - high
+     - The compensation rule now holds for one core alone only, and CX is sized on the two-core loop at the handover temperature. About 20 pF per core (116 × 116 µm) gives 45° there (hand)
+     - two-core loop bench at the handover temperature, not written (own:bandgap:handover_loop)
+   * - R7.2
+     - 16 off units balance the top collectors' leakage only at k = 4
+     - At 100 °C one off unit leaks 8.56 pA (collector at 2.6 V, base and emitter at 2.45 V, hbt typ and wcs, run). At k = 9, QN3's side would carry 9 + 16 units against 45, and 20 units leave 171 pA out of balance
+     - medium
+     - The rule names 4k off units. The core already draws (5 − 1)·k of them
+     - tests/test_core_schematic.py counts the units on both top collectors (make test)
+   * - R7.3
+     - The plan has no headroom rule for the long-L sources
+     - With both common-gate gates on QN4's emitter the collectors sit highest when hot: 2.47 V at ss, 3.0 V, 100 °C with the reviewer's sizes, which leaves 0.53 V across a 2/20 µm source that needs 0.73 V for 98 % of its current at 1.5 µA (run), and with 1 to 1.5 % source mismatch the line error reaches 1.8 to 2.7 mV/V against 2 mV/V (hand)
+     - medium
+     - A rule of 0.45 V or more across the sources at 3.0 V and 100 °C. The core's sources are six 2/20 µm units a side, and they keep 0.60 V at slow and 0.57 V at slow_transistors_fast_passives, 100 °C (core's operating point)
+     - a headroom print in the line bench, not written (own:bandgap:source_headroom)
+   * - R7.4
+     - The parts added since the third review use up most of the supply margin
+     - Cascode feeds (six units in the reviewer's count), bleeders and start-up copies bring the reviewer's estimate to 10.6 to 11.6 µA against 12 µA (hand). The core draws 6.11 µA at tt, 3.3 V and 27 °C with its own divider and IPTAT (operating point), so two cores sharing one divider and one IPTAT come to about 10.5 µA (hand)
+     - medium
+     - None in the circuit yet. The README gives the figure, and the supply bench must show the margin
+     - supply bench of the bandgap, not written (bandgap:spec:supply_current)
+   * - R7.5
+     - The 0.2 V rule at X cannot hold in the core that loses the max selection
+     - That core carries no output current, so X sits under the common-source device's threshold (0.62 to 0.80 V, run) and the folded stage pulls it down further. As written the loop check fails in every run of the two-core reference
+     - low
+     - The rule applies to the core that holds VREF, and the losing core is not judged on it
+     - two-core loop bench, not written (own:bandgap:handover_loop)
+
+The fifth reviewer also found the following to hold, on its own sizes. The top pair keeps a VCE of 0.92 V at slow and −40 °C, and X has about 0.45 V of margin under the top collectors (run and hand). At k = 4 the trim range needs 75.5 and 80.6 mV on either side of the mean against 64 mV from 16 codes of 8 mV, and at k = 9 it needs 58.7 and 62.1 mV, which fit (hand). A minimal bias cell stays within −0.45 % of its PTAT line, its 5-unit collector at 0.46 to 0.70 V, and without start-up it stays at 0.06 to 7.3 pA after 200 µs at 27 and 100 °C, −40 °C not run. A 2/2 µm PMOS copy with its gate at VDD leaks about 7 pA at ff, 3.6 V and 100 °C and gives 1.83 µA when on, while a 10/1 µm copy leaks 63 pA, so the copies of leg 2 must stay small (run). An emitter capacitor of 0.2 pF costs about 0.8° by the 8° the core lost at 2 pF (hand). The reviewer also noted that R6.5 named one long diode for the cascode line while S1.6 named three units, and the rule now names three long unit diodes.
