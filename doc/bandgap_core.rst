@@ -51,7 +51,7 @@ Six parts were added while the schematic was brought up, each for a case found i
 
 The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim and the shared divider of the two-core reference are not drawn yet.
 
-The loop is compensated at X, which is the dominant pole. With X on a plain common-source device the gain from X to VREF is about 60 (hand), and a trial run of the loop at tt put the unity-gain frequency at 280 kHz with 1° of phase margin into 5 pF, because VREF's own pole (2.5 MΩ of divider with 5 pF) lies near 13 kHz. No capacitor at X of a buildable size brings a gain of 60 below that pole. The 2 MΩ in MNCS's source and the 1 : 2 ratio of MPD to MPO bring the gain from X to VREF to about 2 (hand), and CX (85 × 85 µm of MIM, about 11 pF) then puts the crossing near 12 kHz with 47° or more. The source resistor also raises X to about 1.9 V, which keeps the mirror's output cascode well in saturation. This choice costs a slow start-up, because X has to charge across CX.
+The loop is compensated at X, which is the dominant pole. With X on a plain common-source device the gain from X to VREF is about 60 (hand), and a trial run of the loop at tt put the unity-gain frequency at 280 kHz with 1° of phase margin into 5 pF, because VREF's own pole (2.5 MΩ of divider with 5 pF) lies near 13 kHz. No capacitor at X of a buildable size brings a gain of 60 below that pole. The 2 MΩ in MNCS's source and the 1 : 2 ratio of MPD to MPO bring the gain from X to VREF to about 2 (hand), and CX (85 × 85 µm of MIM, about 11 pF) then puts the crossing near 12 kHz with 46° or more. The source resistor also raises X to about 1.9 V, which keeps the mirror's output cascode well in saturation. This choice costs start-up time, because X has to charge across CX, and leg 2 charges it for that reason.
 
 Hand analysis
 -------------
@@ -156,7 +156,7 @@ Loop
 
 core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1e15 H from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
 
-.. table:: core_loop, least phase margin of both cores and both loads (make core CORE_BENCHES=loop at commit COMMIT)
+.. table:: core_loop, least phase margin of both cores and both loads (make core CORE_BENCHES=loop at commit cf5ef8c)
 
    ===============================  =======  ========  ==========  ==============  ============================
    Corner                           −40 °C   27 °C     100 °C      Crossing        Gain V2BG to X × VREF/V2BG
@@ -218,10 +218,32 @@ core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control bl
    fast_transistors_slow_passives   100 °C  133.7      0.844         0.836       15.2 (MPD)     met
    ===============================  ======  =========  ============  ==========  =============  ======
 
-The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. The leakage column gives the largest of the three start-up currents and the node that it reaches. At the operating point MPJ carries no current, so J sits 0.5 mV below VDD and the copies MPJX and MPJY conduct only their off current. At fast and 100 °C the 28.8 pA into MPD is MPJY's off current repeated by MNQD and MNQ. A lone 2/2 µm PMOS at ff and 100 °C with the same terminal voltages (VSG 0.5 mV, drain at 0.151 V, second simulation) conducts 28.0 pA.
+The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. The leakage column gives the largest of the three start-up currents and the node that it reaches. At the operating point MPJ carries no current, so J sits just below VDD (0.5 mV at fast and 100 °C) and the copies MPJX and MPJY conduct only their off current. At fast and 100 °C the 28.8 pA into MPD is MPJY's off current repeated by MNQD and MNQ. A lone 2/2 µm PMOS at ff and 100 °C with the same terminal voltages (VSG 0.5 mV, drain at 0.151 V, second simulation) conducts 28.0 pA.
 
 The VCE peak falls near the end of the supply ramp, when the sources already run and V2BG is still low, so that the common-gate devices carry the whole source current. Before the fixes of S1.6 it reached 1.43 V at slow and −40 °C. The bench sets the nodes of leg 2 (J at VDD, the gate of MNQ at 0) as a nodeset for the operating point, because at slow_transistors_fast_passives and 27 °C the operating point found no solution without it and ngspice fell back to a state with VDD at 0.
 
 core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.33 pA at fast and 100 °C, the largest, make core at commit d694c5d), against the 1 % of the check, so the start-up is what starts the cell.
 
-Not done in this step: the start-up runs with mismatch samples and with a 1 ms ramp (own:bandgap:startup_mismatch_ramp), the constant-current fault, trim, the two-core reference and any layout.
+Start-up over mismatch and slow ramps
+-------------------------------------
+
+core_mc runs the start-up of core A at tt and 3.0 V with the kit's mismatch sections (mos_tt_mismatch, hbt_typ_mismatch, res_typ_mismatch, cap_typ_mismatch), in two series: the 10 µs ramp of core_startup with a 200 µs run, and a 1 ms ramp with a 1.2 ms run. Sample n of either series is drawn with ``.option seed=n``, so that both series see the same die. Each run takes its operating point first and is judged on the bias-cell and source currents at the end (0.7 to 1.3 times the table at tt), on VREF at the end within 1 % of its own operating point, and on every top-pair collector carrying 0.2 µA or more at the end. A run that prints no result fails. The deck runs with gear integration and tightened tolerances (``abstol=1e-14 reltol=1e-4``), because a time step too small near 8 µs, where the sources start, stopped 8 of the 240 runs with gear and the absolute tolerance alone. ``make core`` runs the first 4 samples of the 10 µs series and the first sample of the 1 ms series at 27 °C, and ``make mc`` runs 40 of each at −40, 27 and 100 °C.
+
+.. table:: core_mc, 40 samples a series (make mc at commit cf5ef8c)
+
+   ======  ======  ==========  ============  ====================  ==========  ==========  ==========
+   Ramp    Temp    Not met     Collector µA  Source ratio          VREF mean   VREF σ      VCE peak V
+   ======  ======  ==========  ============  ====================  ==========  ==========  ==========
+   10 µs   −40 °C  0 of 40     0.537         0.885 to 1.130        2.5028 V    22.8 mV     1.042
+   10 µs   27 °C   0 of 40     0.692         0.883 to 1.129        2.5040 V    29.2 mV     0.986
+   10 µs   100 °C  0 of 40     0.857         0.882 to 1.127        2.5001 V    36.3 mV     0.910
+   1 ms    −40 °C  0 of 40     0.537         0.885 to 1.130        2.5036 V    22.8 mV     1.002
+   1 ms    27 °C   0 of 40     0.692         0.883 to 1.129        2.5049 V    29.2 mV     0.962
+   1 ms    100 °C  0 of 40     0.858         0.882 to 1.127        2.5011 V    36.3 mV     0.936
+   ======  ======  ==========  ============  ====================  ==========  ==========  ==========
+
+Every one of the 240 runs meets the check. The collector column is the least top-pair collector current of the series, and the source ratio the range of the bias-cell and source currents against the table. VREF ends within 0.043 % of its operating point in every run. The VCE peak is printed and not judged here, because the locked row is judged on core_startup. The clause on the trim range about 2.500 V waits for the trim study (own:bandgap:startup_trim_range).
+
+The spread of VREF comes mostly from the npn13G2 units. The kit's mismatch section gives every unit an area factor with σ = 10 %, so a 4-unit device varies by 5 % and a 20-unit device by 2.2 %. Carried through V2BG = VBE3 + VBE2 + 2·I·R3 with I set by the two ΔVBE over R1, and times VREF/V2BG = 1.205, this gives σ = 27.1 mV at 27 °C (hand), against 29.2 mV over the 40 samples, whose own uncertainty is about 11 %. The hand figure scales with absolute temperature to 21.0 mV at −40 °C and 33.7 mV at 100 °C, against 22.8 and 36.3 mV.
+
+Not done in this step: trim, the two-core reference and any layout.

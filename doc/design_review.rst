@@ -29,7 +29,7 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - The core's transconductance is 0.82 µS, so 1 nA of folded-stage error moves VREF by 1.46 mV. A plain NMOS mirror gives 15 nA/V, about 8 mV/V and −42 dB against 2 mV/V and −55 dB
      - high
      - Output gate referred to VDD, cascoded mirror, V2BG-to-X gain times divider ratio of at least 1000 at ff and 100 °C, start-up leak of 50 pA or less
-     - line and psrr benches, loop analysis. None exists yet (bandgap:spec:line_regulation, bandgap:spec:psrr_10hz, own:bandgap:loop_analysis)
+     - line and psrr benches, not written (bandgap:spec:line_regulation, bandgap:spec:psrr_10hz). core_loop measures the gain budget on one core (make core)
    * - DR3
      - npn mismatch is larger than a 4-bit trim at fixed steps can cover
      - One 3 × 3 array per pair gives σ ≈ 50 mV of VREF per core. A range of ±130 mV over 16 codes gives 15 to 17 mV steps and up to 8.7 mV of trimmed error
@@ -99,7 +99,7 @@ A second reading of the plan against the specification found four more cases. No
      - VSTOFF, a tap of the shared divider, shows that VREF is up, not that both cores run. Core A starts alone, VREF rises and core B's injection ends with its sources at zero, and nothing restarts it. The planned bench has one 10 µs ramp and no mismatch, so both cores start together
      - high
      - Each core's injection ends on that core's own current. Start-up runs with mismatch and with a slow ramp are added
-     - startup bench with mismatch and slow ramps, weaker_core row, fault on core B's start-up, none written (own:bandgap:startup_mismatch_ramp, bandgap:spec:weaker_core)
+     - core_mc with mismatch and slow ramps on one core (make mc, short form in make core). The weaker_core row and the fault on core B's start-up wait for the bandgap (bandgap:spec:weaker_core)
    * - R2.3
      - Mismatched dice can miss the ±5 mV output limit with no check to show it
      - With k = 4 one core still spreads σ ≈ 25 mV, so many dice use the outer codes. A 14 mV step there leaves 7 mV of error (2.507 V against 2.505 V) while the PTAT residue adds only about 9 ppm/°C, so the Monte Carlo TC row still passes. The VREF row runs without mismatch
@@ -152,7 +152,7 @@ The reviewer worked each case by hand, with short ngspice runs of the kit's mode
      - With a 1 ms ramp VDD reaches 3.0 V only at 1 000 µs, against the 200 µs row. If those runs feed nothing, a core that stays dead only on a mismatch sample or a slow ramp passes
      - medium
      - The mismatch and slow-ramp runs have their own check (both cores at least 0.2 µA in R3 and half their nominal source current), run by ``make mc`` with 40 samples and by a short form in CI
-     - not written (own:bandgap:startup_mismatch_ramp)
+     - core_mc on one core (make mc, short form in make core)
    * - R3.5
      - The trim range rule depended on the draw, ignored the corner offset and used the k = 1 centre
      - At k = 4, 16 codes at 8 mV cover 130 mV, while 500-sample sets span 125 mV (median) to 140 mV (90th percentile), and 34 % exceed 130 mV (numpy). The plan's +28 mV centre is the k = 1 figure, +14 mV at k = 4. With a −25 mV corner offset, 10.0 % of dice miss ±5 mV with the +28 mV centre and 2.2 % with +14 mV
@@ -218,7 +218,7 @@ The rules that answered R3.1 to R3.6 were given, with the specification and the 
      - A dead core always carries more than 0.2 µA in R3. The supply of those runs and their CI share were not given
      - low
      - The R3 clause is dropped. The runs are at 3.0 V, and CI runs 4 mismatch samples and one 1 ms ramp at 27 °C
-     - not written (own:bandgap:startup_mismatch_ramp)
+     - core_mc on one core (make mc, short form in make core)
    * - R4.7
      - IPTAT leaves PTAT when core A does not hold VREF
      - On a k = 4 die where core A loses by 1σ (35 mV), its QN3 current rises by about 60 nA, 8 % of I, and no row covers IPTAT over mismatch (hand)
@@ -254,7 +254,7 @@ The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none 
      - With the sources running and VREF at 0 both folded currents are 1.5 µA, and below a V2BG of about 1.06 V only the 0.4 % ratio error (6 nA) decides X. On even odds per core X goes to ground and stays, so about a quarter of dice have both cores stuck, while the source-current check sees nominal currents (hand)
      - high
      - A second start-up leg pulls the core's PMOS diode until its own tap passes about 1.5 V. The mismatch and slow-ramp runs are also judged on VREF
-     - startup bench, not written (own:bandgap:startup_mismatch_ramp, own:bandgap:startup_second_leg)
+     - core_startup and core_mc on one core (make core, make mc)
    * - R5.3
      - The plain bias cell starts by itself in the models, so two start-up fault entries cannot fail
      - With no start-up and VDD ramped from 0 in 10 µs or 1 ms, the plain cell ends at 207 to 343 nA at −40, 27 and 100 °C (runs). The cascoded cell stays below 40 fA under the same ramp (run)
