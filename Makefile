@@ -56,13 +56,15 @@ $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc blocks/band
 	$(XSCHEM) -o $(BUILD)/bench -N $*.spice $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing"; rm -f $@; exit 1; fi
 
-# start-up of core A at 3.0 V over 40 mismatch samples, with the 10 us and the 1 ms ramp, at three temperatures;
-# make core runs the first 4 and the first 1 of them at 27 C
+# start-up of core A at 3.0 V over 40 mismatch samples, with the 10 us and the 1 ms ramp, at three temperatures,
+# and iptat over 40 samples at tt; make core runs the first 4 and the first 1 start-up samples at 27 C
 MC_JOBS = 2
 
-mc: $(PYTHON) $(BUILD)/bench/core_mc.spice
+mc: $(PYTHON) $(BUILD)/bench/core_mc.spice $(BUILD)/bench/core_iptat.spice
 	$(PYTHON) -m analysis.core_bench mc --deck $(BUILD)/bench/core_mc.spice --run $(BUILD)/mc --out $(BUILD)/mc_tables \
 	  --fast 40 --slow 40 --temps -40 27 100 --jobs $(MC_JOBS)
+	$(PYTHON) -m analysis.core_bench iptat --deck $(BUILD)/bench/core_iptat.spice --run $(BUILD)/mc --out $(BUILD)/mc_tables \
+	  --samples 40 --jobs $(MC_JOBS)
 
 centroid: layouts
 	$(PYTHON) -m antrim.centroid signoff/primitives.toml --build $(BUILD)

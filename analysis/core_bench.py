@@ -223,6 +223,13 @@ def iptat_rows(corner, values):
     return rows
 
 
+def iptat_error_rows(corner, message):
+    """A sample that printed nothing usable: both loads fail with the message."""
+    return [{"corner": corner, "load_v": volts, "iptat_m40_na": float("nan"), "iptat_27_na": float("nan"),
+             "iptat_100_na": float("nan"), "deviation_pct": float("nan"), "status": f"error: {message}"}
+            for volts in (0.5, 1.5)]
+
+
 def bias_check(rows, table_path):
     """IPTAT at tt and 27 C against the analysis's bias-cell current: (load, bench nA, analysis nA, error)."""
     try:
@@ -339,6 +346,11 @@ def mc_deck(body, corner, ramp, temp, seed):
                                             f".option seed={seed}"))
 
 
+def sample_deck(body, corner, seed):
+    """A bench at the corner's own supply with the kit's mismatch sections and one seed."""
+    return corner_deck(body, dict(corner, mismatch=True), None, (f".option seed={seed}",))
+
+
 def mc_runs(fast, slow, temps):
     """(ramp, temp, seed) of every run; seeds count from 1 in each series, so a short run is a prefix of a long one."""
     if fast < 0 or slow < 0 or fast + slow == 0:
@@ -437,7 +449,9 @@ def main(argv=None):
     parser.add_argument("--fast", type=int, default=4, help="mismatch samples with the 10 us ramp (mc)")
     parser.add_argument("--slow", type=int, default=1, help="mismatch samples with the 1 ms ramp (mc)")
     parser.add_argument("--temps", type=int, nargs="+", default=[27], help="temperatures of the mc runs")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, each in its own folder (mc)")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, each in its own folder (mc, iptat --samples)")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="iptat over this many mismatch samples at tt instead of the corners")
     args = parser.parse_args(argv)
     try:
         with open(args.deck) as stream:
@@ -502,6 +516,22 @@ def main(argv=None):
                            "bias_op", "source_op", "bias_end", "source_end", "leak_pa", "leak_node", "status", "reason")
             else:
                 columns = ("corner", "temp", "bias_end_na", "share_of_table", "status")
+        elif args.kind == "iptat" and args.samples:
+            typical = [corner for corner in found if corner["name"] == MC_CORNER]
+            if not typical:
+                raise AnalysisError(f"{args.limits}: no corner named {MC_CORNER}")
+
+            def sample(seed):
+                folder = os.path.join(args.run, "iptat", f"seed_{seed}")
+                try:
+                    return iptat_rows(f"{MC_CORNER} seed {seed}",
+                                      run_bench(sample_deck(body, typical[0], seed), folder, iptat_names()))
+                except AnalysisError as error:
+                    return iptat_error_rows(f"{MC_CORNER} seed {seed}", str(error))
+
+            with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+                rows = [row for rows in pool.map(sample, range(1, args.samples + 1)) for row in rows]
+            columns = ("corner", "load_v", "iptat_m40_na", "iptat_27_na", "iptat_100_na", "deviation_pct", "status")
         elif args.kind == "iptat":
             rows = []
             for corner in found:

@@ -23,13 +23,15 @@ Vi05 i05 0 0.5
 Vi15 i15 0 1.5
 .control
 set num_threads=1
-dc temp -40 100 1
-meas dc iptat_05_m40 find i(Vi05) at=-40
+* both sweeps start at 27 C, because an operating point at -40 C found no solution for a mismatch sample (seed 24)
+dc temp 27 100 1
 meas dc iptat_05_27 find i(Vi05) at=27
 meas dc iptat_05_100 find i(Vi05) at=100
-meas dc iptat_15_m40 find i(Vi15) at=-40
 meas dc iptat_15_27 find i(Vi15) at=27
 meas dc iptat_15_100 find i(Vi15) at=100
+dc temp 27 -40 -1
+meas dc iptat_05_m40 find i(Vi05) at=-40
+meas dc iptat_15_m40 find i(Vi15) at=-40
 print iptat_05_m40 iptat_05_27 iptat_05_100 iptat_15_m40 iptat_15_27 iptat_15_100
 .endc
 "}

@@ -381,3 +381,18 @@ def test_mc_run_without_result_fails_and_is_counted():
     assert summary["runs"] == 2 and summary["not_met"] == 1 and summary["least_collector_ua"] == 0.75
     (alone,) = core_bench.mc_summary([bad])
     assert alone["not_met"] == 1 and alone["vref_mean"] != alone["vref_mean"]
+
+
+def test_sample_deck_keeps_the_corner_supply():
+    corner = {"name": "tt", "process": "tt", "hbt": "typ", "res": "typ", "vdd": 3.3}
+    lines = core_bench.sample_deck("** sch_path: bench\nx1 a b c core_a\n.end\n", corner, 12).splitlines()
+    assert lines[1].endswith("mos_tt_mismatch") and lines[2].endswith("hbt_typ_mismatch")
+    assert ".param vdd=3.3" in lines and ".option seed=12" in lines
+    assert not any(line.startswith(".temp") for line in lines)
+
+
+def test_iptat_sample_without_result_fails_both_loads():
+    rows = core_bench.iptat_error_rows("tt seed 3", "no line iptat_05_m40")
+    assert [row["load_v"] for row in rows] == [0.5, 1.5]
+    assert all(row["status"].startswith("error") for row in rows)
+    assert core_bench.verdict("iptat", rows, set())[0] == 1
