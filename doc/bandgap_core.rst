@@ -177,7 +177,7 @@ IPTAT
 
 core_iptat runs core A with IPTAT into 0.5 V and into 1.5 V from −40 to 100 °C at every corner. The check asks that IPTAT at −40 and at 100 °C lie within 5 % of the line through 0 K and its own 27 °C value. At tt and 27 °C the bench is compared with the analysis's bias-cell current (250 nA), within the same 5 %.
 
-.. table:: core_iptat into 0.5 V, nA (make core at commit d694c5d)
+.. table:: core_iptat into 0.5 V, nA (make core CORE_BENCHES=iptat at commit 42f25e7, the same figures as at d694c5d)
 
    ===============================  =======  =======  =======  ===================
    Corner                           −40 °C   27 °C    100 °C   Worst off the line
@@ -190,6 +190,19 @@ core_iptat runs core A with IPTAT into 0.5 V and into 1.5 V from −40 to 100 °
    ===============================  =======  =======  =======  ===================
 
 Into 1.5 V the currents are 0.1 % lower and the deviations the same within 0.01 %. At tt and 27 °C the bench gives 249.5 nA (0.5 V) and 249.4 nA (1.5 V) against 250.0 nA from the analysis. The fault entry bandgap_constant_bias of signoff/bandgap.toml feeds the bias cell's PMOS diode from 8.8 MΩ of rppd instead of the PTAT branch, and the IPTAT check fails on it in ``signoff run`` (faults check).
+
+``make mc`` repeats the bench at tt over 40 mismatch samples (``.option seed=n``, n = 1 to 40, with the kit's mismatch sections), each sample two independent copies of core A, one into 0.5 V and one into 1.5 V. The temperature sweep runs from 27 °C up to 100 °C and then from 27 °C down to −40 °C, because a sweep that starts at −40 °C found no operating point for sample 24. A sample that prints no result fails both of its rows.
+
+.. table:: core_iptat over 40 mismatch samples at tt (make mc at commit 42f25e7)
+
+   ======  =========  ===========================  =========================
+   Load    Not met    IPTAT at 27 °C, nA           Worst off the line
+   ======  =========  ===========================  =========================
+   0.5 V   0 of 40    221.4 to 283.2, mean 247.4   −0.64 %
+   1.5 V   0 of 40    214.3 to 280.8, mean 245.6   −0.58 %
+   ======  =========  ===========================  =========================
+
+Mismatch moves IPTAT's size by about ±13 % over the 40 samples but not its shape: every sample stays within 0.21 to 0.64 % below its own PTAT line. No row of the specification limits IPTAT's absolute value.
 
 Start-up
 --------
