@@ -120,22 +120,22 @@ Benches on the schematic
 
 core_tc runs core A alone and core B alone from −40 to 100 °C in 1 °C steps at tt and finds each zero-TC point where dVREF/dT crosses zero. The check asks for the zero-TC point within 5 °C of the analysis and V2BG at 27 °C within 1 %. This is the analysis's one comparison with a second simulation.
 
-.. table:: core_tc at tt (make core at commit 19a8091)
+.. table:: core_tc at tt (make core CORE_BENCHES="tc vce" at commit 81ba5f6)
 
    ========================  ==========  ==========  ==========  ======
    Quantity                  Schematic   Analysis    Difference  Limit
    ========================  ==========  ==========  ==========  ======
-   core A zero-TC point      −5.52 °C    −5 °C       −0.52 °C    5 °C
-   core B zero-TC point      65.90 °C    65 °C       +0.90 °C    5 °C
+   core A zero-TC point      −5.53 °C    −5 °C       −0.53 °C    5 °C
+   core B zero-TC point      66.00 °C    65 °C       +1.00 °C    5 °C
    core A V2BG at 27 °C      2.07353 V   2.07397 V   −0.021 %    1 %
    core B V2BG at 27 °C      2.09063 V   2.09107 V   −0.021 %    1 %
    ========================  ==========  ==========  ==========  ======
 
-Before the leakage units and the shared common-gate node, the same bench put core B's zero-TC point at 74.8 °C and then at 71.9 °C, and with them at 68.2 °C (commit 3e54a9c, before the compensation of this page). What remains at the hot end is a collector-current error that still grows from 0.002 % at −40 °C to 0.012 % at 100 °C, which the analysis does not model.
+Before the leakage units and the shared common-gate node, the same bench put core B's zero-TC point at 74.8 °C and then at 71.9 °C, and with them at 68.2 °C (commit 3e54a9c, before the compensation of this page). At commit 19a8091, before the start-up changes of commit d694c5d, it gave −5.52 °C and 65.90 °C; the commits between were not run one by one, so the 0.1 °C move of core B is not assigned to one change. What remains at the hot end is a collector-current error that still grows from 0.002 % at −40 °C to 0.012 % at 100 °C, which the analysis does not model.
 
 core_vce sweeps both cores from −40 to 100 °C in 5 °C steps at 3.0 and 3.6 V, and measures the VCE of every npn13G2 of the stacks and of the bias cell from its terminal voltages.
 
-.. table:: core_vce, largest and least VCE of any npn13G2 (make core at commit 19a8091)
+.. table:: core_vce, largest and least VCE of any npn13G2 (make core CORE_BENCHES="tc vce" at commit 81ba5f6, the same figures as at 19a8091)
 
    ===============================  ==========  ==========  ===============================
    Corner                           Largest V   Least V     Row 1.2 V, design target 0.95 V
@@ -203,6 +203,20 @@ Into 1.5 V the currents are 0.1 % lower and the deviations the same within 0.01 
    ======  =========  ===========================  =========================
 
 Mismatch moves IPTAT's size by about ±13 % over the 40 samples but not its shape: every sample stays within 0.21 to 0.64 % below its own PTAT line. No row of the specification limits IPTAT's absolute value.
+
+The spread is compared with a hand calculation. The bias cell's loop sets VBE(QB1) = VBE(QB5) + I·RB, with QB1 one unit and QB5 five units, each unit its own instance and its own draw of the kit's npn area factor (σ 10 % per unit). The logarithm of the area ratio then has σ = sqrt(0.1² + 0.1²/5) = 0.110, and I·RB = 250 nA × 170.4 kΩ = 42.6 mV against VT = 25.9 mV at 27 °C, so the npn units give σ(IPTAT)/IPTAT = 0.110 × 25.9/42.6 = 6.65 %. The MPB1:MPB2 ratio (0.71 mV of threshold each at gm/Id near 4 /V) adds about 0.25 %, MPI's copy of MPB2 about 0.4 % and RB about 0.12 %; the NMOS cascode moves only QB5's collector voltage. In quadrature that is 6.7 %.
+
+.. table:: σ of IPTAT at 27 °C over the mismatch samples (the IPTAT command of make mc, run alone at commit 81ba5f6; least, largest and mean as in the table above from 42f25e7)
+
+   ===========  ========  ==========  ========  =====
+   Copies       Mean, nA  σ, nA       σ/mean    Hand
+   ===========  ========  ==========  ========  =====
+   0.5 V, 40    247.4     15.7        6.3 %
+   1.5 V, 40    245.6     18.3        7.5 %
+   all 80       246.5     17.0        6.9 %     6.7 %
+   ===========  ========  ==========  ========  =====
+
+With 80 copies the measured σ itself is uncertain by about 8 % of its value (1/sqrt(2 × 79)), so 6.9 % and 6.7 % agree, and a factor of 2 in the area draw would show as 13 % or 3.4 %.
 
 Start-up
 --------
