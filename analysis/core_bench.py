@@ -22,6 +22,7 @@ PENDING = {"tc": "own:bandgap:core_tc", "vce": "own:bandgap:core_vce", "loop": "
            "control": "own:bandgap:startup_control_run", "mc": "own:bandgap:startup_mismatch"}
 PHASE_LIMIT = 45.0
 GAIN_LIMIT = 1000.0
+X_MARGIN_LIMIT = 0.2
 IPTAT_LIMIT = 0.05
 LOOP_TEMPS = (-40, 27, 100)
 LOOP_CASES = ("a5", "a0", "b5", "b0")
@@ -152,7 +153,8 @@ def vce_rows(corner, values):
 DIODE_LIMIT = 0.002
 
 
-def read_vbe(path):
+def read_corner_table(path, columns):
+    """A generated table of the hand analysis: (corner, temp) to the values of the given columns."""
     try:
         with open(path, newline="") as stream:
             rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
@@ -161,10 +163,14 @@ def read_vbe(path):
     table = {}
     for row in rows:
         try:
-            table[row["corner"], int(row["temp"])] = (float(row["vbe1_v"]), float(row["vbe5_v"]))
-        except (KeyError, ValueError):
-            raise AnalysisError(f"{path}: {row!r} is not corner,temp,vbe1_v,vbe5_v,...") from None
+            table[row["corner"], int(row["temp"])] = tuple(float(row[column]) for column in columns)
+        except (KeyError, TypeError, ValueError):
+            raise AnalysisError(f"{path}: {row!r} is not corner,temp,{','.join(columns)}") from None
     return table
+
+
+def read_vbe(path):
+    return read_corner_table(path, ("vbe1_v", "vbe5_v"))
 
 
 def diode_check(values, vbe, corner="tt"):
@@ -184,21 +190,24 @@ def diode_check(values, vbe, corner="tt"):
 
 
 def loop_names():
-    names = [f"{quantity}_{case}" for case in LOOP_CASES for quantity in ("pm", "ugf", "loop_db")]
+    names = [f"{quantity}_{case}" for case in LOOP_CASES for quantity in ("pm", "ugf", "loop_db", "xm")]
     return names + ["divider_a", "divider_b", "gain_x_a", "gain_x_b"]
 
 
 def loop_row(corner, temp, values):
-    """Least phase margin of both cores with 0 and 5 pF, and the gain budget where it is asked (ff, 100 C)."""
+    """Least phase margin of both cores with 0 and 5 pF, the least headroom of X over the mirror's output
+    cascode, and the gain budget where it is asked (ff, 100 C)."""
     worst = min(LOOP_CASES, key=lambda case: values[f"pm_{case}"])
     margin = values[f"pm_{worst}"]
+    lowest = min(LOOP_CASES, key=lambda case: values[f"xm_{case}"])
+    headroom = values[f"xm_{lowest}"]
     gain = min(values["gain_x_a"] * values["divider_a"], values["gain_x_b"] * values["divider_b"])
-    status = "met" if margin >= PHASE_LIMIT else "miss"
+    status = "met" if margin >= PHASE_LIMIT and headroom >= X_MARGIN_LIMIT else "miss"
     if corner == "fast" and temp == 100 and gain < GAIN_LIMIT:
         status = "miss"
     return {"corner": corner, "temp": temp, "phase_margin": margin, "worst_case": worst,
             "ugf_khz": values[f"ugf_{worst}"] / 1e3, "loop_db": values[f"loop_db_{worst}"],
-            "gain_x_divider": gain, "status": status}
+            "x_margin_v": headroom, "x_margin_case": lowest, "gain_x_divider": gain, "status": status}
 
 
 def iptat_names():
@@ -265,19 +274,8 @@ STARTUP_NAMES = ("vref_op", "bias_op_na", "source_op_na", "vref_end", "weaker_co
 
 
 def read_bias(path):
-    """The fixed table of the hand analysis: (corner, temp) to (bias-cell nA, source nA)."""
-    try:
-        with open(path, newline="") as stream:
-            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
-    except FileNotFoundError:
-        raise AnalysisError(f"{path}: no such file") from None
-    table = {}
-    for row in rows:
-        try:
-            table[row["corner"], int(row["temp"])] = (float(row["bias_na"]), float(row["source_na"]))
-        except (KeyError, ValueError):
-            raise AnalysisError(f"{path}: {row!r} is not corner,temp,bias_na,source_na") from None
-    return table
+    """The fixed table of the start-up check: (corner, temp) to (bias-cell nA, source nA)."""
+    return read_corner_table(path, ("bias_na", "source_na"))
 
 
 def in_band(ratio):
@@ -445,7 +443,7 @@ def main(argv=None):
     parser.add_argument("--vbe", default="analysis/tables/vbe.csv")
     parser.add_argument("--bias", default="analysis/tables/bias_currents.csv")
     parser.add_argument("--run", default="build/core")
-    parser.add_argument("--out", default="analysis/tables")
+    parser.add_argument("--out", default="build/tables")
     parser.add_argument("--fast", type=int, default=4, help="mismatch samples with the 10 us ramp (mc)")
     parser.add_argument("--slow", type=int, default=1, help="mismatch samples with the 1 ms ramp (mc)")
     parser.add_argument("--temps", type=int, nargs="+", default=[27], help="temperatures of the mc runs")
@@ -473,8 +471,8 @@ def main(argv=None):
                     folder = os.path.join(args.run, "loop", f"{corner['name']}_{temp}")
                     values = run_bench(corner_deck(body, corner, temp), folder, loop_names())
                     rows.append(loop_row(corner["name"], temp, values))
-            columns = ("corner", "temp", "phase_margin", "worst_case", "ugf_khz", "loop_db", "gain_x_divider",
-                       "status")
+            columns = ("corner", "temp", "phase_margin", "worst_case", "ugf_khz", "loop_db", "x_margin_v",
+                       "x_margin_case", "gain_x_divider", "status")
         elif args.kind == "mc":
             table = read_bias(args.bias)
             typical = [corner for corner in found if corner["name"] == MC_CORNER]

@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import json
 import math
 import os
 import sys
@@ -8,6 +7,7 @@ import sys
 import klayout.db as db
 
 from .build import ConfigError, listed_cells
+from .built import read_top, read_units
 from .cells import catalogue
 from .errors import ParameterError
 from .tech import LAYERS
@@ -43,15 +43,7 @@ def polygon_moments(polygon):
 
 
 def read_description(path):
-    try:
-        with open(path) as stream:
-            description = json.load(stream)
-    except FileNotFoundError:
-        raise CentroidError(f"{path}: no such file") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CentroidError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(description, dict):
-        raise CentroidError(f"{path}: not a unit description")
+    description = read_units(path, CentroidError)
     for key, kind in (("cell", str), ("layer", (str, list)), ("matched", list), ("units", list)):
         if not isinstance(description.get(key), kind):
             raise CentroidError(f"{path}: no {key} of the right type")
@@ -84,26 +76,11 @@ def read_description(path):
     return description
 
 
-def read_top(gds_path, cell):
-    if not os.path.isfile(gds_path):
-        raise CentroidError(f"{gds_path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise CentroidError(f"{gds_path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = [top for top in layout.top_cells()]
-    if len(tops) != 1 or tops[0].name != cell:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise CentroidError(f"{gds_path}: top cell is {names}, not {cell}")
-    return layout, tops[0]
-
-
 def measure(gds_path, units_path):
     """Unit-weighted centroid of each device and the offset of every matched pair."""
     description = read_description(units_path)
     cell = description["cell"]
-    layout, top = read_top(gds_path, cell)
+    layout, top = read_top(gds_path, cell, CentroidError)
     # a list of layers marks a unit by their overlap, as Activ and GatPoly mark a channel
     names = description["layer"] if isinstance(description["layer"], list) else [description["layer"]]
     layer_name = " and ".join(names)

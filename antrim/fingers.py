@@ -6,6 +6,7 @@ import sys
 import klayout.db as db
 
 from .build import ConfigError, listed_cells
+from .built import read_top
 from .tech import LAYERS
 
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -93,22 +94,12 @@ def _ng(where, words, models):
 
 def layout_fingers(path, cell):
     """Gates on every Activ island that carries a gate, in layout order."""
-    if not os.path.isfile(path):
-        raise FingerError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise FingerError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1 or tops[0].name != cell:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise FingerError(f"{path}: top cell is {names}, not {cell}")
+    layout, top = read_top(path, cell, FingerError)
     regions = {}
     for name in ("Activ", "GatPoly"):
         spec = LAYERS[name]
         index = layout.find_layer(spec.number, spec.datatype)
-        regions[name] = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index)).merged()
+        regions[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
     gates = regions["Activ"] & regions["GatPoly"]
     counts = []
     for island in regions["Activ"].each():

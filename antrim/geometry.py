@@ -22,6 +22,23 @@ def check_size(cell, parameter, value, minimum=0.0):
         raise ParameterError(cell, parameter, f"{value} um is below the minimum of {minimum} um")
 
 
+def size_tag(value):
+    """A size as it stands in a cell name: 0.5 as 0p5, 20 as 20."""
+    text = f"{value:g}"
+    return text.replace(".", "p") if "." in text else text
+
+
+def pattern_rows(cell, pattern):
+    """A pattern of one string or of rows, top row first, all of one length and none empty."""
+    if isinstance(pattern, str):
+        pattern = [pattern]
+    if not pattern or not all(isinstance(row, str) and row for row in pattern):
+        raise ParameterError(cell, "pattern", "the pattern needs at least one non-empty row")
+    if len({len(row) for row in pattern}) != 1:
+        raise ParameterError(cell, "pattern", "every row must hold the same number of units")
+    return list(pattern)
+
+
 def dbu(value):
     return int(round(value / DBU))
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .build import ConfigError, listed_cells
+from .built import read_top
 from .tech import DBU, LAYERS
 
 # rule LU.b, SG13G2 Layout Rules section 7.2
@@ -62,21 +63,11 @@ def microns(point):
     return f"({point[0] * DBU:.3f}, {point[1] * DBU:.3f})"
 
 
-def read_top(path, cell):
-    if not os.path.isfile(path):
-        raise KitRuleError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise KitRuleError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1 or tops[0].name != cell:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise KitRuleError(f"{path}: top cell is {names}, not {cell}")
+def read_layout(path, cell):
+    layout, top = read_top(path, cell, KitRuleError)
     if abs(layout.dbu - DBU) > 1e-9:
         raise KitRuleError(f"{path}: database unit is {layout.dbu} um, not {DBU} um")
-    return layout, tops[0]
+    return layout, top
 
 
 def region(layout, top, name):
@@ -224,7 +215,7 @@ def spacing(layout, top, cell):
 
 def check_cell(gds_path, cell):
     """Margin of every rule that applies to the cell, the worst place on each layer."""
-    layout, top = read_top(gds_path, cell)
+    layout, top = read_layout(gds_path, cell)
     findings = []
     tie = latchup(layout, top, cell)
     if tie is not None:

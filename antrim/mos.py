@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .errors import ParameterError
-from .geometry import Canvas, check_size, cuts_along
+from .geometry import Canvas, check_size, cuts_along, pattern_rows, size_tag
 from .netlist import NAME, Subckt
 from .ring import NWellRing, SubstrateRing
 from .tech import rule
@@ -40,11 +40,6 @@ RING_MARGIN = 0.8
 PSD_OVER_GATE = 0.40
 WELL_OVER_TIE = 0.62
 OXIDE_OVER_TIE = 0.62
-
-
-def _tag(value):
-    text = f"{value:g}"
-    return text.replace(".", "p") if "." in text else text
 
 
 def check_kind(cell, kind):
@@ -346,7 +341,7 @@ class MosDevice(_Cell):
 
     def __init__(self, kind, w, l, fingers=1, name=None):
         check_kind(name or "mos", kind)
-        self.name = name or f"hv_{kind}_w{_tag(w)}_l{_tag(l)}_ng{fingers}"
+        self.name = name or f"hv_{kind}_w{size_tag(w)}_l{size_tag(l)}_ng{fingers}"
         self.unit = MosUnit(self.name, kind, w, l, fingers)
         self.block = MosBlock(self.name, self.unit, [["M"]], {"M": ("D", "G")}, "S", "B", ["D", "G", "S", "B"])
 
@@ -384,12 +379,7 @@ class Mirror(_Cell):
         self.block = MosBlock(name, self.unit, rows, {"IN": ("IN", "IN"), "OUT": ("OUT", "IN")}, source, body, ports)
 
     def _pattern(self, pattern):
-        if isinstance(pattern, str):
-            pattern = [pattern]
-        if not pattern or not all(isinstance(row, str) and row for row in pattern):
-            raise ParameterError(self.name, "pattern", "the pattern needs at least one non-empty row")
-        if len({len(row) for row in pattern}) != 1:
-            raise ParameterError(self.name, "pattern", "every row must hold the same number of units")
+        pattern = pattern_rows(self.name, pattern)
         for row in pattern:
             for symbol in row:
                 if symbol not in "AB":

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .errors import ParameterError
-from .geometry import Canvas, check_size, cuts_along
+from .geometry import Canvas, check_size, cuts_along, pattern_rows, size_tag
 from .netlist import NAME, Subckt
 from .ring import SubstrateRing
 from .tech import GRID, rule
@@ -42,7 +42,7 @@ class RppdUnit:
     """One straight rppd with its contact heads, a Metal1 pad on each head and a via stack on the bottom one."""
 
     def __init__(self, w, l, name=None):
-        self.name = name or f"rppd_unit_w{_tag(w)}_l{_tag(l)}"
+        self.name = name or f"rppd_unit_w{size_tag(w)}_l{size_tag(l)}"
         check_size(self.name, "w", w, rule("Rppd.a"))
         check_size(self.name, "l", l, rule("Rppd.e"))
         self.w = w
@@ -139,11 +139,6 @@ class RppdUnit:
         }
 
 
-def _tag(value):
-    text = f"{value:g}"
-    return text.replace(".", "p") if "." in text else text
-
-
 class RppdArray:
     """Interdigitated rppd units in rows, end dummies, series units and parallel pairs for half units."""
 
@@ -204,12 +199,7 @@ class RppdArray:
         return found
 
     def _pattern(self, pattern):
-        if isinstance(pattern, str):
-            pattern = [pattern]
-        if not pattern or not all(isinstance(row, str) and row for row in pattern):
-            raise ParameterError(self.name, "pattern", "the pattern needs at least one non-empty row")
-        if len({len(row) for row in pattern}) != 1:
-            raise ParameterError(self.name, "pattern", "every row must hold the same number of units")
+        pattern = pattern_rows(self.name, pattern)
         letters = {resistor["letter"]: resistor for resistor in self.resistors}
         for row in pattern:
             for symbol in row:

@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import os
 import sys
@@ -7,6 +6,7 @@ import sys
 import klayout.db as db
 
 from .build import ConfigError, listed_cells
+from .built import read_top, read_units
 from .tech import LAYERS
 
 RING_LAYERS = {"substrate": ("Activ", "pSD", "Metal1"), "nwell": ("Activ", "NWell", "Metal1")}
@@ -26,15 +26,7 @@ def _box(value, where):
 
 
 def read_description(path):
-    try:
-        with open(path) as stream:
-            description = json.load(stream)
-    except FileNotFoundError:
-        raise StructureError(f"{path}: no such file") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise StructureError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(description, dict):
-        raise StructureError(f"{path}: not a unit description")
+    description = read_units(path, StructureError)
     for key, kind in (("cell", str), ("layer", (str, list)), ("units", list), ("rings", list)):
         if not isinstance(description.get(key), kind):
             raise StructureError(f"{path}: no {key} of the right type")
@@ -71,26 +63,11 @@ def read_description(path):
     return description
 
 
-def read_top(gds_path, cell):
-    if not os.path.isfile(gds_path):
-        raise StructureError(f"{gds_path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise StructureError(f"{gds_path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1 or tops[0].name != cell:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise StructureError(f"{gds_path}: top cell is {names}, not {cell}")
-    return layout, tops[0]
-
-
 def check(gds_path, units_path):
     """Every fault found in one cell, as messages; an empty list when the cell is whole."""
     description = read_description(units_path)
     cell = description["cell"]
-    layout, top = read_top(gds_path, cell)
+    layout, top = read_top(gds_path, cell, StructureError)
     scale = 1 / layout.dbu
     cache = {}
 

@@ -61,6 +61,12 @@ op
 let divider_a = v(vrefa5) / v(x1.v2bg)
 let divider_b = v(vrefb5) / v(x3.v2bg)
 print divider_a divider_b
+* x above the source of the mirror's output cascode, 0.2 V or more in a core that holds vref
+let xm_a5 = v(xa5) - v(x1.m3)
+let xm_a0 = v(xa0) - v(x2.m3)
+let xm_b5 = v(xb5) - v(x3.m3)
+let xm_b0 = v(xb0) - v(x4.m3)
+print xm_a5 xm_a0 xm_b5 xm_b0
 ac dec 40 0.1 100meg
 let lg_a5 = -v(xa5) / v(ga5)
 let mag_a5 = db(lg_a5)

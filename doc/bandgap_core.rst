@@ -82,11 +82,11 @@ and VREF = V2BG (1 + R4/R5) + IB R4, where IB is the base current of the top pai
 
 R1A + R1B is 2.59 units of the 43.812 kΩ rppd unit (w = 0.5 µm, l = 86 µm). In the schematic each resistor is one rppd of the length that gives its value at 27 °C. The arrays of the layout will round them to half units, and the trim, not yet placed, takes up the rest.
 
-The larger of the two curves has a peak to peak of 0.69 mV, which is the typical-corner figure of the plan (2 ppm/°C), before trim and mismatch.
+In the same run the larger of the two curves has a peak to peak of 0.69 mV, which is the typical-corner figure of the plan (2 ppm/°C), before trim and mismatch.
 
 Equation 6 of the paper, as printed, gives R3/(R1A + R1B) = (q/kT0)(VBE(T0) − VG0)/(2 ln N), which is negative, because dVBE/dT is negative. The derivation from equations 3 to 5 gives (q/kT0)(VG0 − VBE(T0))/(2 ln N) to first order, and with the η term of equation 3 kept, (q/kT0)(VG0 − VBE(T0) + (η − 1)kT0/q)/(2 ln N). The analysis uses neither closed form. It solves the swept VBE numerically, and prints the closed forms beside it with VG0 and η fitted to the swept VBE. The fit is poor (VG0 = 0.98 V, η = 4.1), because the model's VBE does not follow equation 3 over this range, so the closed forms miss the swept ratio by 13 % and 7 %.
 
-.. table:: equation 6 against the swept ratio
+.. table:: equation 6 against the swept ratio (make analysis at commit 3e54a9c)
 
    =====  ======  ==========  ===========  ========  ======
    Core   T0      As printed  First order  With η    Swept
@@ -95,9 +95,9 @@ Equation 6 of the paper, as printed, gives R3/(R1A + R1B) = (q/kT0)(VBE(T0) − 
    B      65 °C   −4.462      4.462        5.433     4.982
    =====  ======  ==========  ===========  ========  ======
 
-The base current of the top pair through R4 adds 1.11 mV to VREF of core A at tt and 27 °C, and 1.90 mV at hbt wcs. After a PTAT trim at 27 °C, which removes a PTAT error exactly, what is left is largest at 100 °C: 0.95 mV for core A and 0.91 mV for core B at hbt wcs (slow, and slow transistors with fast passives), 0.54 mV at tt and 0.30 mV at hbt bcs. That is within the plan's 1.5 mV at hbt wcs.
+In the same run the base current of the top pair through R4 adds 1.11 mV to VREF of core A at tt and 27 °C, and 1.90 mV at hbt wcs. After a PTAT trim at 27 °C, which removes a PTAT error exactly, what is left is largest at 100 °C: 0.95 mV for core A and 0.91 mV for core B at hbt wcs (slow, and slow transistors with fast passives), 0.54 mV at tt and 0.30 mV at hbt bcs. That is within the plan's 1.5 mV at hbt wcs.
 
-.. table:: bias-cell and PMOS source currents, the fixed table of the start-up check (nA)
+.. table:: bias-cell and PMOS source currents, the fixed table of the start-up check, nA (make analysis at commit 3e54a9c)
 
    ===============================  ===========  ===========  ===========
    Corner                           −40 °C       27 °C        100 °C

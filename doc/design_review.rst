@@ -41,13 +41,13 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - With the well on VDD, VSG rises by 0.56 V at 3.6 V, and VCE reaches 1.36 V at tt and about 1.5 V at slow
      - medium
      - Each common-gate PMOS has an n-well of its own tied to its source. The mirror and ring primitives take a well net
-     - LVS of a PMOS mirror with its own well (release 1, step 3) and the vce bench. Neither exists yet (own:family:mirror, bandgap:spec:vce_max)
+     - LVS of mirror_p_w2p5_l20_ng2_2to2_well, whose well is on a net of its own (signoff run of signoff/primitives.toml, doc/mos.rst), and core_vce on one core (make core). The bandgap's vce bench waits for the bandgap (bandgap:spec:vce_max)
    * - DR5
      - Weak-inversion mismatch in the folded stage is not PTAT
      - A 1/10 µm source pair has σ ≈ 1.6 %, which leaves about 23 ppm/°C at 1σ after the 27 °C trim
      - medium
      - Current-ratio error σ of 0.4 % or less per core, about 200 µm² of gate per device in moderate or strong inversion
-     - trim study with +1 % on one source, mirror_ratio row, Monte Carlo row. None exists yet (own:study:trim, primitives:spec:mirror_ratio, bandgap:spec:tc_monte_carlo)
+     - mirror_ratio row on the extracted mirrors, met, which measures the layout's systematic error and not mismatch (doc/mos.rst). The trim study with +1 % on one source and the Monte Carlo row are not written (own:study:trim, bandgap:spec:tc_monte_carlo)
    * - DR6
      - The TC row cannot tell one core from two
      - A single trimmed core gives 13.7 to 16.7 ppm/°C, so a dead core B still passes at slow
@@ -59,7 +59,7 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - IB·R4 reaches 2.5 mV at hbt wcs and 100 °C, which bows VREF by about 1.5 mV after trim
      - low
      - The bow after trim at hbt wcs is carried in the TC budget, at most 1.5 mV
-     - hand analysis of IB·R4, schematic tc run at slow with the base current from the string and from an ideal source. Neither exists yet (own:study:hand_analysis)
+     - hand analysis of IB·R4 (make analysis, doc/bandgap_core.rst: 0.95 mV after trim at hbt wcs). The schematic tc run at slow with the base current from the string and from an ideal source waits for the bandgap's tc bench (bandgap:spec:tc)
    * - DR8
      - The crystal model pulls 372 ppm high
      - Lm = 7.86 kH with Cm = 3.0 fF gives 32 780.2 Hz at 9 pF
@@ -93,7 +93,7 @@ A second reading of the plan against the specification found four more cases. No
      - The transient ends at 200 µs and settling is judged against its last sample. A slow core at 2.2 V and still rising 1 mV/µs has been within 22 mV of that sample since 178 µs and passes, although it reaches 1 % of 2.5 V only near 475 µs
      - high
      - The final value comes from an operating point at the same supply, temperature and trim code, and a run that does not end within 1 % of it is voided
-     - startup bench, not written (own:bandgap:startup_final_value, bandgap:spec:startup)
+     - core_startup on one core, which voids a run that does not end within 1 % of its operating point (make core). The bandgap's startup bench waits for the bandgap (bandgap:spec:startup)
    * - R2.2
      - The first core to start switches off the other core's start-up
      - VSTOFF, a tap of the shared divider, shows that VREF is up, not that both cores run. Core A starts alone, VREF rises and core B's injection ends with its sources at zero, and nothing restarts it. The planned bench has one 10 µs ramp and no mismatch, so both cores start together
@@ -111,7 +111,7 @@ A second reading of the plan against the specification found four more cases. No
      - The folded stage compares two equal sources, so their common current cancels and any bias passes every row. A constant 1.5 µA bias leaves IPTAT flat at 250 nA, where a PTAT current is about 194 nA at −40 °C and 311 nA at 100 °C, and the oscillator of release 3 loses about 20 % of its gm when hot
      - medium
      - A bias branch copies the core's own PTAT current and is counted in the supply budget. An IPTAT bench runs at −40, 27 and 100 °C, into 0.5 V and 1.5 V, at every corner
-     - IPTAT bench, not written (own:bandgap:iptat_bench)
+     - core_iptat at every corner (make core) and over 40 mismatch samples (make mc)
 
 Review of the changed plan
 --------------------------
@@ -134,19 +134,19 @@ The reviewer worked each case by hand, with short ngspice runs of the kit's mode
      - With core B's PMOS sources off, both stacks draw their emitter current as base current through tap B, and R3 of the dead core carries 0.88, 1.05 and 1.26 µA at −40, 27 and 100 °C (3.0 V, run). A live core with resistors 10 % high carries 1.07 µA at −40 °C, so no threshold on R3 separates the states. The weaker_core row (0.2 µA) passes the dead core, and VREF sits at 2.89 V (3.0 V) or 3.11 V (3.6 V)
      - high
      - Start-up senses each core's PMOS source current or its bias replica, never R3. Every start-up run prints each core's PMOS source current, with a check at half its nominal value. The core-B start-up fault gets a second entry that must fail spec:vref_trimmed. The weaker_core row of the locked specification cannot see this state, which stays a known limit of that row
-     - startup bench and both fault entries, not written (own:bandgap:startup_source_current, own:fault:bandgap_startup_b_disabled, own:fault:bandgap_startup_b_disabled_vref)
+     - core_startup prints and checks the bias-cell and source currents of one core (make core). Both fault entries wait for the bandgap (own:fault:bandgap_startup_b_disabled, own:fault:bandgap_startup_b_disabled_vref)
    * - R3.2
      - The PMOS bias rule did not name where the copy is taken, and each obvious tap fails
      - A copy of the folded current gives the sources twice (I_source − I_C), a loop with a gain of 2 and no stable point (hand). A replica unit whose collector drives a PMOS diode at VDD runs at VCE = 1.39, 1.32 and 1.23 V at ff, 3.6 V, −40, 27 and 100 °C (run), above the 1.2 V row. A separate ΔVBE/R cell has a zero state of its own
      - high
      - The tap was named as a replica of the 1-unit collector current, held by a common-gate PMOS. R4.1 showed that this replica has no stable point, and a per-core PTAT bias cell replaced it
-     - vce bench and hand analysis, not written (own:study:hand_analysis, bandgap:spec:vce_max)
+     - hand analysis (make analysis) and core_vce on one core (make core). The bandgap's vce bench waits for the bandgap (bandgap:spec:vce_max)
    * - R3.3
      - The operating point that sets the final value can be another die or another state
      - ngspice draws mismatch again after a reset (one unit's VBE moved from 662.4 to 667.9 mV, run). An operating point from a separate run is a new die, and two k = 4 dice differ by about 35 mV (1σ), so about 48 % of mismatch runs would be voided (hand). Source stepping may also land in the dead-core state
      - medium
      - Operating point and transient in one control block with no reset. A voided run prints each core's PMOS source current at the operating point and at the end
-     - startup bench, not written (own:bandgap:startup_final_value)
+     - core_startup and core_mc take the operating point and the transient in one control block (make core, make mc)
    * - R3.4
      - The added start-up runs had no row, and a slow ramp counted in settle_us fails by construction
      - With a 1 ms ramp VDD reaches 3.0 V only at 1 000 µs, against the 200 µs row. If those runs feed nothing, a core that stays dead only on a mismatch sample or a slow ramp passes
@@ -164,7 +164,7 @@ The reviewer worked each case by hand, with short ngspice runs of the kit's mode
      - A constant PMOS bias, or a trim table with a 12 mV step at the ends of the range, passes every row of the locked specification
      - medium
      - A test fails on any trim step above 8 mV, a check fails on IPTAT more than 5 % from its PTAT line, and a fault entry with a constant bias must fail that check
-     - not written (own:bandgap:iptat_bench, own:fault:bandgap_constant_bias, own:bandgap:trim_step_over_mismatch)
+     - the IPTAT check of core_iptat (make core) and the fault bandgap_constant_bias of signoff/bandgap.toml, which it catches (signoff run). The trim-step test waits for the trim study (own:bandgap:trim_step_over_mismatch)
 
 The reviewer also found the following to hold. With R1 = 111 kΩ, core B balances at V2BG = 2.0785 V and core A at 2.0632 V, both with 1.54 µA in R3 at 27 °C (run), near the plan's 2.08 V. IPTAT stays within 5 % of its PTAT line from the rppd temperature coefficients alone (hand). The budget table sums to 7.95 µA, and about 8.5 µA with the replicas and sense legs (hand). In the dead-source state the top devices sit at a VCE of about 7 mV (run).
 
@@ -188,7 +188,7 @@ The rules that answered R3.1 to R3.6 were given, with the specification and the 
      - The replica's common-gate PMOS has its source on the collector, so its diode gets the feed minus the collector current. Open loop the return is 2.0 (Ifeed − 0.747 µA) (run, tt). Closed, a 10 nA kick takes it from 2.22 µA to 56 µA at VCE 1.31 V, the opposite kick to 0.6 nA. At ff, bcs, 3.6 V, −40 °C the operating point lands at 103 µA and VCE 1.47 V (run)
      - high
      - The sources are biased from a per-core self-biased PTAT cell (ΔVBE pair with an rppd resistor). No bias is derived from the core's own collector current
-     - bias cell design, vce bench and hand analysis, not written (own:bandgap:bias_cell, bandgap:spec:vce_max, own:study:hand_analysis)
+     - the bias cell of the core schematic, the hand analysis's bias table, core_vce and core_startup on one core (make analysis, make core). The bandgap's vce bench waits for the bandgap (bandgap:spec:vce_max)
    * - R4.2
      - A replica cannot fit its 0.5 µA budget
      - A 1-unit replica carries I, 0.75 µA per core. At its balanced point it draws 2.22 µA per core, which takes the total from 7.95 to about 12.4 µA, above the 12 µA row (hand and run)
@@ -212,7 +212,7 @@ The rules that answered R3.1 to R3.6 were given, with the specification and the 
      - Against the run's own operating point a dead point passes, since zero is not below half of zero. Read at the end of the 10 µs ramp it fails a core that is below VREF ≈ 2.05 V at 10 µs but settles at 60 µs (hand)
      - medium
      - Nominal values from a fixed table of the hand analysis per corner and temperature, read at the end of the run and at the operating point, where a failure voids the run
-     - startup bench, not written (own:bandgap:startup_source_current)
+     - the source-current check of core_startup and core_mc against analysis/tables/bias_currents.csv (make core, make mc)
    * - R4.6
      - The R3 clause of the mismatch and slow-ramp start-up runs was vacuous
      - A dead core always carries more than 0.2 µA in R3. The supply of those runs and their CI share were not given
@@ -224,14 +224,14 @@ The rules that answered R3.1 to R3.6 were given, with the specification and the 
      - On a k = 4 die where core A loses by 1σ (35 mV), its QN3 current rises by about 60 nA, 8 % of I, and no row covers IPTAT over mismatch (hand)
      - low
      - IPTAT is copied from core A's bias cell, and ``make mc`` repeats the IPTAT check over its samples
-     - not written (own:bandgap:iptat_bench)
+     - core_iptat, copied from core A's bias cell, over 40 mismatch samples (make mc). The case in which core A loses the max selection waits for the two-core bandgap (own:bandgap:cell)
 
 The second reviewer also found the following to hold. At its balanced point the replica's common-gate device kept VCE at 0.715 V (run, tt). An hv NMOS cascode with its gate on VREF saturates a replica (VCE 0.02 to 0.13 V over five corner and temperature cases, run), so it was not taken. A constant-current IPTAT misses the 5 % line by +29 % at −40 °C and −20 % at 100 °C, so its fault entry can fail (hand). The trim arithmetic of R3.5 is consistent, and k ≈ 9 closes with 1.4 mV to spare (hand). The reviewer did not estimate the area at k = 9. From the area of npn_array_nx1 in the signoff run of doc/npn.rst (422.4 µm²) and two arrays per k per core, k = 9 takes 36 arrays, about 15 200 µm², and k = 12 about 20 300 µm², against the 75 000 µm² stretch row (hand, arrays only).
 
 Review of the rules after R4
 ----------------------------
 
-The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none of the earlier cases. The reviewer modelled the bias cell as a 1-unit diode, a 5-unit device with about 166 kΩ of rppd (w = 0.5 µm, l = 320 µm) in its emitter, and a 1:1 hv PMOS mirror (2/10 µm), with and without an NMOS cascode, in short runs at the kit's corner sections with one thread and seed 1, in scratch decks of the review that are not part of the project. Every fix below went into blocks/bandgap/README.md. These last changes have not had a review of their own, which is a row of signoff/pending (own:review:rules_after_r5).
+The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none of the earlier cases. The reviewer modelled the bias cell as a 1-unit diode, a 5-unit device with about 166 kΩ of rppd (w = 0.5 µm, l = 320 µm) in its emitter, and a 1:1 hv PMOS mirror (2/10 µm), with and without an NMOS cascode, in short runs at the kit's corner sections with one thread and seed 1, in scratch decks of the review that are not part of the project. Every fix below went into blocks/bandgap/README.md. These last changes have not had a review of their own, which was a row of signoff/pending (own:review:rules_after_r5) until the fourth review below.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none 
      - VCE of the 5-unit device is 2.58 to 2.64 V at ff, bcs, 3.6 V and 1.95 to 2.01 V at 3.0 V (runs), above the 1.2 V rows and the model's 1.6 V
      - high
      - An NMOS cascode, its gate on a diode NMOS stacked on the 1-unit diode, holds the collector (VCE 0.47 to 0.69 V at ff, bcs, 3.6 V, run). The bias-cell units join the vce bench and vce_peak_v
-     - vce bench, not written (bandgap:spec:vce_max, own:bandgap:bias_cell)
+     - core_vce counts the bias-cell units of one core (make core). The bandgap's vce bench waits for the bandgap (bandgap:spec:vce_max)
    * - R5.2
      - A start-up that stops on the bias-cell current leaves a stuck state with VREF at 0
      - With the sources running and VREF at 0 both folded currents are 1.5 µA, and below a V2BG of about 1.06 V only the 0.4 % ratio error (6 nA) decides X. On even odds per core X goes to ground and stays, so about a quarter of dice have both cores stuck, while the source-current check sees nominal currents (hand)
@@ -260,13 +260,13 @@ The rules that answered R4.1 to R4.7 went to a third reviewer who had seen none 
      - With no start-up and VDD ramped from 0 in 10 µs or 1 ms, the plain cell ends at 207 to 343 nA at −40, 27 and 100 °C (runs). The cascoded cell stays below 40 fA under the same ramp (run)
      - medium
      - A control run with the start-up removed, committed with the bench, must show the cell staying at zero at every corner and temperature, or the fault entries are listed as misses
-     - startup bench, not written (own:bandgap:startup_control_run)
+     - core_control on one core (make core)
    * - R5.4
      - The source-current check was one-sided
      - It passes the runaway state (103 µA) that the rules themselves name. The bias-cell spread is only 6.8 % at 1σ (hand)
      - medium
      - The check fails outside 0.7 to 1.3 times the table value
-     - startup bench, not written (own:bandgap:startup_source_current)
+     - the source-current check of core_startup and core_mc, with the cases 0.69, 0.71, 1.29 and 1.31 in tests/test_core_bench.py (make core, make mc, make test)
    * - R5.5
      - The plain cell's current moves 9 % from 3.0 to 3.6 V
      - 270 to 295 nA at tt, 27 °C (run). Through the 0.4 % ratio error that is 0.8 mV at VREF, 1.3 mV/V against the 2 mV/V row, so a 2σ die fails line regulation while the corner rows pass (hand)
@@ -301,7 +301,7 @@ Case R3.1 left the locked specification with no row that shows a dead core. The 
 Review of the rules after R5
 ----------------------------
 
-The rules that answered R5.1 to R5.5, and the plan with the locked row weaker_core_collector, went to a fourth reviewer who saw only the specification, the plan and the rules. The reviewer ran short ngspice decks of the bias cell alone, the core stacks alone and the folded-stage mirror alone, with sizes of its own choosing (bias cell 2/20 µm PMOS and 2/10 µm NMOS with 175 kΩ of rppd, k = 4, mirror and common-source device 10/20 µm), in scratch decks of the review that are not part of the project, and did not build a full bandgap. Every fix below went into blocks/bandgap/README.md. These changes have not had a review of their own (own:review:rules_after_r6).
+The rules that answered R5.1 to R5.5, and the plan with the locked row weaker_core_collector, went to a fourth reviewer who saw only the specification, the plan and the rules. The reviewer ran short ngspice decks of the bias cell alone, the core stacks alone and the folded-stage mirror alone, with sizes of its own choosing (bias cell 2/20 µm PMOS and 2/10 µm NMOS with 175 kΩ of rppd, k = 4, mirror and common-source device 10/20 µm), in scratch decks of the review that are not part of the project, and did not build a full bandgap. Every fix below went into blocks/bandgap/README.md. These changes had no review of their own (own:review:rules_after_r6) until the fifth review below.
 
 .. list-table::
    :header-rows: 1
@@ -318,37 +318,37 @@ The rules that answered R5.1 to R5.5, and the plan with the locked row weaker_co
      - With k = 4 every QN4 instance carries I/20: 38 nA at tt 27 °C, 27 nA at slow −40 °C, 53 nA at fast 100 °C (run), under the 0.2 µA row, and QN3's instances carry 190 nA at tt 27 °C
      - high
      - The figure is the least of the summed collector currents of QN3 and of QN4 in each core, every instance of a device added. Device totals are 538 nA or more (slow, −40 °C, run)
-     - startup bench, not written (bandgap:spec:weaker_core_collector, own:fault:bandgap_startup_b_disabled_collector)
+     - weaker_collector_ua of core_startup and core_mc, each device summed over its instances (make core, make mc). The locked row and its fault entry wait for the bandgap (bandgap:spec:weaker_core_collector, own:fault:bandgap_startup_b_disabled_collector)
    * - R6.2
      - Injecting into the npn diode node does not start the cascoded bias cell
      - 1 µA held into the 1-unit diode node left the PMOS current at 1.7 fA (slow, −40 °C), 1.1 fA (tt, 27 °C) and 2.9 pA (fast, 100 °C), with the cascode gate at 0.1 V (run). A 1 µA, 1 µs pulse into the NMOS diode's drain started the cell at all nine cases (171 to 334 nA, run)
      - medium
      - Leg 1 pulls the bias cell's PMOS diode gate, or injects into the NMOS diode's drain, and stops on the current of a PMOS copy of the mirror, never on the npn branch
-     - startup bench, not written (own:bandgap:startup_source_current, own:bandgap:startup_control_run). The core schematic pulls the PMOS diode gate and senses a PMOS copy
+     - core_startup and core_control on one core (make core). The core schematic pulls the PMOS diode gate and senses a PMOS copy
    * - R6.3
      - Leg 1's strength is not bounded, and a strong pull lifts the bias cell's 5-unit collector
      - Largest VCE of the 5-unit device for a 1 µs pulse at slow −40 °C: 0.86 V at 1 µA, 1.13 V at 5 µA, 1.33 V at 10 µA, 1.60 V at 20 µA (run)
      - medium
      - Leg 1 is limited to about 5 µA, taken at the ff corner
-     - startup bench vce_peak_v, not written (bandgap:spec:vce_startup). The core schematic's MNST1 is 0.3/50 µm
+     - vce_peak_v of core_startup on one core (make core). The locked row waits for the bandgap (bandgap:spec:vce_startup). The core schematic's MNST1 is 0.3/50 µm
    * - R6.4
      - The control run with the start-up removed cannot pass, because the start-up bench's void rules reject it
      - An op without start-up finds the live cell at slow 100 °C, tt 100 °C, fast 27 and 100 °C and the dead cell elsewhere (run). A dead op fails the source-current check and voids the run, and a live op with a dead ramp misses VREF by more than 1 % and voids it (reasoned)
      - medium
      - The control run is judged on its transient alone, from the zero state, with no op and no voiding. It passes when the bias-cell current at the end of the start-up row's 200 µs window is under 1 % of the table value
-     - control run, not written (own:bandgap:startup_control_run)
+     - core_control (make core)
    * - R6.5
      - With X at about one NMOS VGS the output cascode of the NMOS mirror leaves saturation, and the gain budget fails
      - The mirror's output resistance is 2.9e10 Ω with X at 1.0 V but 9.7e7 Ω at 0.5 V (fast, 100 °C, run). A common-source device of the mirror's size puts X at 0.48 V there, so the gain from V2BG to X times 1.2 is about 95 against 1000 (hand)
      - medium
      - X is held 0.2 V or more above the cascode's source node at every corner, by a wide-swing cascode or a common-source device with a larger VGS. The core schematic biases the cascodes from a 0.5/20 µm diode (VCN near 1.1 V, the cascode sources near 0.3 V, X 0.48 to 0.72 V over the corners in the schematic DC sweeps), which the loop bench must confirm
-     - loop analysis, not written (own:bandgap:loop_analysis)
+     - the headroom of X over the output cascode's source in core_loop, 0.2 V or more in every run of one core (make core). The two-core case waits (own:bandgap:handover_loop)
    * - R6.6
      - The bias cell's zero state is not stable and starts on leakage within milliseconds
      - Without start-up the PMOS current grows from 1.35 pA at 0.37 ms to 4 nA at 1.34 ms (fast, 100 °C, 3.6 V, run). It stays under 1 pA for the first 300 µs at every corner
      - low
      - The control run lasts exactly the start-up row's window. Leg 1 is shown by the 10 µs ramps only, and a 1 ms ramp at fast 100 °C is checked for a solver abort
-     - control run and slow ramp, not written (own:bandgap:startup_control_run, own:bandgap:startup_mismatch_ramp)
+     - core_control (make core). The 1 ms ramp runs in core_mc at tt with mismatch only, and the 1 ms ramp at fast and 100 °C is not run (own:bandgap:slow_ramp_fast_hot)
 
 The fourth reviewer also found the following to hold (runs on the review's own sizes): the cascoded bias cell moves under 0.1 % between 3.0 and 3.6 V at every corner and temperature, its VCE stays at 0.47 to 0.69 V, and it keeps 1.28 V across the PMOS mirror output at slow −40 °C and 3.0 V. Leg 2's stop near 1.5 V works: the core's own difference current exceeds 3σ of the 0.4 % ratio error above a tap of 1.26 V at worst (hbt wcs, res bcs, −40 °C), and at 1.5 V it is 125 nA or more against 13 to 25 nA needed, so a threshold from 1.3 to 1.9 V serves. VT ln 5/R gives the bias current within 2 % of the run, and the 0.7 to 1.3 band is 4.4σ of the cell's 6.8 %.
 
@@ -372,7 +372,7 @@ Bringing up one core on the schematic (doc/bandgap_core.rst) found seven cases t
      - A DC sweep of the first schematic at ss, wcs, wcs, 3.0 V found VREF at 2.99 V with X at 2.2 to 3.2 V at several temperatures. With both top collectors taking the whole source current, no current reaches the NMOS mirror and nothing pulls X down
      - high
      - Two equal keepers (0.3/200 µm NMOS, about 14 nA) on X and on the mirror input. They cancel in normal operation and pull X down in the latched state
-     - core_vce and core_tc DC sweeps at every corner (make core); the start-up bench will show it from the zero state, not written (bandgap:spec:startup)
+     - core_vce DC sweeps at every corner, core_tc at tt, and core_startup from the zero state at every corner (make core)
    * - S1.2
      - The top collectors leak through junction areas of 1 : 5
      - Core B's zero-TC point lay 9.8 °C from the analysis (74.8 against 65 °C) and the collector currents differed by 0.019 % at −40 °C and 0.054 % at 100 °C (core_tc and a collector-current run, tt)

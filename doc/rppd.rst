@@ -64,7 +64,7 @@ The subcircuit repeats the unit, one instance per unit, with no multiplier. Seri
 Cells
 -----
 
-The core and divider cells are sized for the bandgap's plan at w = 0.5 µm and l = 86 µm (about 43.8 kΩ a unit at tt). Their exact counts are set by the hand analysis, which is not written yet, so they stay catalogue parameters in ``antrim/cells.py``.
+The core and divider cells are sized for the bandgap's plan at w = 0.5 µm and l = 86 µm (about 43.8 kΩ a unit at tt). Their counts are catalogue parameters in ``antrim/cells.py`` and predate the hand analysis (doc/bandgap_core.rst), which asks for R1A + R1B of 2.59 units and R3/(R1A + R1B) of 4.88 for core A and 4.98 for core B. The arrays of the core's layout, not drawn yet (own:bandgap:cell), take their counts from it.
 
 .. table:: rppd cells
 

@@ -15,7 +15,7 @@ from antrim.npn_array import NpnArray
 from antrim.rppd import RppdArray
 from antrim.tech import LAYERS
 
-from conftest import ROOT
+from conftest import CONFIG, ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -265,34 +265,18 @@ def test_layer_without_shapes_fails(tmp_path):
         measure(gds, units)
 
 
-def test_command_prints_every_array(tmp_path, capsys):
-    build = tmp_path / "build"
-    from antrim.cells import catalogue
-    from antrim.build import listed_cells
-    config = os.path.join(ROOT, "signoff", "primitives.toml")
-    names = listed_cells(config, ROOT)
-    for primitive in catalogue():
-        if primitive.name in names:
-            write_cell(primitive, str(build))
-    previous = os.getcwd()
-    os.chdir(ROOT)
-    try:
-        status = centroid.main([config, "--build", str(build)])
-    finally:
-        os.chdir(previous)
+def test_command_prints_every_array(library, capsys, monkeypatch):
+    build, _ = library
+    monkeypatch.chdir(ROOT)
+    status = centroid.main([CONFIG, "--build", str(build)])
     output = capsys.readouterr().out
     assert status == 0
-    for name in centroid.arrays(config):
+    for name in centroid.arrays(CONFIG):
         assert f"\n{name} " in output
     assert "rppd_unit" not in output
 
     os.remove(build / "units" / "rppd_odd.json")
-    os.chdir(ROOT)
-    try:
-        status = centroid.main([config, "--build", str(build)])
-    finally:
-        os.chdir(previous)
-    assert status == 1
+    assert centroid.main([CONFIG, "--build", str(build)]) == 1
     assert "rppd_odd.json: no such file" in capsys.readouterr().err
 
 

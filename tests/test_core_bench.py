@@ -155,12 +155,13 @@ def test_diode_check_needs_both_ends():
 
 # loop
 
-def loop_values(margins=(50.0, 80.0, 50.0, 80.0), gains=(900.0, 900.0), divider=1.2):
+def loop_values(margins=(50.0, 80.0, 50.0, 80.0), gains=(900.0, 900.0), divider=1.2, headroom=(0.9, 0.9, 0.9, 0.9)):
     values = {}
-    for case, margin in zip(core_bench.LOOP_CASES, margins):
+    for case, margin, x_margin in zip(core_bench.LOOP_CASES, margins, headroom):
         values[f"pm_{case}"] = margin
         values[f"ugf_{case}"] = 1e4
         values[f"loop_db_{case}"] = 57.0
+        values[f"xm_{case}"] = x_margin
     values.update({"gain_x_a": gains[0], "gain_x_b": gains[1], "divider_a": divider, "divider_b": divider})
     return values
 
@@ -174,6 +175,24 @@ def test_phase_margin_either_side_of_45(margin, status):
 def test_least_margin_in_either_order(margins, worst):
     row = core_bench.loop_row("tt", 27, loop_values(margins))
     assert (row["worst_case"], row["phase_margin"]) == (worst, 46.0)
+
+
+@pytest.mark.parametrize("x_margin, status", [(0.19, "miss"), (0.21, "met")])
+def test_x_headroom_either_side_of_0p2_volt(x_margin, status):
+    row = core_bench.loop_row("tt", 27, loop_values(headroom=(0.9, 0.9, x_margin, 0.9)))
+    assert (row["status"], row["x_margin_v"], row["x_margin_case"]) == (status, x_margin, "b5")
+
+
+@pytest.mark.parametrize("headroom, case", [((0.9, 0.3, 0.5, 0.9), "a0"), ((0.5, 0.9, 0.9, 0.3), "b0")])
+def test_least_x_headroom_in_either_order(headroom, case):
+    row = core_bench.loop_row("tt", 27, loop_values(headroom=headroom))
+    assert (row["x_margin_v"], row["x_margin_case"], row["status"]) == (0.3, case, "met")
+
+
+def test_loop_output_without_x_headroom_fails():
+    text = "\n".join(f"{name} = 1" for name in core_bench.loop_names() if name != "xm_b0") + "\n"
+    with pytest.raises(AnalysisError, match="no value printed for xm_b0"):
+        parse_printed(text, core_bench.loop_names(), "log")
 
 
 @pytest.mark.parametrize("gain, status", [(832.0, "miss"), (834.0, "met")])
@@ -277,11 +296,23 @@ def test_optional_value_may_be_missing():
         parse_printed("t0_a = 1\nsettle_us = nan\n", ["t0_a"], "log", ("settle_us",))
 
 
-def test_bias_table_garbled(tmp_path):
+@pytest.mark.parametrize("row", ["tt,warm,250,1500", "tt,27,250", "tt,27,250,many"])
+def test_bias_table_garbled(tmp_path, row):
     path = tmp_path / "bias.csv"
-    path.write_text("# generated\ncorner,temp,bias_na,source_na\ntt,warm,250,1500\n")
-    with pytest.raises(AnalysisError, match="is not corner,temp"):
+    path.write_text(f"# generated\ncorner,temp,bias_na,source_na\n{row}\n")
+    with pytest.raises(AnalysisError, match="is not corner,temp,bias_na,source_na"):
         core_bench.read_bias(str(path))
+
+
+def test_vbe_table_reads_its_columns_and_fails_without_them(tmp_path):
+    path = tmp_path / "vbe.csv"
+    path.write_text("# generated\ncorner,temp,vbe1_v,vbe5_v,dvbe_mv\ntt,-40,0.7177,0.6850,32.7\n")
+    assert core_bench.read_vbe(str(path)) == {("tt", -40): (0.7177, 0.6850)}
+    path.write_text("# generated\ncorner,temp,vbe1_v\ntt,-40,0.7177\n")
+    with pytest.raises(AnalysisError, match="is not corner,temp,vbe1_v,vbe5_v"):
+        core_bench.read_vbe(str(path))
+    with pytest.raises(AnalysisError, match="no such file"):
+        core_bench.read_vbe(str(tmp_path / "none.csv"))
 
 
 # start-up over mismatch and ramp

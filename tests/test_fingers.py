@@ -1,5 +1,3 @@
-import os
-
 import klayout.db as db
 import pytest
 
@@ -9,7 +7,7 @@ from antrim.fingers import FingerError, check
 from antrim.mos import Mirror, MosDevice
 from antrim.tech import LAYERS
 
-from conftest import ROOT
+from conftest import CONFIG, ROOT
 
 
 def written(primitive, folder):
@@ -111,22 +109,16 @@ def test_wrong_top_cell_fails(tmp_path):
         check(gds, netlist, "other")
 
 
-def test_command_checks_every_listed_cell(tmp_path, capsys, monkeypatch):
-    from antrim.build import listed_cells
-    from antrim.cells import catalogue
-    config = os.path.join(ROOT, "signoff", "primitives.toml")
-    names = listed_cells(config, ROOT)
-    for primitive in catalogue():
-        if primitive.name in names:
-            write_cell(primitive, str(tmp_path))
+def test_command_checks_every_listed_cell(library, capsys, monkeypatch):
+    build, _ = library
     monkeypatch.chdir(ROOT)
-    assert fingers.main([config, "--build", str(tmp_path)]) == 0
+    assert fingers.main([CONFIG, "--build", str(build)]) == 0
     output = capsys.readouterr().out
     assert "\nhv_nmos_w1_l0p45_ng4 " in output
     assert "npn_unit" not in output
 
-    rewrite(str(tmp_path / "netlist" / "diffpair_p_w2_l2_ng2.spice"), "ng=2", "ng=1")
-    assert fingers.main([config, "--build", str(tmp_path)]) == 1
+    rewrite(str(build / "netlist" / "diffpair_p_w2_l2_ng2.spice"), "ng=2", "ng=1")
+    assert fingers.main([CONFIG, "--build", str(build)]) == 1
     assert "diffpair_p_w2_l2_ng2: fingers of each transistor" in capsys.readouterr().err
 
 

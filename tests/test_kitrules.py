@@ -9,7 +9,7 @@ from antrim import kitrules
 from antrim.kitrules import KitRuleError, check_cell, disk
 from antrim.tech import LAYERS
 
-from conftest import ROOT
+from conftest import CONFIG, ROOT
 
 with open(os.path.join(ROOT, "tests", "cases", "kitrules.toml"), "rb") as stream:
     CASES = {case["name"]: case for case in tomllib.load(stream)["case"]}
@@ -213,14 +213,8 @@ def test_command_fails_on_a_crash(tmp_path, capsys, monkeypatch):
     assert "kitrules: ValueError: broken geometry" in capsys.readouterr().err
 
 
-def test_built_cells_are_clean(tmp_path, capsys, monkeypatch):
-    from antrim.build import listed_cells, write_cell
-    from antrim.cells import catalogue
-    config = os.path.join(ROOT, "signoff", "primitives.toml")
-    names = listed_cells(config, ROOT)
-    for primitive in catalogue():
-        if primitive.name in names:
-            write_cell(primitive, str(tmp_path))
+def test_built_cells_are_clean(library, capsys, monkeypatch):
+    build, _ = library
     monkeypatch.chdir(ROOT)
-    status = kitrules.main([config, "--build", str(tmp_path)])
+    status = kitrules.main([CONFIG, "--build", str(build)])
     assert status == 0, capsys.readouterr().err

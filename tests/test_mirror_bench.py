@@ -1,55 +1,25 @@
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
 from antrim.cells import catalogue
 
+import standin
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STANDIN = os.path.join(ROOT, "tests", "cases", "mirror_standin.spice")
-VALUE = re.compile(r"^(\w+) = (\S+)$")
 CELLS = ["n_w2_l20_1to2", "p_w2_l20_2to2", "n_w5_l20_2to2", "p_w2p5_l20_ng2_2to2_well"]
 
 
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    for tool in ("xschem", "ngspice"):
-        assert shutil.which(tool), f"missing tool: {tool}"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    work = tmp_path_factory.mktemp("mirror")
-    home = work / "home"
-    (home / ".xschem").mkdir(parents=True)
-    subprocess.run(["xschem", "--rcfile", "benches/xschemrc", "-n", "-s", "-q", "-x",
-                    "--tcl", "set undo_type memory", "-o", str(work), "-N", "mirror.spice",
-                    "benches/mirror.sch"], cwd=ROOT, env=dict(os.environ, HOME=str(home)), check=True,
-                   capture_output=True, timeout=120)
-    text = (work / "mirror.spice").read_text()
-    assert "IS MISSING" not in text
-    return text
+    return standin.netlist(tmp_path_factory.mktemp("mirror"), "mirror")
 
 
 def run(deck, tmp_path, scales=None, drop=None):
-    standin = open(STANDIN).read()
-    for name, value in (scales or {}).items():
-        standin, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", standin, count=1)
-        assert count == 1, name
-    if drop:
-        standin, count = re.subn(rf"\.subckt {drop} .*?\.ends {drop}\n", "", standin, flags=re.S)
-        assert count == 1, drop
-    (tmp_path / "standin.spice").write_text(standin)
-    body = deck.split("\n", 1)[1]
-    (tmp_path / "bench.spice").write_text(f"* mirror on stand-in cells\n.include standin.spice\n{body}")
-    done = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    values = {}
-    for line in done.stdout.splitlines():
-        found = VALUE.match(line.strip())
-        if found:
-            values.setdefault(found.group(1), []).append(float(found.group(2)))
-    return values
+    return standin.run(deck, tmp_path, STANDIN, "mirror on stand-in cells", scales, drop)
 
 
 def limit():

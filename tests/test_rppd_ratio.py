@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from fractions import Fraction
 
@@ -9,47 +7,19 @@ import pytest
 
 from antrim.cells import catalogue
 
+import standin
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STANDIN = os.path.join(ROOT, "tests", "cases", "rppd_ratio_standin.spice")
-VALUE = re.compile(r"^(\w+) = (\S+)$")
 
 
 @pytest.fixture(scope="module")
 def deck(tmp_path_factory):
-    for tool in ("xschem", "ngspice"):
-        assert shutil.which(tool), f"missing tool: {tool}"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    work = tmp_path_factory.mktemp("rppd_ratio")
-    home = work / "home"
-    (home / ".xschem").mkdir(parents=True)
-    env = dict(os.environ, HOME=str(home))
-    subprocess.run(["xschem", "--rcfile", "benches/xschemrc", "-n", "-s", "-q", "-x",
-                    "--tcl", "set undo_type memory", "-o", str(work), "-N", "rppd_ratio.spice",
-                    "benches/rppd_ratio.sch"], cwd=ROOT, env=env, check=True, capture_output=True, timeout=120)
-    text = (work / "rppd_ratio.spice").read_text()
-    assert "IS MISSING" not in text
-    return text
+    return standin.netlist(tmp_path_factory.mktemp("rppd_ratio"), "rppd_ratio")
 
 
 def run(deck, tmp_path, scales=None, drop=None):
-    standin = open(STANDIN).read()
-    for name, value in (scales or {}).items():
-        standin, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", standin, count=1)
-        assert count == 1, name
-    if drop:
-        standin, count = re.subn(rf"\.subckt {drop} .*?\.ends {drop}\n", "", standin, flags=re.S)
-        assert count == 1, drop
-    (tmp_path / "standin.spice").write_text(standin)
-    body = deck.split("\n", 1)[1]
-    (tmp_path / "bench.spice").write_text(f"* rppd_ratio on stand-in cells\n.include standin.spice\n{body}")
-    done = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=60, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    values = {}
-    for line in done.stdout.splitlines():
-        found = VALUE.match(line.strip())
-        if found:
-            values.setdefault(found.group(1), []).append(float(found.group(2)))
-    return values
+    return standin.run(deck, tmp_path, STANDIN, "rppd_ratio on stand-in cells", scales, drop)
 
 
 def pct(measured, expected):

@@ -12,7 +12,7 @@ from antrim.guard import Guarded, substrate_net
 from antrim.structure import StructureError, check
 from antrim.tech import LAYERS
 
-from conftest import ROOT
+from conftest import CONFIG, ROOT
 
 NAMED = {cell.name: cell for cell in catalogue()}
 
@@ -224,19 +224,14 @@ def test_wrapped_netlist_keeps_the_inner_cell():
                           ".ends guard_n_rppd_core"]
 
 
-def test_command_checks_every_listed_cell(tmp_path, capsys, monkeypatch):
-    from antrim.build import listed_cells
-    config = os.path.join(ROOT, "signoff", "primitives.toml")
-    names = listed_cells(config, ROOT)
-    for primitive in catalogue():
-        if primitive.name in names:
-            write_cell(primitive, str(tmp_path))
+def test_command_checks_every_listed_cell(library, capsys, monkeypatch):
+    build, names = library
     monkeypatch.chdir(ROOT)
-    assert structure.main([config, "--build", str(tmp_path)]) == 0
+    assert structure.main([CONFIG, "--build", str(build)]) == 0
     output = capsys.readouterr().out
     for name in names:
         assert f"\n{name} " in output
 
-    os.remove(tmp_path / "units" / "npn_unit_nx2.json")
-    assert structure.main([config, "--build", str(tmp_path)]) == 1
+    os.remove(build / "units" / "npn_unit_nx2.json")
+    assert structure.main([CONFIG, "--build", str(build)]) == 1
     assert "npn_unit_nx2.json: no such file" in capsys.readouterr().err

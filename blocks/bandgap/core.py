@@ -149,7 +149,7 @@ def core(name, design, loop=False, startup=True):
     fets(schematic, "nmos", "NK3", 1, node_x, "vcn", "VSS", "VSS", 0.3, 200)
     fets(schematic, "nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
 
-    # common-source device, degenerated to bring the gain from X to VREF near 4, pmos diode and output device;
+    # common-source device, degenerated to bring the gain from X to VREF near 2, pmos diode and output device;
     # with X the dominant pole this keeps 45 degrees into 5 pF (doc/bandgap_core.rst)
     fets(schematic, "nmos", "NCS", 1, "pd", gate, "scs", "VSS", 2, 4)
     resistor(schematic, "CS", SOURCE_DEGENERATION, "scs", "VSS", unit)

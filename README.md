@@ -39,7 +39,7 @@ NumPy and SciPy are used by the hand analysis (analysis/).
 | antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives, guard rings, and the centroid, finger, structure and kit-rule checks |
 | benches/ | xschem testbenches and the symbols that they use; symbols.py writes the symbols of the rppd and mirror cells |
 | blocks/bandgap/ | the bandgap's design rules, and one core on schematic (core_a.sch, core_b.sch, their loop-break and no-start-up variants and symbols), typed out by core.py |
-| analysis/ | the hand analysis (hand.py), the single-core bench runner (core_bench.py) and their generated tables |
+| analysis/ | the hand analysis (hand.py) with its generated tables (tables/), and the single-core bench runner (core_bench.py), whose tables go to build/tables |
 | signoff/ | configurations, exact copies of the locked limits files, and the pending list |
 | doc/ | reference pages and the design review table |
 | tests/ | pytest, with cases/ (own inputs) and faults/ (patches of deliberate test bugs) |
