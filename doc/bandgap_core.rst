@@ -154,23 +154,25 @@ The DC sweeps above start from the first temperature and follow the solution. Ev
 Loop
 ----
 
-core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1e15 H from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
+core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1e15 H from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, for X to stand 0.2 V or more above the source node of the mirror's output cascode MNC3 in the operating point of every run (R6.5), and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
 
-.. table:: core_loop, least phase margin of both cores and both loads (make core CORE_BENCHES=loop at commit cf5ef8c)
+.. table:: core_loop, least phase margin of both cores and both loads, and least height of X over MNC3's source (make core CORE_BENCHES=loop at commit 1f5992f; margins, crossings and gains the same as at cf5ef8c)
 
-   ===============================  =======  ========  ==========  ==============  ============================
-   Corner                           −40 °C   27 °C     100 °C      Crossing        Gain V2BG to X × VREF/V2BG
-   ===============================  =======  ========  ==========  ==============  ============================
-   tt                               46.5°    46.7°     47.0°       11.6–12.2 kHz   5968 to 8492
-   slow                             47.1°    47.4°     47.8°       10.4–11.0 kHz   4593 to 6950
-   fast                             46.2°    46.4°     46.6°       13.0–13.6 kHz   7370 to 9084
-   slow_transistors_fast_passives   47.2°    47.6°     48.0°       12.7–13.3 kHz   4796 to 7007
-   fast_transistors_slow_passives   46.7°    46.8°     47.1°       10.6–11.1 kHz   6597 to 7941
-   ===============================  =======  ========  ==========  ==============  ============================
+   ===============================  =======  ========  ==========  ==============  ============================  ==========
+   Corner                           −40 °C   27 °C     100 °C      Crossing        Gain V2BG to X × VREF/V2BG    X headroom
+   ===============================  =======  ========  ==========  ==============  ============================  ==========
+   tt                               46.5°    46.7°     47.0°       11.6–12.2 kHz   5968 to 8492                  1.555 V
+   slow                             47.1°    47.4°     47.8°       10.4–11.0 kHz   4593 to 6950                  1.627 V
+   fast                             46.2°    46.4°     46.6°       13.0–13.6 kHz   7370 to 9084                  1.487 V
+   slow_transistors_fast_passives   47.2°    47.6°     48.0°       12.7–13.3 kHz   4796 to 7007                  1.623 V
+   fast_transistors_slow_passives   46.7°    46.8°     47.1°       10.6–11.1 kHz   6597 to 7941                  1.497 V
+   ===============================  =======  ========  ==========  ==============  ============================  ==========
 
 The least margin is always the case with 5 pF. Without load the margin is near 88°. CE4 lies inside the loop and costs about 1° against the run at commit 19a8091. The DC loop gain is 75 to 81 dB, and the gain from V2BG to X times VREF/V2BG is 9084 at ff and 100 °C against the budget of 1000. The gain is measured at 0.1 Hz, where CX (147 GΩ) is about 15 times X's own resistance. The first form of the bench fed the DC through 1 GH, whose 0.63 GΩ at 0.1 Hz loaded X and held that figure near 594, a miss that the pending list carried until the bench was corrected.
 
-A second simulation checks the figure at ff and 100 °C. With the loop of core A opened and the gate of MNCS held by a DC source swept in 20 µV steps through X's operating point, X moves 7000 to 7500 times as far as V2BG, against 7720 from the AC run. The gain falls off fast away from the operating point, to about 1600 with X 0.26 V above it.
+A second simulation, in a scratch deck that is not part of the project (written up in commit cf5ef8c), checks the figure at ff and 100 °C. With the loop of core A opened and the gate of MNCS held by a DC source swept in 20 µV steps through X's operating point, X moves 7000 to 7500 times as far as V2BG, against 7720 from the AC run. The gain falls off fast away from the operating point, to about 1600 with X 0.26 V above it.
+
+The headroom of X is least at 100 °C and greatest at −40 °C at every corner. At tt and 27 °C it is 1.66 V, which an operating point of that run's tt, 27 °C deck with the node voltages printed splits as 1.00 V across the 2 MΩ source resistor plus 0.97 V of MNCS's VGS, less the 0.31 V at MNC3's source. By hand the resistor carries MPD's current, half of MPO's 1.0 µA into the 2.5 MΩ divider, so 0.5 µA × 2 MΩ = 1.00 V, and the operating point gives 1.001 V.
 
 IPTAT
 -----
@@ -245,7 +247,7 @@ core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control bl
    fast_transistors_slow_passives   100 °C  133.7      0.844         0.836       15.2 (MPD)     met
    ===============================  ======  =========  ============  ==========  =============  ======
 
-The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. The leakage column gives the largest of the three start-up currents and the node that it reaches. At the operating point MPJ carries no current, so J sits just below VDD (0.5 mV at fast and 100 °C) and the copies MPJX and MPJY conduct only their off current. At fast and 100 °C the 28.8 pA into MPD is MPJY's off current repeated by MNQD and MNQ. A lone 2/2 µm PMOS at ff and 100 °C with the same terminal voltages (VSG 0.5 mV, drain at 0.151 V, second simulation) conducts 28.0 pA.
+The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.989 to 1.0005 of the table at the operating point and at the end. The leakage column gives the largest of the three start-up currents and the node that it reaches. At the operating point MPJ carries no current, so J sits just below VDD (0.5 mV at fast and 100 °C) and the copies MPJX and MPJY conduct only their off current. At fast and 100 °C the 28.8 pA into MPD is MPJY's off current repeated by MNQD and MNQ. A lone 2/2 µm PMOS at ff and 100 °C with the same terminal voltages (VSG 0.5 mV, drain at 0.151 V, second simulation in a scratch deck that is not part of the project, written up in commit cf5ef8c) conducts 28.0 pA.
 
 The VCE peak falls near the end of the supply ramp, when the sources already run and V2BG is still low, so that the common-gate devices carry the whole source current. Before the fixes of S1.6 it reached 1.43 V at slow and −40 °C. The bench sets the nodes of leg 2 (J at VDD, the gate of MNQ at 0) as a nodeset for the operating point, because at slow_transistors_fast_passives and 27 °C the operating point found no solution without it and ngspice fell back to a state with VDD at 0.
 
