@@ -41,12 +41,13 @@ analysis: $(PYTHON)
 	$(PYTHON) -m analysis.hand --run $(BUILD)/analysis --out analysis/tables
 	$(PYTHON) blocks/bandgap/core.py
 
-# single-core benches on the schematic, tables into the build folder
-CORE_BENCHES = tc vce loop iptat startup control mc
+# single-core benches on the schematic, tables into the build folder; ramp runs core_mc's deck without mismatch
+CORE_BENCHES = tc vce loop iptat startup control mc ramp
 
-core: $(PYTHON) $(CORE_BENCHES:%=$(BUILD)/bench/core_%.spice)
+core: $(PYTHON) $(patsubst %,$(BUILD)/bench/core_%.spice,$(sort $(patsubst ramp,mc,$(CORE_BENCHES))))
 	for kind in $(CORE_BENCHES); do \
-	  $(PYTHON) -m analysis.core_bench $$kind --deck $(BUILD)/bench/core_$$kind.spice --run $(BUILD)/core \
+	  deck=$$kind; if [ $$kind = ramp ]; then deck=mc; fi; \
+	  $(PYTHON) -m analysis.core_bench $$kind --deck $(BUILD)/bench/core_$$deck.spice --run $(BUILD)/core \
 	    --out $(BUILD)/tables || exit 1; \
 	done
 

@@ -19,7 +19,8 @@ VCE_LIMIT = 1.2
 VCE_TARGET = 0.95
 PENDING = {"tc": "own:bandgap:core_tc", "vce": "own:bandgap:core_vce", "loop": "own:bandgap:loop_analysis",
            "iptat": "own:bandgap:iptat_bench", "startup": "own:bandgap:core_startup",
-           "control": "own:bandgap:startup_control_run", "mc": "own:bandgap:startup_mismatch"}
+           "control": "own:bandgap:startup_control_run", "mc": "own:bandgap:startup_mismatch",
+           "ramp": "own:bandgap:slow_ramp_fast_hot"}
 PHASE_LIMIT = 45.0
 GAIN_LIMIT = 1000.0
 X_MARGIN_LIMIT = 0.2
@@ -349,6 +350,12 @@ def sample_deck(body, corner, seed):
     return corner_deck(body, dict(corner, mismatch=True), None, (f".option seed={seed}",))
 
 
+def ramp_deck(body, corner, temp):
+    """The slow ramp of the mismatch series on the corner's nominal models and its own supply."""
+    tramp, tstop, tstep = RAMPS["slow"]
+    return corner_deck(body, corner, temp, (f".param tramp={tramp} tstop={tstop} tstep={tstep}",))
+
+
 def mc_runs(fast, slow, temps):
     """(ramp, temp, seed) of every run; seeds count from 1 in each series, so a short run is a prefix of a long one."""
     if fast < 0 or slow < 0 or fast + slow == 0:
@@ -359,13 +366,13 @@ def mc_runs(fast, slow, temps):
             for seed in range(1, count + 1)]
 
 
-def mc_row(ramp, temp, seed, values, table):
+def mc_row(ramp, temp, seed, values, table, corner=MC_CORNER):
     """A mismatch or slow-ramp run: sources and bias cell at the end, VREF against its own operating point,
     and every top-pair collector alive. A run that printed nothing usable comes as a message and fails."""
     try:
-        bias, source = table[MC_CORNER, temp]
+        bias, source = table[corner, temp]
     except KeyError:
-        raise AnalysisError(f"bias table has no row for {MC_CORNER} at {temp} C") from None
+        raise AnalysisError(f"bias table has no row for {corner} at {temp} C") from None
     if isinstance(values, str):
         row = {"ramp": ramp, "temp": temp, "seed": seed}
         row.update({key: float("nan") for key in MC_FIGURES})
@@ -435,7 +442,7 @@ def verdict(kind, rows, pending):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m analysis.core_bench")
-    parser.add_argument("kind", choices=("tc", "vce", "loop", "iptat", "startup", "control", "mc"))
+    parser.add_argument("kind", choices=("tc", "vce", "loop", "iptat", "startup", "control", "mc", "ramp"))
     parser.add_argument("--deck", required=True)
     parser.add_argument("--limits", default="signoff/bandgap.limits.toml")
     parser.add_argument("--design", default="analysis/tables/design.csv")
@@ -446,7 +453,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--fast", type=int, default=4, help="mismatch samples with the 10 us ramp (mc)")
     parser.add_argument("--slow", type=int, default=1, help="mismatch samples with the 1 ms ramp (mc)")
-    parser.add_argument("--temps", type=int, nargs="+", default=[27], help="temperatures of the mc runs")
+    parser.add_argument("--temps", type=int, nargs="+", help="temperatures of the mc runs (27) or the ramp runs (100)")
+    parser.add_argument("--corner", default="fast", help="corner of the ramp runs")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, each in its own folder (mc, iptat --samples)")
     parser.add_argument("--samples", type=int, default=0,
                         help="iptat over this many mismatch samples at tt instead of the corners")
@@ -478,7 +486,7 @@ def main(argv=None):
             typical = [corner for corner in found if corner["name"] == MC_CORNER]
             if not typical:
                 raise AnalysisError(f"{args.limits}: no corner named {MC_CORNER}")
-            runs = mc_runs(args.fast, args.slow, args.temps)
+            runs = mc_runs(args.fast, args.slow, args.temps or [27])
 
             def one(run):
                 ramp, temp, seed = run
@@ -495,6 +503,22 @@ def main(argv=None):
             summary_columns = ("ramp", "temp", "runs", "not_met", "least_collector_ua", "least_ratio",
                                "greatest_ratio", "vref_mean", "vref_sigma_mv", "vce_peak_v")
             columns = ("ramp", "temp", "seed", "vref_op", "vref_end", "weaker_collector_ua", "bias_op", "bias_end",
+                       "source_end", "vce_peak_v", "status", "reason")
+        elif args.kind == "ramp":
+            table = read_bias(args.bias)
+            chosen = [corner for corner in found if corner["name"] == args.corner]
+            if not chosen:
+                raise AnalysisError(f"{args.limits}: no corner named {args.corner}")
+            rows = []
+            for temp in args.temps or [100]:
+                folder = os.path.join(args.run, "ramp", f"{args.corner}_{temp}")
+                try:
+                    values = run_bench(ramp_deck(body, chosen[0], temp), folder, STARTUP_NAMES)
+                except AnalysisError as error:
+                    values = f"no result: {error}"
+                row = mc_row("slow", temp, "-", values, table, args.corner)
+                rows.append(dict(row, corner=args.corner))
+            columns = ("corner", "temp", "vref_op", "vref_end", "weaker_collector_ua", "bias_op", "bias_end",
                        "source_end", "vce_peak_v", "status", "reason")
         elif args.kind in ("startup", "control"):
             table = read_bias(args.bias)

@@ -348,7 +348,7 @@ The rules that answered R5.1 to R5.5, and the plan with the locked row weaker_co
      - Without start-up the PMOS current grows from 1.35 pA at 0.37 ms to 4 nA at 1.34 ms (fast, 100 °C, 3.6 V, run). It stays under 1 pA for the first 300 µs at every corner
      - low
      - The control run lasts exactly the start-up row's window. Leg 1 is shown by the 10 µs ramps only, and a 1 ms ramp at fast 100 °C is checked for a solver abort
-     - core_control (make core). The 1 ms ramp runs in core_mc at tt with mismatch only, and the 1 ms ramp at fast and 100 °C is not run (own:bandgap:slow_ramp_fast_hot)
+     - core_control, and core_ramp, the 1 ms ramp at fast and 100 °C on the nominal models, where a run without result fails (make core)
 
 The fourth reviewer also found the following to hold (runs on the review's own sizes): the cascoded bias cell moves under 0.1 % between 3.0 and 3.6 V at every corner and temperature, its VCE stays at 0.47 to 0.69 V, and it keeps 1.28 V across the PMOS mirror output at slow −40 °C and 3.0 V. Leg 2's stop near 1.5 V works: the core's own difference current exceeds 3σ of the 0.4 % ratio error above a tap of 1.26 V at worst (hbt wcs, res bcs, −40 °C), and at 1.5 V it is 125 nA or more against 13 to 25 nA needed, so a threshold from 1.3 to 1.9 V serves. VT ln 5/R gives the bias current within 2 % of the run, and the 0.7 to 1.3 band is 4.4σ of the cell's 6.8 %.
 

@@ -427,3 +427,59 @@ def test_iptat_sample_without_result_fails_both_loads():
     assert [row["load_v"] for row in rows] == [0.5, 1.5]
     assert all(row["status"].startswith("error") for row in rows)
     assert core_bench.verdict("iptat", rows, set())[0] == 1
+
+
+# slow ramp at one corner without mismatch
+
+FAST = {"name": "fast", "process": "ff", "hbt": "bcs", "res": "bcs", "vdd": 3.6}
+
+
+def test_ramp_deck_takes_the_nominal_corner_and_its_supply():
+    lines = core_bench.ramp_deck("** sch_path: bench\nx1 a b c core_a\n.end\n", FAST, 100).splitlines()
+    assert lines[1] == ".temp 100"
+    assert lines[2].endswith("mos_ff") and lines[3].endswith("hbt_bcs") and lines[4].endswith("res_bcs")
+    assert ".param vdd=3.6" in lines and ".param tramp=1m tstop=1.2m tstep=1u" in lines
+    assert not any("seed" in line or "mismatch" in line for line in lines)
+
+
+def test_ramp_row_reads_its_own_corner():
+    table = {("tt", 100): (310.0, 1861.0), ("fast", 100): (344.5, 2067.0)}
+    values = mc_values(bias_op_na=344.5, bias_end_na=344.5, source_op_na=2067.0, source_end_na=2067.0)
+    assert core_bench.mc_row("slow", 100, "-", values, table, "fast")["status"] == "met"
+    assert core_bench.mc_row("slow", 100, "-", values, table)["bias_end"] == pytest.approx(344.5 / 310.0)
+    with pytest.raises(AnalysisError, match="no row for fast at 27 C"):
+        core_bench.mc_row("slow", 27, "-", values, table, "fast")
+
+
+@pytest.mark.parametrize("key, good, bad", [
+    ("bias_end_na", 0.71 * 250, 0.69 * 250), ("source_end_na", 1.29 * 1500, 1.31 * 1500),
+    ("vref_end", 2.5 * 0.9901, 2.5 * 0.9899), ("weaker_collector_ua", 0.21, 0.19),
+])
+def test_ramp_row_either_side(key, good, bad):
+    table = {("fast", 27): (250.0, 1500.0)}
+    assert core_bench.mc_row("slow", 27, "-", mc_values(**{key: good}), table, "fast")["status"] == "met"
+    assert core_bench.mc_row("slow", 27, "-", mc_values(**{key: bad}), table, "fast")["status"] == "miss"
+
+
+def test_ramp_command_fails_on_a_corner_it_does_not_know(tmp_path, capsys):
+    deck = tmp_path / "core_mc.spice"
+    deck.write_text("** sch_path: bench\n.end\n")
+    assert core_bench.main(["ramp", "--deck", str(deck), "--corner", "nokit", "--run", str(tmp_path / "run"),
+                            "--out", str(tmp_path / "out")]) == 1
+    assert "no corner named nokit" in capsys.readouterr().err
+
+
+def test_ramp_without_result_fails(tmp_path, capsys, monkeypatch):
+    def silent(deck, folder, names, optional=()):
+        raise AnalysisError(f"{folder}: no value printed for vref_end")
+
+    deck = tmp_path / "core_mc.spice"
+    deck.write_text("** sch_path: bench\n.end\n")
+    monkeypatch.setattr(core_bench, "run_bench", silent)
+    monkeypatch.setattr(core_bench, "models", lambda: "models")
+    (tmp_path / "pending").write_text("own:bandgap:other  a row of another bench\n")
+    assert core_bench.main(["ramp", "--deck", str(deck), "--run", str(tmp_path / "run"), "--out",
+                            str(tmp_path / "out"), "--pending", str(tmp_path / "pending")]) == 1
+    captured = capsys.readouterr()
+    assert "missed and not listed" in captured.out
+    assert "error" in (tmp_path / "out" / "core_ramp.csv").read_text()
