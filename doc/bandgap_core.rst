@@ -275,4 +275,16 @@ Every one of the 240 runs meets the check. The collector column is the least top
 
 The spread of VREF comes mostly from the npn13G2 units. The kit's mismatch section gives every unit an area factor with σ = 10 %, so a 4-unit device varies by 5 % and a 20-unit device by 2.2 %. Carried through V2BG = VBE3 + VBE2 + 2·I·R3 with I set by the two ΔVBE over R1, and times VREF/V2BG = 1.205, this gives σ = 27.1 mV at 27 °C (hand), against 29.2 mV over the 40 samples, whose own uncertainty is about 11 %. The hand figure scales with absolute temperature to 21.0 mV at −40 °C and 33.7 mV at 100 °C, against 22.8 and 36.3 mV.
 
+core_ramp runs the deck of core_mc once more with the 1 ms ramp and a 1.2 ms run, at fast and 100 °C on the nominal models and the corner's 3.6 V, because there the bias cell's zero state starts on leakage within milliseconds (R6.6). It is judged like a mismatch run, against the fast row of the table, and a run that prints no result fails. ``make core`` runs it.
+
+.. table:: core_ramp at fast and 100 °C (make core CORE_BENCHES=ramp at commit 2e39e96)
+
+   ==========  ==========  ============  ===================  ===================  ==========  ======
+   VREF op     VREF end    Collector µA  Bias cell, of table  Sources, of table    VCE peak V  Status
+   ==========  ==========  ============  ===================  ===================  ==========  ======
+   2.48279 V   2.48279 V   1.032         0.998                0.998                0.867       met
+   ==========  ==========  ============  ===================  ===================  ==========  ======
+
+VREF ends 17 mV under 2.5 V at this corner and temperature. The untrimmed spread over corners is the trim study's to take up (own:study:trim).
+
 Not done in this step: trim, the two-core reference and any layout.
