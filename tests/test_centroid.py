@@ -54,6 +54,15 @@ def write_case(case, folder):
     return gds, units
 
 
+def change(units, edit):
+    """Apply edit to the unit description in the file units."""
+    with open(units) as stream:
+        description = json.load(stream)
+    edit(description)
+    with open(units, "w") as stream:
+        json.dump(description, stream)
+
+
 def third_device(case):
     """The lopsided case with a device C one unit above A1."""
     case = copy.deepcopy(case)
@@ -168,11 +177,7 @@ def test_unit_of_no_device_fails(tmp_path):
 
 def test_unit_without_device_fails(tmp_path):
     gds, units = write_case(lopsided(), tmp_path)
-    with open(units) as stream:
-        description = json.load(stream)
-    del description["units"][0]["device"]
-    with open(units, "w") as stream:
-        json.dump(description, stream)
+    change(units, lambda description: description["units"][0].pop("device"))
     with pytest.raises(CentroidError, match="device None"):
         measure(gds, units)
 
@@ -229,11 +234,7 @@ def test_text_file_as_gds_fails(tmp_path):
 def test_wrong_top_cell_fails(tmp_path):
     case = lopsided()
     gds, units = write_case(case, tmp_path)
-    with open(units) as stream:
-        description = json.load(stream)
-    description["cell"] = "other"
-    with open(units, "w") as stream:
-        json.dump(description, stream)
+    change(units, lambda description: description.update(cell="other"))
     with pytest.raises(CentroidError, match="top cell is centroid_lopsided, not other"):
         measure(gds, units)
 
@@ -256,11 +257,7 @@ def test_garbled_description_fails(tmp_path):
 
 def test_layer_without_shapes_fails(tmp_path):
     gds, units = write_case(lopsided(), tmp_path)
-    with open(units) as stream:
-        description = json.load(stream)
-    description["layer"] = "PolyRes"
-    with open(units, "w") as stream:
-        json.dump(description, stream)
+    change(units, lambda description: description.update(layer="PolyRes"))
     with pytest.raises(CentroidError, match="no PolyRes shapes"):
         measure(gds, units)
 
@@ -283,11 +280,7 @@ def test_command_prints_every_array(library, capsys, monkeypatch):
 @pytest.mark.parametrize("layer", [[], ["EmWind", "Nolayer"], ["EmWind", 5]])
 def test_bad_layer_list_fails(tmp_path, layer):
     gds, units = write_case(lopsided(), tmp_path)
-    with open(units) as stream:
-        description = json.load(stream)
-    description["layer"] = layer
-    with open(units, "w") as stream:
-        json.dump(description, stream)
+    change(units, lambda description: description.update(layer=layer))
     with pytest.raises(CentroidError, match="is not in the layer table"):
         measure(gds, units)
 
@@ -303,11 +296,7 @@ def test_layer_list_takes_the_overlap(tmp_path):
         x1, y1, x2, y2 = unit["box"]
         layout.top_cell().shapes(cover).insert(db.DBox(x1, y1, (x1 + x2) / 2, y2))
     layout.write(gds)
-    with open(units) as stream:
-        description = json.load(stream)
-    description["layer"] = ["EmWind", "PolyRes"]
-    with open(units, "w") as stream:
-        json.dump(description, stream)
+    change(units, lambda description: description.update(layer=["EmWind", "PolyRes"]))
     result = measure(gds, units)
     # A1 0.5 to 1 by 0.5 to 1.5, A2 2.5 to 3 by 0.5 to 1.5: A = (1.75, 1)
     assert result["devices"]["A"] == pytest.approx((1.75, 1.0), abs=1e-6)
