@@ -453,7 +453,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--fast", type=int, default=4, help="mismatch samples with the 10 us ramp (mc)")
     parser.add_argument("--slow", type=int, default=1, help="mismatch samples with the 1 ms ramp (mc)")
-    parser.add_argument("--temps", type=int, nargs="+", help="temperatures of the mc runs (27) or the ramp runs (100)")
+    parser.add_argument("--temps", type=int, nargs="+",
+                        help="temperatures of the mc runs (27) or of the ramp runs (100)")
     parser.add_argument("--corner", default="fast", help="corner of the ramp runs")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, each in its own folder (mc, iptat --samples)")
     parser.add_argument("--samples", type=int, default=0,
