@@ -483,3 +483,15 @@ def test_ramp_without_result_fails(tmp_path, capsys, monkeypatch):
     captured = capsys.readouterr()
     assert "missed and not listed" in captured.out
     assert "error" in (tmp_path / "out" / "core_ramp.csv").read_text()
+
+
+@pytest.mark.parametrize("scale, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_iptat_against_the_analysis_either_side_of_five_percent(tmp_path, scale, passes):
+    path = tmp_path / "bias.csv"
+    path.write_text("# generated\ncorner,temp,bias_na,source_na\ntt,27,250,1500\n")
+    rows = core_bench.iptat_rows("tt", iptat_values(nominal=scale * 250e-9))
+    if passes:
+        assert core_bench.bias_check(rows, str(path))[0][3] == pytest.approx(scale - 1)
+    else:
+        with pytest.raises(AnalysisError, match="from the analysis"):
+            core_bench.bias_check(rows, str(path))
