@@ -383,13 +383,13 @@ Bringing up one core on the schematic (doc/bandgap_core.rst) found seven cases t
      - The sources of the two collectors run at different drain voltages
      - With each common-gate device on its own top emitter the collectors were 43 mV apart, which left 0.005 to 0.011 % between the source currents and core B's zero-TC point at 71.9 °C (core_tc, tt)
      - medium
-     - Both common-gate gates on QN4's emitter, so both collectors sit at one voltage (core B's zero-TC point 68.2 °C, within the 5 °C of the check)
+     - Both common-gate gates on QN4's emitter, so both collectors sit at one voltage (core B's zero-TC point 68.2 °C, within the 5 °C of the check, core_tc at commit 3e54a9c)
      - core_tc (make core)
    * - S1.4
      - A plain common-source device at X leaves the loop without phase margin into 5 pF
      - With the gain from X to VREF at about 60 (hand), a trial loop run at tt put the crossing at 280 kHz with 1° of margin into 5 pF and 17° with no load, because VREF's pole with 5 pF lies near 13 kHz
      - high
-     - 2 MΩ of rppd in the common-source device's source, the PMOS diode made half the output device, and 85 × 85 µm of MIM at X: 47.1° at worst over every corner, temperature and load
+     - 2 MΩ of rppd in the common-source device's source, the PMOS diode made half the output device, and 85 × 85 µm of MIM at X: 47.1° at worst over every corner, temperature and load (make core at commit 19a8091), and 46.2° with CE4 of S1.6 (make core at commit 1f5992f)
      - core_loop (make core)
    * - S1.5
      - With the PMOS diode three times larger, leg 2 no longer lifts VREF past its stop point
@@ -401,13 +401,13 @@ Bringing up one core on the schematic (doc/bandgap_core.rst) found seven cases t
      - QN3's VCE peaks above 1.2 V at the end of the supply ramp
      - When the sources run and V2BG is still low, the whole source current flows through the common-gate device (VSG near 1.2 V at −40 °C) and QN4's emitter stands 0.3 V above QN3's: 1.43 V at slow and −40 °C (core_startup). Trial runs at that corner traced it to three causes. Leg 1 let go only when the bias cell carried about 830 nA, nearly five times its 176 nA, so the sources ran at 5 µA. The gates of both common-gate devices coupled QN4's emitter up by 0.3 V, which nothing pulls down while V2BG is low. The cascode line VCN lagged the sources by about 2 µs, so the mirror's input and QN4's collector rose to 1.37 V. Wider common-gate devices (1.52 V) were tried first and not kept
      - high
-     - Leg 1's release device made four units (release near a quarter of the cell current), 0.2 pF of MIM from QN4's emitter to ground, VCN fed by three units into three diodes: 1.096 V at worst over every corner and temperature. A 2 pF emitter capacitor gave 1.05 V but took 8° of phase margin, and 0.2 pF takes about 1°
+     - Leg 1's release device made four units (release near a quarter of the cell current), 0.2 pF of MIM from QN4's emitter to ground, VCN fed by three units into three diodes: 1.096 V at worst over every corner and temperature (make core at commit d694c5d). A 2 pF emitter capacitor gave 1.05 V but took 8° of phase margin, and 0.2 pF takes about 1°
      - core_startup (make core)
    * - S1.7
      - The core settles slowly after leg 2 stops
      - Leg 2 lifted VREF through the PMOS diode while X stayed near 0.4 V. X has to reach about 2 V before the common-source device takes over, and the folded stage charges CX only with the difference of two starved collector currents, so VREF sat near 1.95 V for 60 µs at slow and −40 °C and settled at 197 µs, and at fast_transistors_slow_passives and −40 °C it had not settled at 200 µs (core_startup)
      - high
-     - Leg 2 also charges X, with twice its diode current: settling 87 to 134 µs over every corner and temperature. Charging X alone, without the pull on the PMOS diode, left VREF at 0 for 20 µs and overshot to 2.78 V (trial run)
+     - Leg 2 also charges X, with twice its diode current: settling 87 to 134 µs over every corner and temperature (make core at commit d694c5d). Charging X alone, without the pull on the PMOS diode, left VREF at 0 for 20 µs and overshot to 2.78 V (trial run)
      - core_startup (make core)
 
 Review of the rules after R6 and the first schematic

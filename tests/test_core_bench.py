@@ -274,6 +274,11 @@ def test_startup_void_cases(changes):
     assert row["status"] == "void"
 
 
+@pytest.mark.parametrize("scale", [1.0099, 0.9901])
+def test_startup_final_value_just_inside_one_percent(scale):
+    assert core_bench.startup_row("tt", 27, startup_values(vref_end=2.5 * scale), TABLE)["status"] == "met"
+
+
 def test_startup_without_settling_is_a_miss():
     values = startup_values()
     del values["settle_us"]
