@@ -30,7 +30,7 @@ def spiceinit():
     return "".join(f"osdi {os.path.join(folder, name)}\n" for name in OSDI)
 
 
-def parse_table(text, names, source="table"):
+def parse_table(text, names, source="table", least=2):
     """Columns of a wrdata file whose header names exactly the given vectors, scale first."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
@@ -51,8 +51,8 @@ def parse_table(text, names, source="table"):
             if not math.isfinite(value):
                 raise AnalysisError(f"{source}:{number}: {name} is {word}")
             columns[name].append(value)
-    if len(lines) < 3:
-        raise AnalysisError(f"{source}: fewer than two rows")
+    if len(lines) < least + 1:
+        raise AnalysisError(f"{source}: fewer than {least} rows")
     return columns
 
 

@@ -72,7 +72,7 @@ def test_good_table_parses():
     ("temp-sweep vbe1\n-40 0.75\n-35 volt\n", "'volt' is not a number"),
     ("temp-sweep vbe1\n-40 0.75\n-35 nan\n", "vbe1 is nan"),
     ("", "empty"),
-    ("temp-sweep vbe1\n-40 0.75\n", "fewer than two rows"),
+    ("temp-sweep vbe1\n-40 0.75\n", "fewer than 2 rows"),
 ])
 def test_bad_table_fails(text, message):
     with pytest.raises(AnalysisError, match=message):

@@ -40,7 +40,7 @@ def collectors(path):
     return counts
 
 
-@pytest.mark.parametrize("cell", ["core_a", "core_b", "core_a_loop", "core_b_nostart"])
+@pytest.mark.parametrize("cell", ["core_a", "core_b", "core_a_loop", "core_b_nostart", "core_a_offset"])
 def test_top_collectors_carry_equal_junction_area(cell):
     counts = collectors(os.path.join(BANDGAP, f"{cell}.sch"))
     assert counts["c3"] == counts["c4"] == RATIO * UNITS
@@ -62,3 +62,17 @@ def test_one_unit_short_is_seen(tmp_path):
     path.write_text("\n".join(lines[:first] + lines[first + 1:]) + "\n")
     counts = collectors(str(path))
     assert counts["c3"] == RATIO * UNITS - 1 and counts["c4"] == RATIO * UNITS
+
+
+def test_offset_view_is_core_a_with_a_source_on_each_studied_gate():
+    from analysis.mismatch import DEVICES
+    plain, _ = read(os.path.join(BANDGAP, "core_a.sch"))
+    shifted, nets = read(os.path.join(BANDGAP, "core_a_offset.sch"))
+    sources = [item for item in shifted if item[0] == "vsource.sym"]
+    assert sorted(item[3]["name"] for item in sources) == sorted(f"VO{device}" for device in DEVICES)
+    for _, x, y, properties in sources:
+        label = properties["name"][2:]
+        assert properties["value"] == f"\\{{off_{label}\\}}"
+        assert nets[x, y - 30] == f"{nets[x, y + 30]}_{label}"
+    kept = [(symbol, properties) for symbol, _, _, properties in shifted if symbol != "vsource.sym"]
+    assert kept == [(symbol, properties) for symbol, _, _, properties in plain]

@@ -13,6 +13,10 @@ EMITTER_RATIO = 5
 PORTS = ("VDD", "VSS", "VREF", "IPTAT")
 LOOP_PORTS = ("X", "XG")
 
+# matched devices of the mismatch study, each given a gate offset of its own in the offset view
+OFFSET_DEVICES = ("PS3_", "PS4_", "NM3_", "NM4_", "NC3", "NC4", "PC3", "PC4", "NK3", "NK4", "PB1", "PB2", "NB1",
+                  "NB2", "PV_", "NV_")
+
 # rppd unit of the arrays, and the kit's rppd value at 27 C scaled to it
 UNIT_W, UNIT_L = 0.5e-6, 86e-6
 HEAD = 70e-6
@@ -42,6 +46,7 @@ class Schematic:
         "pmos": ("sg13g2_pr/sg13_hv_pmos.sym", {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}),
         "rppd": ("sg13g2_pr/rppd.sym", {"P": (0, -30), "M": (0, 30)}),
         "cap": ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)}),
+        "vsource": ("vsource.sym", {"p": (0, -30), "m": (0, 30)}),
     }
 
     def __init__(self):
@@ -92,10 +97,24 @@ def resistor(schematic, name, resistance, first, last, unit):
                      "b": 0, "m": 1})
 
 
-def core(name, design, loop=False, startup=True):
+def offset_name(prefix):
+    return "m" + prefix.rstrip("_").lower()
+
+
+def core(name, design, loop=False, startup=True, offsets=False):
     """loop=True leaves the common-source gate on a port of its own (XG) beside X, for the loop-gain bench;
-    startup=False leaves out both start-up legs, for the control run."""
+    startup=False leaves out both start-up legs, for the control run; offsets=True puts a source of value
+    {off_DEVICE} in series with the gate of every device of OFFSET_DEVICES, for the mismatch study."""
     schematic = Schematic()
+    shifted = []
+
+    def device(kind, prefix, count, drain, gate, source, body, w, l):
+        if offsets and prefix in OFFSET_DEVICES:
+            label = offset_name(prefix)
+            shifted.append((label, gate))
+            gate = f"{gate}_{label}"
+        fets(schematic, kind, prefix, count, drain, gate, source, body, w, l)
+
     for index, port in enumerate(PORTS + (LOOP_PORTS if loop else ())):
         schematic.port(port, index)
     gate = "XG" if loop else "x"
@@ -127,34 +146,34 @@ def core(name, design, loop=False, startup=True):
     npns(schematic, "B1_", 1, "nb1", "nb1", "VSS")
     npns(schematic, "B5_", EMITTER_RATIO, "nc5", "nb1", "eb5")
     resistor(schematic, "B", rb, "eb5", "VSS", unit)
-    fets(schematic, "nmos", "NB1", 1, "g1", "g1", "nb1", "VSS", 2, 4)
-    fets(schematic, "nmos", "NB2", 1, "g2", "g1", "nc5", "VSS", 2, 4)
-    fets(schematic, "pmos", "PB1", 1, "g1", "g2", "VDD", "VDD", 2, 20)
-    fets(schematic, "pmos", "PB2", 1, "g2", "g2", "VDD", "VDD", 2, 20)
+    device("nmos", "NB1", 1, "g1", "g1", "nb1", "VSS", 2, 4)
+    device("nmos", "NB2", 1, "g2", "g1", "nc5", "VSS", 2, 4)
+    device("pmos", "PB1", 1, "g1", "g2", "VDD", "VDD", 2, 20)
+    device("pmos", "PB2", 1, "g2", "g2", "VDD", "VDD", 2, 20)
 
     # long-l sources at twice the stack current, common-gate devices in wells of their own
-    fets(schematic, "pmos", "PS3_", 6, "c3", "g2", "VDD", "VDD", 2, 20)
-    fets(schematic, "pmos", "PS4_", 6, "c4", "g2", "VDD", "VDD", 2, 20)
-    fets(schematic, "pmos", "PC3", 1, node_x, "e4", "c3", "c3", 4, 2)
-    fets(schematic, "pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
+    device("pmos", "PS3_", 6, "c3", "g2", "VDD", "VDD", 2, 20)
+    device("pmos", "PS4_", 6, "c4", "g2", "VDD", "VDD", 2, 20)
+    device("pmos", "PC3", 1, node_x, "e4", "c3", "c3", 4, 2)
+    device("pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
 
     # cascoded nmos mirror, input on the 5-unit side, with balanced keepers against the latched state
-    fets(schematic, "nmos", "NC3", 1, node_x, "vcn", "m3", "VSS", 2, 2)
-    fets(schematic, "nmos", "NC4", 1, "d4", "vcn", "m4", "VSS", 2, 2)
-    fets(schematic, "nmos", "NM3_", 5, "m3", "d4", "VSS", "VSS", 2, 20)
-    fets(schematic, "nmos", "NM4_", 5, "m4", "d4", "VSS", "VSS", 2, 20)
+    device("nmos", "NC3", 1, node_x, "vcn", "m3", "VSS", 2, 2)
+    device("nmos", "NC4", 1, "d4", "vcn", "m4", "VSS", 2, 2)
+    device("nmos", "NM3_", 5, "m3", "d4", "VSS", "VSS", 2, 20)
+    device("nmos", "NM4_", 5, "m4", "d4", "VSS", "VSS", 2, 20)
     # three units, so that vcn keeps up with the sources during the ramp (S1.6)
-    fets(schematic, "pmos", "PV_", 3, "vcn", "g2", "VDD", "VDD", 2, 20)
-    fets(schematic, "nmos", "NV_", 3, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
-    fets(schematic, "nmos", "NK3", 1, node_x, "vcn", "VSS", "VSS", 0.3, 200)
-    fets(schematic, "nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
+    device("pmos", "PV_", 3, "vcn", "g2", "VDD", "VDD", 2, 20)
+    device("nmos", "NV_", 3, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
+    device("nmos", "NK3", 1, node_x, "vcn", "VSS", "VSS", 0.3, 200)
+    device("nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
 
     # common-source device, degenerated to bring the gain from X to VREF near 2, pmos diode and output device;
     # with X the dominant pole this keeps 45 degrees into 5 pF (doc/bandgap_core.rst)
-    fets(schematic, "nmos", "NCS", 1, "pd", gate, "scs", "VSS", 2, 4)
+    device("nmos", "NCS", 1, "pd", gate, "scs", "VSS", 2, 4)
     resistor(schematic, "CS", SOURCE_DEGENERATION, "scs", "VSS", unit)
-    fets(schematic, "pmos", "PD_", 3, "pd", "pd", "VDD", "VDD", 2, 2)
-    fets(schematic, "pmos", "PO_", 6, "VREF", "pd", "VDD", "VDD", 2, 2)
+    device("pmos", "PD_", 3, "pd", "pd", "VDD", "VDD", 2, 2)
+    device("pmos", "PO_", 6, "VREF", "pd", "VDD", "VDD", 2, 2)
     schematic.place("cap", "CX", {"c0": node_x, "c1": "VSS"},
                     {"model": "cap_cmim", "w": "85e-6", "l": "85e-6", "m": 1, "spiceprefix": "X"})
     # holds QN4's emitter down while the common-gate gates couple up at the ramp (S1.6)
@@ -162,31 +181,35 @@ def core(name, design, loop=False, startup=True):
                     {"model": "cap_cmim", "w": "12e-6", "l": "12e-6", "m": 1, "spiceprefix": "X"})
 
     # iptat, a copy of the bias cell's branch current
-    fets(schematic, "pmos", "PI", 1, "IPTAT", "g2", "VDD", "VDD", 2, 20)
+    device("pmos", "PI", 1, "IPTAT", "g2", "VDD", "VDD", 2, 20)
+
+    for label, gate in shifted:
+        schematic.place("vsource", f"VO{label}", {"p": f"{gate}_{label}", "m": gate},
+                        {"value": f"\\{{off_{label}\\}}"})
 
     if not startup:
         return schematic.text()
 
     # start-up leg 1: pulls the bias cell's pmos diode while the mirror carries no current
-    fets(schematic, "pmos", "PSU1", 1, "su1", "VREF", "VDD", "VDD", 0.3, 20)
-    fets(schematic, "pmos", "PK", 1, "k", "g2", "VDD", "VDD", 0.5, 20)
-    fets(schematic, "nmos", "NKD", 1, "k", "k", "VSS", "VSS", 0.5, 4)
-    fets(schematic, "nmos", "NSD1_", 4, "su1", "k", "VSS", "VSS", 2, 4)
-    fets(schematic, "nmos", "NST1", 1, "g2", "su1", "VSS", "VSS", 0.3, 50)
+    device("pmos", "PSU1", 1, "su1", "VREF", "VDD", "VDD", 0.3, 20)
+    device("pmos", "PK", 1, "k", "g2", "VDD", "VDD", 0.5, 20)
+    device("nmos", "NKD", 1, "k", "k", "VSS", "VSS", 0.5, 4)
+    device("nmos", "NSD1_", 4, "su1", "k", "VSS", "VSS", 2, 4)
+    device("nmos", "NST1", 1, "g2", "su1", "VSS", "VSS", 0.3, 50)
 
     # start-up leg 2: until the core's own tap passes about 1.5 V, pulls the pmos diode and charges X;
     # the bleeder takes the pull-down's leakage, so that nothing reaches X or the diode once it stops
-    fets(schematic, "pmos", "PSU2", 1, "su2", "g2", "VDD", "VDD", 0.3, 20)
-    fets(schematic, "nmos", "NSD2", 1, "su2", "v2bg", "s2", "VSS", 2, 1)
-    fets(schematic, "nmos", "NSD2B", 1, "s2", "s2", "VSS", "VSS", 0.5, 10)
-    fets(schematic, "nmos", "NST2", 1, "j", "su2", "s3", "VSS", 1, 10)
-    fets(schematic, "nmos", "NST2B", 1, "s3", "s3", "VSS", "VSS", 0.5, 20)
-    fets(schematic, "pmos", "PJ", 1, "j", "j", "VDD", "VDD", 2, 2)
-    fets(schematic, "pmos", "PBL", 1, "j", "g2", "VDD", "VDD", 0.3, 20)
-    fets(schematic, "pmos", "PJX_", 2, node_x, "j", "VDD", "VDD", 2, 2)
-    fets(schematic, "pmos", "PJY", 1, "nq", "j", "VDD", "VDD", 2, 2)
-    fets(schematic, "nmos", "NQD", 1, "nq", "nq", "VSS", "VSS", 1, 10)
-    fets(schematic, "nmos", "NQ", 1, "pd", "nq", "VSS", "VSS", 1, 10)
+    device("pmos", "PSU2", 1, "su2", "g2", "VDD", "VDD", 0.3, 20)
+    device("nmos", "NSD2", 1, "su2", "v2bg", "s2", "VSS", 2, 1)
+    device("nmos", "NSD2B", 1, "s2", "s2", "VSS", "VSS", 0.5, 10)
+    device("nmos", "NST2", 1, "j", "su2", "s3", "VSS", 1, 10)
+    device("nmos", "NST2B", 1, "s3", "s3", "VSS", "VSS", 0.5, 20)
+    device("pmos", "PJ", 1, "j", "j", "VDD", "VDD", 2, 2)
+    device("pmos", "PBL", 1, "j", "g2", "VDD", "VDD", 0.3, 20)
+    device("pmos", "PJX_", 2, node_x, "j", "VDD", "VDD", 2, 2)
+    device("pmos", "PJY", 1, "nq", "j", "VDD", "VDD", 2, 2)
+    device("nmos", "NQD", 1, "nq", "nq", "VSS", "VSS", 1, 10)
+    device("nmos", "NQ", 1, "pd", "nq", "VSS", "VSS", 1, 10)
     return schematic.text()
 
 
@@ -222,6 +245,10 @@ def main():
             stream.write(core(name, design, loop=True))
         with open(os.path.join(HERE, f"{cell}_loop.sym"), "w") as stream:
             stream.write(symbol(f"{cell}_loop", PORTS + LOOP_PORTS))
+    with open(os.path.join(HERE, "core_a_offset.sch"), "w") as stream:
+        stream.write(core("A", design, offsets=True))
+    with open(os.path.join(HERE, "core_a_offset.sym"), "w") as stream:
+        stream.write(symbol("core_a_offset"))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,53 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {vsource.sym} -400 -200 0 0 {name=Vdd value=\{vdd\}}
+C {lab_pin.sym} -400 -230 0 0 {name=lvdd sig_type=std_logic lab=vdd}
+C {gnd.sym} -400 -170 0 0 {name=lvss lab=0}
+C {vsource.sym} -250 -200 0 0 {name=Vipt value=1}
+C {lab_pin.sym} -250 -230 0 0 {name=lipt sig_type=std_logic lab=ipt}
+C {gnd.sym} -250 -170 0 0 {name=livss lab=0}
+C {core_a_offset.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -80 -20 0 0 {name=lx10 sig_type=std_logic lab=vdd}
+C {gnd.sym} -80 0 0 0 {name=lx11 lab=0}
+C {lab_pin.sym} -80 20 0 0 {name=lx12 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -80 40 0 0 {name=lx13 sig_type=std_logic lab=ipt}
+C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="
+* gate offsets of 2 mV on the matched devices of core A, one at a time; the runner reads VREF at -40, 27 and 100 C
+.param off_mps3=0 off_mps4=0 off_mnm3=0 off_mnm4=0 off_mnc3=0 off_mnc4=0 off_mpc3=0 off_mpc4=0
+.param off_mnk3=0 off_mnk4=0 off_mpb1=0 off_mpb2=0 off_mnb1=0 off_mnb2=0 off_mpv=0 off_mnv=0
+.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0
+.control
+set num_threads=1
+op
+let gm_mps3_unit = @n.x1.xmps3_1.nsg13_hv_pmos[gm]
+let gm_mnm3_unit = @n.x1.xmnm3_1.nsg13_hv_nmos[gm]
+echo \\"gm_mps3_unit = $&gm_mps3_unit\\"
+echo \\"gm_mnm3_unit = $&gm_mnm3_unit\\"
+* both sweeps start at 27 C; VREF is printed in uV from 2.5 V, so that the printed digits resolve 1 nV
+dc temp 27 100 73
+let warm = 1e6 * (v(vref)[0] - 2.5)
+let hot = 1e6 * (v(vref)[1] - 2.5)
+echo \\"base_27_uv = $&warm\\"
+echo \\"base_100_uv = $&hot\\"
+dc temp 27 -40 -67
+let cold = 1e6 * (v(vref)[1] - 2.5)
+echo \\"base_m40_uv = $&cold\\"
+foreach dev mps3 mps4 mnm3 mnm4 mnc3 mnc4 mpc3 mpc4 mnk3 mnk4 mpb1 mpb2 mnb1 mnb2 mpv mnv
+  alterparam off_\{$dev\} = 0.002
+  reset
+  dc temp 27 100 73
+  let warm = 1e6 * (v(vref)[0] - 2.5)
+  let hot = 1e6 * (v(vref)[1] - 2.5)
+  echo \\"\{$dev\}_27_uv = $&warm\\"
+  echo \\"\{$dev\}_100_uv = $&hot\\"
+  dc temp 27 -40 -67
+  let cold = 1e6 * (v(vref)[1] - 2.5)
+  echo \\"\{$dev\}_m40_uv = $&cold\\"
+  alterparam off_\{$dev\} = 0
+end
+.endc
+"}

@@ -1,0 +1,362 @@
+import math
+import os
+import shutil
+
+import pytest
+
+from analysis import mismatch
+from analysis.mismatch import (AnalysisError, budget_rows, codes, core_transresistance, devices, hand_rows,
+                               kit_sigmas, merge_sweeps, parse_thresholds, residual, sensitivities, sigma_rows,
+                               tc_ppm, trim_row, trim_summary, unit_deck, unit_tag)
+
+from conftest import ROOT
+
+CASES = os.path.join(ROOT, "tests", "cases")
+KELVIN = 273.15
+
+
+def netlist_lines(sources=6, source_l="20u"):
+    lines = [f"XMPS3_{index} c3 g2 VDD VDD sg13_hv_pmos w=2u l={source_l} ng=1 m=1" for index in range(sources)]
+    lines += [f"XMPS4_{index} c4 g2 VDD VDD sg13_hv_pmos w=2u l={source_l} ng=1 m=1" for index in range(sources)]
+    for name in mismatch.DEVICES:
+        if name not in ("mps3", "mps4"):
+            kind = name[1]
+            lines.append(f"X{name.upper()} a b c d sg13_hv_{kind}mos w=2u l=2u ng=1 m=1")
+    return lines
+
+
+def test_devices_counts_units_and_reads_geometry():
+    found = devices("\n".join(netlist_lines(sources=12, source_l="40u")))
+    assert found["mps3"] == {"unit": ("pmos", 2.0, 40.0), "units": 12}
+    assert found["mnm3"] == {"unit": ("nmos", 2.0, 2.0), "units": 1}
+
+
+def test_devices_without_a_studied_device_fails():
+    lines = [line for line in netlist_lines() if not line.startswith("XMNK4")]
+    with pytest.raises(AnalysisError, match="no mnk4"):
+        devices("\n".join(lines))
+
+
+def test_devices_with_unequal_units_fail():
+    lines = netlist_lines()
+    lines.append("XMPS3_9 c3 g2 VDD VDD sg13_hv_pmos w=2u l=40u ng=1 m=1")
+    with pytest.raises(AnalysisError, match="units of mps3 differ"):
+        devices("\n".join(lines))
+
+
+@pytest.mark.parametrize("change", ["m=2", "ng=2"])
+def test_devices_with_a_multiplied_unit_fail(change):
+    lines = netlist_lines()
+    lines[0] = lines[0].replace(change.split("=")[0] + "=1", change)
+    with pytest.raises(AnalysisError, match="not a single unit"):
+        devices("\n".join(lines))
+
+
+def test_devices_with_a_garbled_length_fail():
+    lines = netlist_lines()
+    lines[0] = lines[0].replace("l=20u", "l=twenty")
+    with pytest.raises(AnalysisError, match="is not a length"):
+        devices("\n".join(lines))
+
+
+def test_kit_sigmas_read_both_kinds():
+    assert kit_sigmas(os.path.join(CASES, "mismatch_kit.lib")) == {"nmos": 0.007, "pmos": 0.0045}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param sg13g2_hv_nmos_delvto_mm = 0.007\n", "no sg13g2_hv_pmos_delvto_mm"),
+    (".param sg13g2_hv_nmos_delvto_mm = 0.007\n.param sg13g2_hv_pmos_delvto_mm = seven\n", "is not a number"),
+])
+def test_kit_sigmas_missing_or_garbled_fail(tmp_path, text, message):
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    with pytest.raises(AnalysisError, match=message):
+        kit_sigmas(str(path))
+
+
+def test_kit_sigmas_without_file_fail(tmp_path):
+    with pytest.raises(AnalysisError, match="no such file"):
+        kit_sigmas(str(tmp_path / "none.lib"))
+
+
+def thresholds_with_sigma(sigma, count=200):
+    """Thresholds whose sample sigma is exactly sigma: alternate +a and -a about 0.6 V."""
+    spread = sigma * math.sqrt((count - 1) / count)
+    return [0.6 + (spread if index % 2 else -spread) for index in range(count)]
+
+
+UNIT = ("pmos", 2.0, 20.0)
+HAND = 0.0045 / math.sqrt(40.0)
+
+
+@pytest.mark.parametrize("ratio, status", [(1.149, "met"), (1.151, "miss"), (0.851, "met"), (0.849, "miss")])
+def test_unit_sigma_either_side_of_fifteen_percent(ratio, status):
+    rows = sigma_rows([UNIT], {unit_tag(UNIT): thresholds_with_sigma(ratio * HAND)}, {"pmos": 0.0045})
+    assert rows[0]["ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert rows[0]["sigma_hand_mv"] == pytest.approx(0.7115, abs=1e-4)
+    assert rows[0]["status"] == status
+
+
+def test_unit_sigma_of_one_threshold_fails():
+    with pytest.raises(AnalysisError, match="fewer than two thresholds"):
+        sigma_rows([UNIT], {unit_tag(UNIT): [0.6]}, {"pmos": 0.0045})
+
+
+def printed_thresholds(values):
+    return "\n".join(f"@n.xup2x20_{index}.nsg13_hv_pmos[vth] = {value}" for index, value in enumerate(values))
+
+
+def test_thresholds_parse():
+    assert parse_thresholds(printed_thresholds([0.61, 0.62]), [UNIT], 2, "log") == {"p2x20": [0.61, 0.62]}
+
+
+@pytest.mark.parametrize("text, message", [
+    (printed_thresholds([0.61]), "1 thresholds of p2x20, expected 2"),
+    (printed_thresholds([0.61, "volt"]), "is not a number"),
+    (printed_thresholds([0.61, "nan"]), "nsg13_hv_pmos"),
+    ("", "0 thresholds of p2x20"),
+])
+def test_thresholds_missing_or_garbled_fail(text, message):
+    with pytest.raises(AnalysisError, match=message):
+        parse_thresholds(text, [UNIT], 2, "log")
+
+
+def test_unit_deck_draws_every_instance_from_the_mismatch_section():
+    deck = unit_deck([UNIT, ("nmos", 0.5, 20.0)], 3)
+    assert "mos_tt_mismatch" in deck
+    assert deck.count("sg13_hv_pmos w=2u l=20u") == 3
+    assert deck.count("sg13_hv_nmos w=0.5u l=20u") == 3
+    assert deck.count("[vth]") == 6
+
+
+def test_unit_deck_runs_in_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "missing tool: ngspice"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    text = mismatch.run_deck(unit_deck([UNIT], 4), str(tmp_path / "run"))
+    values = parse_thresholds(text, [UNIT], 4, "log")["p2x20"]
+    assert len(set(values)) == 4
+    assert all(0.3 < value < 1.2 for value in values)
+
+
+# what a ptat trim leaves: a constant error e keeps e (1 - T/T0), a ptat error nothing
+
+def errors_of(constant, ptat):
+    return [constant + ptat * (temp + KELVIN) / (27 + KELVIN) for temp in mismatch.TEMPS]
+
+
+def test_constant_error_leaves_its_share_by_hand():
+    constant, left, pp = residual(errors_of(10.0, 0.0))
+    assert constant == pytest.approx(10.0)
+    assert left[0] == pytest.approx(10.0 * (1 - 233.15 / 300.15))
+    assert left[2] == pytest.approx(10.0 * (1 - 373.15 / 300.15))
+    assert pp == pytest.approx(10.0 * 140 / 300.15)
+
+
+def test_ptat_error_leaves_nothing():
+    constant, _, pp = residual(errors_of(0.0, 7.0))
+    assert constant == pytest.approx(0.0, abs=1e-9)
+    assert pp == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tc_of_a_box_by_hand():
+    assert tc_ppm(3.5e-3) == pytest.approx(10.0)
+
+
+def offset_values(moves):
+    values = {"gm_mps3_unit": 1.1e-6, "gm_mnm3_unit": 1.3e-6}
+    for device in ("base",) + mismatch.DEVICES:
+        for temp in mismatch.TEMPS:
+            move = moves.get(device, (0.0, 0.0, 0.0))[mismatch.TEMPS.index(temp)]
+            values[f"{device}_{mismatch.temp_label(temp)}_uv"] = -1000.0 + move
+    return values
+
+
+def test_sensitivity_is_the_move_over_the_offset():
+    slopes = sensitivities(offset_values({"mps3": (-22000.0, -22500.0, -22100.0)}))
+    assert slopes["mps3"] == pytest.approx((-11.0, -11.25, -11.05))
+    assert slopes["mnm4"] == (0.0, 0.0, 0.0)
+
+
+def geometry():
+    found = {device: {"unit": ("nmos", 2.0, 20.0), "units": 4} for device in mismatch.DEVICES}
+    found["mps3"] = found["mps4"] = {"unit": ("pmos", 2.0, 20.0), "units": 4}
+    return found
+
+
+SIGMAS = [{"kind": "nmos", "w_um": 2.0, "l_um": 20.0, "sigma_mc_mv": 2.0},
+          {"kind": "pmos", "w_um": 2.0, "l_um": 20.0, "sigma_mc_mv": 1.0}]
+
+
+def test_budget_adds_devices_in_quadrature():
+    slopes = {device: (0.0, 0.0, 0.0) for device in mismatch.DEVICES}
+    slopes["mps3"] = (10.0, 10.0, 10.0)
+    slopes["mps4"] = (-10.0, -10.0, -10.0)
+    slopes["mnm3"] = (5.0, 5.0, 5.0)
+    rows = {(row["group"], row["device"]): row for row in budget_rows(geometry(), SIGMAS, slopes)}
+    source = rows["PMOS sources", "mps3"]
+    assert source["sigma_vt_mv"] == pytest.approx(0.5)
+    assert source["vref_27_mv"] == pytest.approx(5.0)
+    assert source["constant_mv"] == pytest.approx(5.0)
+    assert source["trimmed_pp_mv"] == pytest.approx(5.0 * 140 / 300.15)
+    assert source["tc_3sigma"] == pytest.approx(3 * tc_ppm(5e-3 * 140 / 300.15))
+    assert rows["PMOS sources", "all"]["vref_27_mv"] == pytest.approx(5.0 * math.sqrt(2))
+    assert rows["NMOS mirror", "all"]["vref_27_mv"] == pytest.approx(5.0)
+    assert rows["core", "all"]["vref_27_mv"] == pytest.approx(math.sqrt(75.0))
+
+
+def test_budget_without_the_sigma_of_a_unit_fails():
+    slopes = {device: (1.0, 1.0, 1.0) for device in mismatch.DEVICES}
+    with pytest.raises(AnalysisError, match="no threshold sigma"):
+        budget_rows(geometry(), SIGMAS[:1], slopes)
+
+
+DESIGN = {"R1A+R1B": 113.607, "core A R3": 554.62, "core A R4": 424.65, "core A R5": 2075.35}
+
+
+def test_core_transresistance_by_hand():
+    junctions = 2 * 1.380649e-23 * 300.15 / 1.602176634e-19 / 0.75e-6
+    r1, r3 = 113.607e3, 554.62e3
+    # a collector-current error dI splits the stacks as dI3 = (1 + R1/r) dI4
+    gain = (r1 / junctions) / (junctions * (1 + r1 / junctions) + r3 * (2 + r1 / junctions))
+    assert gain == pytest.approx(0.746e-6, rel=0.01)
+    assert core_transresistance(DESIGN) == pytest.approx((1 + 424.65 / 2075.35) / gain)
+
+
+def test_core_transresistance_without_a_value_fails():
+    with pytest.raises(AnalysisError, match="core A R3"):
+        core_transresistance({key: value for key, value in DESIGN.items() if key != "core A R3"})
+
+
+@pytest.mark.parametrize("scale, status", [(1.149, "met"), (1.151, "miss"), (0.851, "met"), (0.849, "miss")])
+def test_hand_check_either_side_of_fifteen_percent(scale, status):
+    values = offset_values({})
+    resistance = core_transresistance(DESIGN)
+    found = geometry()
+    slopes = {"mps3": (0.0, -scale * 1.1e-6 * 4 * resistance, 0.0),
+              "mnm3": (0.0, -1.3e-6 * 4 * resistance, 0.0)}
+    rows = hand_rows(values, found, DESIGN, slopes)
+    assert rows[0]["error"] == pytest.approx(scale - 1)
+    assert [row["status"] for row in rows] == [status, "met"]
+
+
+def test_hand_check_fails_on_the_wrong_sense():
+    values = offset_values({})
+    resistance = core_transresistance(DESIGN)
+    slopes = {"mps3": (0.0, 1.1e-6 * 4 * resistance, 0.0), "mnm3": (0.0, -1.3e-6 * 4 * resistance, 0.0)}
+    assert hand_rows(values, geometry(), DESIGN, slopes)[0]["status"] == "miss"
+
+
+# the trimmed-tc series
+
+def wrdata(rows):
+    return "temp-sweep vrefa vrefb\n" + "".join(f"{temp} {a!r} {b!r}\n" for temp, a, b in rows)
+
+
+def sweeps(vref_a, vref_b):
+    room = wrdata([(27, vref_a(27), vref_b(27))])
+    hot = wrdata([(temp, vref_a(temp), vref_b(temp)) for temp in range(25, 101, 5)])
+    cold = wrdata([(temp, vref_a(temp), vref_b(temp)) for temp in range(25, -41, -5)])
+    return room, hot, cold
+
+
+def test_sweeps_merge_onto_the_grid():
+    curves = merge_sweeps(*sweeps(lambda temp: 2.5 + temp * 1e-6, lambda temp: 2.4), "run")
+    assert [temp for temp, _ in curves["vrefa"]] == list(mismatch.GRID) + [27.0]
+    assert curves["vrefa"][0] == (-40, pytest.approx(2.5 - 40e-6))
+    assert curves["vrefa"][-1] == (27.0, pytest.approx(2.5 + 27e-6))
+
+
+@pytest.mark.parametrize("which, text, message", [
+    (2, wrdata([(temp, 2.5, 2.4) for temp in range(25, -36, -5)]), "temperatures are not"),
+    (0, wrdata([(25, 2.5, 2.4)]), "not one point at 27"),
+    (1, wrdata([(25, 2.5, 2.4), (30, 2.5, "volt")]), "is not a number"),
+    (0, "", "empty"),
+    (1, "temp-sweep vrefa\n25 2.5\n30 2.5\n", "columns"),
+])
+def test_sweeps_missing_or_garbled_fail(which, text, message):
+    texts = list(sweeps(lambda temp: 2.5, lambda temp: 2.4))
+    texts[which] = text
+    with pytest.raises(AnalysisError, match=message):
+        merge_sweeps(*texts, "run")
+
+
+def flat_curves(level_a, level_b, bow_a=0.0):
+    """Core A flat at level_a with a bow that is `bow_a` V lower at 100 C than at -40 C; core B flat."""
+    return merge_sweeps(*sweeps(lambda temp: level_a - bow_a * (temp + 40) / 140, lambda temp: level_b), "run")
+
+
+def test_code_nearest_to_target_is_taken():
+    corrections = codes(2.4, step=8e-3)
+    assert corrections[8] - corrections[7] == pytest.approx(8e-3)
+    assert (corrections[7] + corrections[8]) / 2 == pytest.approx(2.5 - 2.414)
+    row = trim_row(1, flat_curves(2.414 + 0.005, 2.3), corrections)
+    assert row["code"] == 7
+    assert row["vref_27_trimmed"] == pytest.approx(2.5 + 0.001)
+    assert row["outside_range"] == "no"
+
+
+def test_sample_beyond_the_codes_is_flagged():
+    corrections = codes(2.4, step=8e-3)
+    row = trim_row(1, flat_curves(2.414 + 0.070, 2.3), corrections)
+    assert row["code"] == 0
+    assert row["outside_range"] == "yes"
+
+
+def bow_for(tc):
+    """The bow over -40 to 100 C whose box is exactly tc ppm/C once a zero correction is applied."""
+    return tc * 1e-6 * 2.5 * 140
+
+
+@pytest.mark.parametrize("tc, status", [(24.99, "met"), (25.01, "miss")])
+def test_tc_either_side_of_the_limit(tc, status):
+    row = trim_row(1, flat_curves(2.5, 2.3, bow_for(tc)), [0.0, 1.0])
+    assert row["code"] == 0
+    assert row["tc_code"] == pytest.approx(tc, rel=1e-6)
+    assert row["status"] == status
+
+
+def test_ideal_trim_removes_a_ptat_error_by_hand():
+    curves = merge_sweeps(*sweeps(lambda temp: 2.5 + 0.02 * (temp + KELVIN) / 300.15, lambda temp: 2.3), "run")
+    row = trim_row(1, curves, [0.0, 1.0])
+    assert row["tc_ideal"] == pytest.approx(0.0, abs=1e-6)
+    assert row["tc_code"] == pytest.approx(tc_ppm(0.02 * 140 / 300.15))
+
+
+def rows_with(tcs):
+    return [trim_row(index + 1, flat_curves(2.5, 2.3, bow_for(tc)), [0.0, 1.0]) for index, tc in enumerate(tcs)]
+
+
+@pytest.mark.parametrize("tcs", [(30.0, 20.0), (20.0, 30.0)])
+def test_worst_tc_in_either_order(tcs):
+    summary = trim_summary(rows_with(tcs), [0.0, 1.0], 2.5)
+    assert summary["worst_tc_code"] == pytest.approx(30.0)
+    assert summary["share_code"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("above, status", [(1, "met"), (2, "miss")])
+def test_share_either_side_of_one_percent(above, status):
+    rows = rows_with([30.0] * above + [10.0] * (100 - above))
+    assert trim_summary(rows, [0.0, 1.0], 2.5)["status"] == status
+
+
+def test_sample_without_result_counts_above():
+    rows = rows_with([10.0] * 99) + [mismatch.error_row(100, "no result: ngspice exited with 1")]
+    summary = trim_summary(rows, [0.0, 1.0], 2.5)
+    assert summary["no_result"] == 1
+    assert summary["share_code"] == pytest.approx(0.01)
+    assert summary["share_ideal"] == pytest.approx(0.01)
+
+
+def test_series_without_samples_fails():
+    with pytest.raises(AnalysisError, match="no samples"):
+        trim_summary([], [0.0, 1.0], 2.5)
+
+
+def test_missing_deck_fails(tmp_path, capsys):
+    assert mismatch.main(["trim", "--deck", str(tmp_path / "none.spice")]) == 1
+    assert "none.spice" in capsys.readouterr().err
+
+
+def test_too_few_samples_fail(capsys):
+    assert mismatch.main(["trim", "--deck", "x", "--samples", "0"]) == 1
+    assert "too few samples" in capsys.readouterr().err
