@@ -199,8 +199,8 @@ def temp_label(temp):
 
 
 def offset_names():
-    return ["gm_mps3_unit", "gm_mnm3_unit"] + [f"{device}_{temp_label(temp)}_uv" for device in ("base",) + DEVICES
-                                                 for temp in TEMPS]
+    moves = [f"{device}_{temp_label(temp)}_uv" for device in ("base",) + DEVICES for temp in TEMPS]
+    return ["gm_mps3_unit", "gm_mnm3_unit", "gmb_mnm3_unit", "ids_mnm3_unit", "v_n3"] + moves
 
 
 def sensitivities(values):
@@ -282,12 +282,21 @@ def core_transresistance(design, core="A"):
 
 
 def hand_rows(values, geometry, design, slopes):
-    """The moves of VREF at 27 C for MPS3 and MNM3 against gm times units times the offset times the core's
-    transresistance; a raised gate cuts MPS3's current and adds to MNM3's, and both lower VREF."""
+    """The moves of VREF at 27 C for MPS3 and MNM3 against the device's transconductance times the offset times
+    the core's transresistance; a raised gate cuts MPS3's current and adds to MNM3's, and both lower VREF.
+    MNM3's transconductance is cut by the rppd under it, whose value is its voltage over the device's current, and
+    whose voltage also raises the threshold through the body."""
     resistance = core_transresistance(design)
+    mirror = values["gm_mnm3_unit"] * geometry["mnm3"]["units"]
+    body = values["gmb_mnm3_unit"] * geometry["mnm3"]["units"]
+    current = values["ids_mnm3_unit"] * geometry["mnm3"]["units"]
+    if current <= 0:
+        raise AnalysisError(f"MNM3 carries {current} A")
+    degeneration = values["v_n3"] / current
     rows = []
-    for device, gm in (("mps3", values["gm_mps3_unit"]), ("mnm3", values["gm_mnm3_unit"])):
-        hand = -gm * geometry[device]["units"] * resistance
+    for device, gm in (("mps3", values["gm_mps3_unit"] * geometry["mps3"]["units"]),
+                       ("mnm3", mirror / (1 + (mirror + body) * degeneration))):
+        hand = -gm * resistance
         bench = slopes[device][TEMPS.index(int(ROOM))]
         error = bench / hand - 1
         rows.append({"device": device, "bench": bench, "hand": hand, "error": error,
@@ -295,21 +304,23 @@ def hand_rows(values, geometry, design, slopes):
     return rows
 
 
-def merge_sweeps(room, hot, cold, source):
-    """VREF of both cores on GRID and at 27 C from the three wrdata files of core_trim."""
+def merge_sweeps(hot, cold, source):
+    """VREF of both cores on GRID and at 27 C from the two wrdata files of core_trim, each swept from 27 C in 1 C
+    steps."""
     names = ("temp-sweep", "vrefa", "vrefb")
-    room = parse_table(room, names, f"{source}/room.txt", least=1)
-    hot = parse_table(hot, names, f"{source}/hot.txt")
-    cold = parse_table(cold, names, f"{source}/cold.txt")
-    temps = [round(value, 6) for value in cold["temp-sweep"][::-1] + hot["temp-sweep"][1:]]
-    if temps != [float(temp) for temp in GRID] or cold["temp-sweep"][0] != hot["temp-sweep"][0]:
-        raise AnalysisError(f"{source}: temperatures are not {GRID[0]} to {GRID[-1]} in steps of 5")
-    if [round(value, 6) for value in room["temp-sweep"]] != [ROOM]:
-        raise AnalysisError(f"{source}: room.txt is not one point at {ROOM:g} C")
-    curves = {}
-    for name in ("vrefa", "vrefb"):
-        curves[name] = list(zip(GRID, cold[name][::-1] + hot[name][1:])) + [(ROOM, room[name][0])]
-    return curves
+    tables = {"hot": parse_table(hot, names, f"{source}/hot.txt"),
+              "cold": parse_table(cold, names, f"{source}/cold.txt")}
+    for name, last in (("hot", GRID[-1]), ("cold", GRID[0])):
+        temps = [round(value, 6) for value in tables[name]["temp-sweep"]]
+        step = 1 if last > ROOM else -1
+        if temps != [float(temp) for temp in range(int(ROOM), last + step, step)]:
+            raise AnalysisError(f"{source}/{name}.txt: temperatures are not {ROOM:g} to {last} C in steps of 1")
+    points = {}
+    for table in tables.values():
+        for index, temp in enumerate(table["temp-sweep"]):
+            points[round(temp)] = (table["vrefa"][index], table["vrefb"][index])
+    return {name: [(temp, points[temp][column]) for temp in GRID] + [(ROOM, points[int(ROOM)][column])]
+            for column, name in enumerate(("vrefa", "vrefb"))}
 
 
 def box_tc(curve):
@@ -355,6 +366,12 @@ def error_row(seed, message):
             "outside_range": "-", "status": "error", "reason": message}
 
 
+def percentile(values, share):
+    """The least value that `share` of the values do not exceed."""
+    ordered = sorted(values)
+    return ordered[max(0, math.ceil(share * len(ordered)) - 1)]
+
+
 def trim_summary(rows, corrections, nominal):
     """Shares above the limit (a sample without a result counts as above), worst TCs, range and spreads."""
     count = len(rows)
@@ -367,6 +384,8 @@ def trim_summary(rows, corrections, nominal):
                "share_code": above_code / count,
                "worst_tc_ideal": max((row["tc_ideal"] for row in good), default=float("nan")),
                "worst_tc_code": max((row["tc_code"] for row in good), default=float("nan")),
+               "tc_p99_code": percentile([row["tc_code"] if row["status"] != "error" else float("inf")
+                                          for row in rows], 0.99),
                "range_low_mv": 1e3 * corrections[0], "range_high_mv": 1e3 * corrections[-1],
                "step_mv": 1e3 * (corrections[1] - corrections[0]),
                "outside_range": sum(row["outside_range"] == "yes" for row in good),
@@ -389,7 +408,7 @@ def run_trim_sample(body, corner, seed, folder):
     deck = corner_deck(body, dict(corner, vdd=STUDY_VDD, mismatch=bool(seed)), None, extra)
     run_deck(deck, folder)
     texts = []
-    for name in ("room.txt", "hot.txt", "cold.txt"):
+    for name in ("hot.txt", "cold.txt"):
         path = os.path.join(folder, name)
         if not os.path.isfile(path):
             raise AnalysisError(f"{folder}: ngspice wrote no {name}")
@@ -426,8 +445,8 @@ HAND_COLUMNS = ("device", "bench", "hand", "error", "status")
 TRIM_COLUMNS = ("seed", "vref_a_27", "vref_b_27", "holder", "tc_ideal", "code", "vref_27_trimmed", "tc_code",
                 "outside_range", "status", "reason")
 SUMMARY_COLUMNS = ("samples", "no_result", "share_ideal", "share_code", "worst_tc_ideal", "worst_tc_code",
-                   "range_low_mv", "range_high_mv", "step_mv", "outside_range", "worst_vref_error_mv", "nominal_27",
-                   "sigma_a_mv", "sigma_b_mv", "larger_mean_mv", "larger_sigma_mv", "status")
+                   "tc_p99_code", "range_low_mv", "range_high_mv", "step_mv", "outside_range", "worst_vref_error_mv",
+                   "nominal_27", "sigma_a_mv", "sigma_b_mv", "larger_mean_mv", "larger_sigma_mv", "status")
 NOTE = "written by python -m analysis.mismatch, do not edit"
 
 
@@ -485,7 +504,8 @@ def trim(args):
     print(f"samples {summary['samples']}, no result {summary['no_result']}")
     print(f"above {TC_LIMIT:g} ppm/C: ideal trim {summary['share_ideal']:.2%}, {TRIM_CODES} codes "
           f"{summary['share_code']:.2%}")
-    print(f"worst tc: ideal trim {summary['worst_tc_ideal']:.2f} ppm/C, codes {summary['worst_tc_code']:.2f} ppm/C")
+    print(f"worst tc: ideal trim {summary['worst_tc_ideal']:.2f} ppm/C, codes {summary['worst_tc_code']:.2f} ppm/C; "
+          f"99 % of samples with codes within {summary['tc_p99_code']:.2f} ppm/C")
     print(f"trim range {summary['range_low_mv']:+.1f} to {summary['range_high_mv']:+.1f} mV at 27 C in steps of "
           f"{summary['step_mv']:.1f} mV, {summary['outside_range']} samples outside it")
     print(f"vref at 27 C: sigma core A {summary['sigma_a_mv']:.2f} mV, core B {summary['sigma_b_mv']:.2f} mV, "

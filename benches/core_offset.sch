@@ -25,8 +25,14 @@ set num_threads=1
 op
 let gm_mps3_unit = @n.x1.xmps3_1.nsg13_hv_pmos[gm]
 let gm_mnm3_unit = @n.x1.xmnm3_1.nsg13_hv_nmos[gm]
+let gmb_mnm3_unit = @n.x1.xmnm3_1.nsg13_hv_nmos[gmb]
+let ids_mnm3_unit = @n.x1.xmnm3_1.nsg13_hv_nmos[ids]
+let v_n3 = v(x1.n3)
 echo \\"gm_mps3_unit = $&gm_mps3_unit\\"
 echo \\"gm_mnm3_unit = $&gm_mnm3_unit\\"
+echo \\"gmb_mnm3_unit = $&gmb_mnm3_unit\\"
+echo \\"ids_mnm3_unit = $&ids_mnm3_unit\\"
+echo \\"v_n3 = $&v_n3\\"
 * both sweeps start at 27 C; VREF is printed in uV from 2.5 V, so that the printed digits resolve 1 nV
 dc temp 27 100 73
 let warm = 1e6 * (v(vref)[0] - 2.5)

@@ -28,17 +28,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-dc temp 27 27 1
-let vrefa = v(vrefa)
-let vrefb = v(vrefb)
-wrdata room.txt vrefa vrefb
-* both sweeps start next to 27 C, because an operating point at -40 C found no solution for a mismatch sample of
-* core_iptat
-dc temp 25 100 5
+* both sweeps start at 27 C and step by 1 C, because a sweep that started from a fresh operating point at 25 C found
+* no solution for a mismatch sample that solved at 27 C
+dc temp 27 100 1
 let vrefa = v(vrefa)
 let vrefb = v(vrefb)
 wrdata hot.txt vrefa vrefb
-dc temp 25 -40 -5
+dc temp 27 -40 -1
 let vrefa = v(vrefa)
 let vrefb = v(vrefb)
 wrdata cold.txt vrefa vrefb

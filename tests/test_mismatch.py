@@ -162,8 +162,9 @@ def test_tc_of_a_box_by_hand():
     assert tc_ppm(3.5e-3) == pytest.approx(10.0)
 
 
-def offset_values(moves):
-    values = {"gm_mps3_unit": 1.1e-6, "gm_mnm3_unit": 1.3e-6}
+def offset_values(moves, v_n3=0.0):
+    values = {"gm_mps3_unit": 1.1e-6, "gm_mnm3_unit": 1.3e-6, "gmb_mnm3_unit": 0.3e-6, "ids_mnm3_unit": 0.15e-6,
+              "v_n3": v_n3}
     for device in ("base",) + mismatch.DEVICES:
         for temp in mismatch.TEMPS:
             move = moves.get(device, (0.0, 0.0, 0.0))[mismatch.TEMPS.index(temp)]
@@ -229,21 +230,34 @@ def test_core_transresistance_without_a_value_fails():
 
 @pytest.mark.parametrize("scale, status", [(1.149, "met"), (1.151, "miss"), (0.851, "met"), (0.849, "miss")])
 def test_hand_check_either_side_of_fifteen_percent(scale, status):
-    values = offset_values({})
     resistance = core_transresistance(DESIGN)
-    found = geometry()
     slopes = {"mps3": (0.0, -scale * 1.1e-6 * 4 * resistance, 0.0),
               "mnm3": (0.0, -1.3e-6 * 4 * resistance, 0.0)}
-    rows = hand_rows(values, found, DESIGN, slopes)
+    rows = hand_rows(offset_values({}), geometry(), DESIGN, slopes)
     assert rows[0]["error"] == pytest.approx(scale - 1)
     assert [row["status"] for row in rows] == [status, "met"]
 
 
+def test_hand_check_takes_the_mirror_degeneration_by_hand():
+    resistance = core_transresistance(DESIGN)
+    # four units of 1.3 uS (0.3 uS of body) and 0.15 uA over 0.6 V: 5.2 uS against 1 MOhm, cut to 5.2 / 7.4 uS
+    slopes = {"mps3": (0.0, -1.1e-6 * 4 * resistance, 0.0), "mnm3": (0.0, -5.2e-6 / 7.4 * resistance, 0.0)}
+    rows = hand_rows(offset_values({}, v_n3=0.6), geometry(), DESIGN, slopes)
+    assert rows[1]["error"] == pytest.approx(0.0, abs=1e-9)
+    plain = {"mps3": slopes["mps3"], "mnm3": (0.0, -5.2e-6 * resistance, 0.0)}
+    assert hand_rows(offset_values({}, v_n3=0.6), geometry(), DESIGN, plain)[1]["status"] == "miss"
+
+
 def test_hand_check_fails_on_the_wrong_sense():
-    values = offset_values({})
     resistance = core_transresistance(DESIGN)
     slopes = {"mps3": (0.0, 1.1e-6 * 4 * resistance, 0.0), "mnm3": (0.0, -1.3e-6 * 4 * resistance, 0.0)}
-    assert hand_rows(values, geometry(), DESIGN, slopes)[0]["status"] == "miss"
+    assert hand_rows(offset_values({}), geometry(), DESIGN, slopes)[0]["status"] == "miss"
+
+
+def test_hand_check_without_mirror_current_fails():
+    values = dict(offset_values({}), ids_mnm3_unit=0.0)
+    with pytest.raises(AnalysisError, match="MNM3 carries"):
+        hand_rows(values, geometry(), DESIGN, {})
 
 
 # the trimmed-tc series
@@ -253,10 +267,9 @@ def wrdata(rows):
 
 
 def sweeps(vref_a, vref_b):
-    room = wrdata([(27, vref_a(27), vref_b(27))])
-    hot = wrdata([(temp, vref_a(temp), vref_b(temp)) for temp in range(25, 101, 5)])
-    cold = wrdata([(temp, vref_a(temp), vref_b(temp)) for temp in range(25, -41, -5)])
-    return room, hot, cold
+    hot = wrdata([(temp, vref_a(temp), vref_b(temp)) for temp in range(27, 101)])
+    cold = wrdata([(temp, vref_a(temp), vref_b(temp)) for temp in range(27, -41, -1)])
+    return hot, cold
 
 
 def test_sweeps_merge_onto_the_grid():
@@ -264,14 +277,15 @@ def test_sweeps_merge_onto_the_grid():
     assert [temp for temp, _ in curves["vrefa"]] == list(mismatch.GRID) + [27.0]
     assert curves["vrefa"][0] == (-40, pytest.approx(2.5 - 40e-6))
     assert curves["vrefa"][-1] == (27.0, pytest.approx(2.5 + 27e-6))
+    assert curves["vrefb"][-2] == (100, pytest.approx(2.4))
 
 
 @pytest.mark.parametrize("which, text, message", [
-    (2, wrdata([(temp, 2.5, 2.4) for temp in range(25, -36, -5)]), "temperatures are not"),
-    (0, wrdata([(25, 2.5, 2.4)]), "not one point at 27"),
-    (1, wrdata([(25, 2.5, 2.4), (30, 2.5, "volt")]), "is not a number"),
-    (0, "", "empty"),
-    (1, "temp-sweep vrefa\n25 2.5\n30 2.5\n", "columns"),
+    (1, wrdata([(temp, 2.5, 2.4) for temp in range(27, -36, -1)]), "not 27 to -40 C"),
+    (0, wrdata([(temp, 2.5, 2.4) for temp in range(25, 101)]), "not 27 to 100 C"),
+    (0, wrdata([(27, 2.5, 2.4), (28, 2.5, "volt")]), "is not a number"),
+    (1, "", "empty"),
+    (0, "temp-sweep vrefa\n27 2.5\n28 2.5\n", "columns"),
 ])
 def test_sweeps_missing_or_garbled_fail(which, text, message):
     texts = list(sweeps(lambda temp: 2.5, lambda temp: 2.4))
@@ -331,6 +345,20 @@ def test_worst_tc_in_either_order(tcs):
     summary = trim_summary(rows_with(tcs), [0.0, 1.0], 2.5)
     assert summary["worst_tc_code"] == pytest.approx(30.0)
     assert summary["share_code"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("tcs, expected", [([float(value) for value in range(1, 101)], 99.0),
+                                           ([float(value) for value in range(100, 0, -1)], 99.0),
+                                           ([5.0] * 200 + [30.0] * 2, 5.0), ([5.0] * 98 + [30.0] * 2, 30.0)])
+def test_percentile_in_either_order(tcs, expected):
+    assert mismatch.percentile(tcs, 0.99) == expected
+
+
+def test_percentile_counts_a_sample_without_result_as_worst():
+    rows = rows_with([10.0] * 99) + [mismatch.error_row(100, "no result")]
+    assert trim_summary(rows, [0.0, 1.0], 2.5)["tc_p99_code"] == pytest.approx(10.0)
+    rows = rows_with([10.0] * 98) + [mismatch.error_row(99, "no result"), mismatch.error_row(100, "no result")]
+    assert trim_summary(rows, [0.0, 1.0], 2.5)["tc_p99_code"] == float("inf")
 
 
 @pytest.mark.parametrize("above, status", [(1, "met"), (2, "miss")])

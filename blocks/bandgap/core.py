@@ -9,6 +9,10 @@ NOTE = "written by blocks/bandgap/core.py from analysis/tables/design.csv"
 
 UNITS = 4
 SOURCE_DEGENERATION = 2.0e6
+# folded stage as set by the mismatch study (doc/bandgap_core.rst): long sources of 2/40 um units at the W/L of six
+# 2/20 um units, and about 0.6 V of rppd under each side of the nmos mirror and under the vcn diodes
+SOURCE_UNITS, SOURCE_L = 12, 40
+MIRROR_DEGENERATION = 800e3
 EMITTER_RATIO = 5
 PORTS = ("VDD", "VSS", "VREF", "IPTAT")
 LOOP_PORTS = ("X", "XG")
@@ -152,21 +156,28 @@ def core(name, design, loop=False, startup=True, offsets=False):
     device("pmos", "PB2", 1, "g2", "g2", "VDD", "VDD", 2, 20)
 
     # long-l sources at twice the stack current, common-gate devices in wells of their own
-    device("pmos", "PS3_", 6, "c3", "g2", "VDD", "VDD", 2, 20)
-    device("pmos", "PS4_", 6, "c4", "g2", "VDD", "VDD", 2, 20)
+    device("pmos", "PS3_", SOURCE_UNITS, "c3", "g2", "VDD", "VDD", 2, SOURCE_L)
+    device("pmos", "PS4_", SOURCE_UNITS, "c4", "g2", "VDD", "VDD", 2, SOURCE_L)
     device("pmos", "PC3", 1, node_x, "e4", "c3", "c3", 4, 2)
     device("pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
+    # clamp: while the collectors starve at start-up the degenerated mirror cannot sink the whole source current,
+    # and the mirror input would drag QN4's collector up through PC4
+    device("pmos", "PCL", 1, "VSS", "e4", "d4", "d4", 4, 2)
 
     # cascoded nmos mirror, input on the 5-unit side, with balanced keepers against the latched state
     device("nmos", "NC3", 1, node_x, "vcn", "m3", "VSS", 2, 2)
     device("nmos", "NC4", 1, "d4", "vcn", "m4", "VSS", 2, 2)
-    device("nmos", "NM3_", 5, "m3", "d4", "VSS", "VSS", 2, 20)
-    device("nmos", "NM4_", 5, "m4", "d4", "VSS", "VSS", 2, 20)
-    # three units, so that vcn keeps up with the sources during the ramp (S1.6)
+    device("nmos", "NM3_", 5, "m3", "d4", "n3", "VSS", 2, 20)
+    device("nmos", "NM4_", 5, "m4", "d4", "n4", "VSS", 2, 20)
+    resistor(schematic, "M3", MIRROR_DEGENERATION, "n3", "VSS", unit)
+    resistor(schematic, "M4", MIRROR_DEGENERATION, "n4", "VSS", unit)
+    # three units, so that vcn keeps up with the sources during the ramp (S1.6); the diodes and keepers sit on the
+    # mirror's degeneration, so that the cascodes' body effect is matched and the keepers keep their current
     device("pmos", "PV_", 3, "vcn", "g2", "VDD", "VDD", 2, 20)
-    device("nmos", "NV_", 3, "vcn", "vcn", "VSS", "VSS", 0.5, 20)
-    device("nmos", "NK3", 1, node_x, "vcn", "VSS", "VSS", 0.3, 200)
-    device("nmos", "NK4", 1, "d4", "vcn", "VSS", "VSS", 0.3, 200)
+    device("nmos", "NV_", 3, "vcn", "vcn", "vcr", "VSS", 0.5, 20)
+    resistor(schematic, "V", MIRROR_DEGENERATION, "vcr", "VSS", unit)
+    device("nmos", "NK3", 1, node_x, "vcn", "vcr", "VSS", 0.3, 200)
+    device("nmos", "NK4", 1, "d4", "vcn", "vcr", "VSS", 0.3, 200)
 
     # common-source device, degenerated to bring the gain from X to VREF near 2, pmos diode and output device;
     # with X the dominant pole this keeps 45 degrees into 5 pF (doc/bandgap_core.rst)
