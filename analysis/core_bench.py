@@ -269,7 +269,7 @@ CORE_LIMIT = 0.2
 FINAL_BAND = 0.01
 CONTROL_LIMIT = 0.01
 LEAK_LIMIT = 50.0
-LEAK_NODES = ("x", "pd", "g2", "d4")
+LEAK_NODES = ("x", "pd", "g2", "d4", "xc")
 STARTUP_NAMES = ("vref_op", "bias_op_na", "source_op_na", "vref_end", "weaker_collector_ua", "weaker_core_ua",
                  "vce_peak_v", "bias_end_na", "source_end_na") + tuple(f"leak_{node}_pa" for node in LEAK_NODES)
 

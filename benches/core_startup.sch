@@ -18,7 +18,7 @@ Cl vref 0 5p
 .nodeset v(x1.j)=\{vdd\} v(x1.nq)=0
 .control
 set num_threads=1
-save all @q.x1.xqn3_1.qnpn13g2[ic] @q.x1.xqn2_1.qnpn13g2[ie] @q.x1.xqn3_2.qnpn13g2[ic] @q.x1.xqn2_2.qnpn13g2[ie] @q.x1.xqn3_3.qnpn13g2[ic] @q.x1.xqn2_3.qnpn13g2[ie] @q.x1.xqn3_4.qnpn13g2[ic] @q.x1.xqn2_4.qnpn13g2[ie] @q.x1.xqn4_1.qnpn13g2[ic] @q.x1.xqn1_1.qnpn13g2[ie] @q.x1.xqn4_2.qnpn13g2[ic] @q.x1.xqn1_2.qnpn13g2[ie] @q.x1.xqn4_3.qnpn13g2[ic] @q.x1.xqn1_3.qnpn13g2[ie] @q.x1.xqn4_4.qnpn13g2[ic] @q.x1.xqn1_4.qnpn13g2[ie] @q.x1.xqn4_5.qnpn13g2[ic] @q.x1.xqn1_5.qnpn13g2[ie] @q.x1.xqn4_6.qnpn13g2[ic] @q.x1.xqn1_6.qnpn13g2[ie] @q.x1.xqn4_7.qnpn13g2[ic] @q.x1.xqn1_7.qnpn13g2[ie] @q.x1.xqn4_8.qnpn13g2[ic] @q.x1.xqn1_8.qnpn13g2[ie] @q.x1.xqn4_9.qnpn13g2[ic] @q.x1.xqn1_9.qnpn13g2[ie] @q.x1.xqn4_10.qnpn13g2[ic] @q.x1.xqn1_10.qnpn13g2[ie] @q.x1.xqn4_11.qnpn13g2[ic] @q.x1.xqn1_11.qnpn13g2[ie] @q.x1.xqn4_12.qnpn13g2[ic] @q.x1.xqn1_12.qnpn13g2[ie] @q.x1.xqn4_13.qnpn13g2[ic] @q.x1.xqn1_13.qnpn13g2[ie] @q.x1.xqn4_14.qnpn13g2[ic] @q.x1.xqn1_14.qnpn13g2[ie] @q.x1.xqn4_15.qnpn13g2[ic] @q.x1.xqn1_15.qnpn13g2[ie] @q.x1.xqn4_16.qnpn13g2[ic] @q.x1.xqn1_16.qnpn13g2[ie] @q.x1.xqn4_17.qnpn13g2[ic] @q.x1.xqn1_17.qnpn13g2[ie] @q.x1.xqn4_18.qnpn13g2[ic] @q.x1.xqn1_18.qnpn13g2[ie] @q.x1.xqn4_19.qnpn13g2[ic] @q.x1.xqn1_19.qnpn13g2[ie] @q.x1.xqn4_20.qnpn13g2[ic] @q.x1.xqn1_20.qnpn13g2[ie] @n.x1.xmps3_1.nsg13_hv_pmos[ids] @n.x1.xmps3_2.nsg13_hv_pmos[ids] @n.x1.xmps3_3.nsg13_hv_pmos[ids] @n.x1.xmps3_4.nsg13_hv_pmos[ids] @n.x1.xmps3_5.nsg13_hv_pmos[ids] @n.x1.xmps3_6.nsg13_hv_pmos[ids] @n.x1.xmps3_7.nsg13_hv_pmos[ids] @n.x1.xmps3_8.nsg13_hv_pmos[ids] @n.x1.xmps3_9.nsg13_hv_pmos[ids] @n.x1.xmps3_10.nsg13_hv_pmos[ids] @n.x1.xmps3_11.nsg13_hv_pmos[ids] @n.x1.xmps3_12.nsg13_hv_pmos[ids] @n.x1.xmpb2.nsg13_hv_pmos[ids] @n.x1.xmpjx_1.nsg13_hv_pmos[ide] @n.x1.xmpjx_2.nsg13_hv_pmos[ide] @n.x1.xmnq.nsg13_hv_nmos[ide] @n.x1.xmnst1.nsg13_hv_nmos[ide] @n.x1.xmpcl.nsg13_hv_pmos[ide]
+save all @q.x1.xqn3_1.qnpn13g2[ic] @q.x1.xqn2_1.qnpn13g2[ie] @q.x1.xqn3_2.qnpn13g2[ic] @q.x1.xqn2_2.qnpn13g2[ie] @q.x1.xqn3_3.qnpn13g2[ic] @q.x1.xqn2_3.qnpn13g2[ie] @q.x1.xqn3_4.qnpn13g2[ic] @q.x1.xqn2_4.qnpn13g2[ie] @q.x1.xqn4_1.qnpn13g2[ic] @q.x1.xqn1_1.qnpn13g2[ie] @q.x1.xqn4_2.qnpn13g2[ic] @q.x1.xqn1_2.qnpn13g2[ie] @q.x1.xqn4_3.qnpn13g2[ic] @q.x1.xqn1_3.qnpn13g2[ie] @q.x1.xqn4_4.qnpn13g2[ic] @q.x1.xqn1_4.qnpn13g2[ie] @q.x1.xqn4_5.qnpn13g2[ic] @q.x1.xqn1_5.qnpn13g2[ie] @q.x1.xqn4_6.qnpn13g2[ic] @q.x1.xqn1_6.qnpn13g2[ie] @q.x1.xqn4_7.qnpn13g2[ic] @q.x1.xqn1_7.qnpn13g2[ie] @q.x1.xqn4_8.qnpn13g2[ic] @q.x1.xqn1_8.qnpn13g2[ie] @q.x1.xqn4_9.qnpn13g2[ic] @q.x1.xqn1_9.qnpn13g2[ie] @q.x1.xqn4_10.qnpn13g2[ic] @q.x1.xqn1_10.qnpn13g2[ie] @q.x1.xqn4_11.qnpn13g2[ic] @q.x1.xqn1_11.qnpn13g2[ie] @q.x1.xqn4_12.qnpn13g2[ic] @q.x1.xqn1_12.qnpn13g2[ie] @q.x1.xqn4_13.qnpn13g2[ic] @q.x1.xqn1_13.qnpn13g2[ie] @q.x1.xqn4_14.qnpn13g2[ic] @q.x1.xqn1_14.qnpn13g2[ie] @q.x1.xqn4_15.qnpn13g2[ic] @q.x1.xqn1_15.qnpn13g2[ie] @q.x1.xqn4_16.qnpn13g2[ic] @q.x1.xqn1_16.qnpn13g2[ie] @q.x1.xqn4_17.qnpn13g2[ic] @q.x1.xqn1_17.qnpn13g2[ie] @q.x1.xqn4_18.qnpn13g2[ic] @q.x1.xqn1_18.qnpn13g2[ie] @q.x1.xqn4_19.qnpn13g2[ic] @q.x1.xqn1_19.qnpn13g2[ie] @q.x1.xqn4_20.qnpn13g2[ic] @q.x1.xqn1_20.qnpn13g2[ie] @n.x1.xmps3_1.nsg13_hv_pmos[ids] @n.x1.xmps3_2.nsg13_hv_pmos[ids] @n.x1.xmps3_3.nsg13_hv_pmos[ids] @n.x1.xmps3_4.nsg13_hv_pmos[ids] @n.x1.xmps3_5.nsg13_hv_pmos[ids] @n.x1.xmps3_6.nsg13_hv_pmos[ids] @n.x1.xmps3_7.nsg13_hv_pmos[ids] @n.x1.xmps3_8.nsg13_hv_pmos[ids] @n.x1.xmps3_9.nsg13_hv_pmos[ids] @n.x1.xmps3_10.nsg13_hv_pmos[ids] @n.x1.xmps3_11.nsg13_hv_pmos[ids] @n.x1.xmps3_12.nsg13_hv_pmos[ids] @n.x1.xmpb2.nsg13_hv_pmos[ids] @n.x1.xmpjx_1.nsg13_hv_pmos[ide] @n.x1.xmpjx_2.nsg13_hv_pmos[ide] @n.x1.xmnq.nsg13_hv_nmos[ide] @n.x1.xmnst1.nsg13_hv_nmos[ide] @n.x1.xmpcl.nsg13_hv_pmos[ide] @n.x1.xmncx.nsg13_hv_nmos[ide]
 op
 let vref_op = v(vref)
 let bias_op_na = 1e9 * abs(@n.x1.xmpb2.nsg13_hv_pmos[ids])
@@ -28,9 +28,10 @@ print vref_op bias_op_na source_op_na
 let leak_x_pa = 1e12 * abs(@n.x1.xmpjx_1.nsg13_hv_pmos[ide] + @n.x1.xmpjx_2.nsg13_hv_pmos[ide])
 let leak_pd_pa = 1e12 * abs(@n.x1.xmnq.nsg13_hv_nmos[ide])
 let leak_g2_pa = 1e12 * abs(@n.x1.xmnst1.nsg13_hv_nmos[ide])
-* the mirror input's clamp, off at the operating point
+* the mirror input's clamp and its return from X, off at the operating point
 let leak_d4_pa = 1e12 * abs(@n.x1.xmpcl.nsg13_hv_pmos[ide])
-print leak_x_pa leak_pd_pa leak_g2_pa leak_d4_pa
+let leak_xc_pa = 1e12 * abs(@n.x1.xmncx.nsg13_hv_nmos[ide])
+print leak_x_pa leak_pd_pa leak_g2_pa leak_d4_pa leak_xc_pa
 tran 0.1u 200u uic
 let vref_error = abs(v(vref) / op1.vref_op - 1)
 meas tran settle when vref_error=0.01 cross=last

@@ -252,7 +252,7 @@ def startup_values(**changes):
     values = {"vref_op": 2.5, "bias_op_na": 250.0, "source_op_na": 1500.0, "vref_end": 2.5, "settle_us": 150.0,
               "weaker_collector_ua": 0.75, "weaker_core_ua": 1.5, "vce_peak_v": 1.0, "bias_end_na": 250.0,
               "source_end_na": 1500.0, "leak_x_pa": 1.0, "leak_pd_pa": 2.0, "leak_g2_pa": 3.0,
-              "leak_d4_pa": 4.0}
+              "leak_d4_pa": 4.0, "leak_xc_pa": 5.0}
     values.update(changes)
     return values
 
@@ -262,7 +262,7 @@ def startup_values(**changes):
     ("source_end_na", 0.71 * 1500, 0.69 * 1500), ("source_end_na", 1.29 * 1500, 1.31 * 1500),
     ("settle_us", 200.0, 200.1), ("weaker_collector_ua", 0.21, 0.19), ("weaker_core_ua", 0.21, 0.19),
     ("vce_peak_v", 1.19, 1.21), ("leak_x_pa", 49.0, 51.0), ("leak_pd_pa", 49.0, 51.0), ("leak_g2_pa", 49.0, 51.0),
-    ("leak_d4_pa", 49.0, 51.0),
+    ("leak_d4_pa", 49.0, 51.0), ("leak_xc_pa", 49.0, 51.0),
 ])
 def test_startup_rows_either_side(key, good, bad):
     assert core_bench.startup_row("tt", 27, startup_values(**{key: good}), TABLE)["status"] == "met"

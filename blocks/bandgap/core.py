@@ -160,9 +160,12 @@ def core(name, design, loop=False, startup=True, offsets=False):
     device("pmos", "PS4_", SOURCE_UNITS, "c4", "g2", "VDD", "VDD", 2, SOURCE_L)
     device("pmos", "PC3", 1, node_x, "e4", "c3", "c3", 4, 2)
     device("pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
-    # clamp: while the collectors starve at start-up the degenerated mirror cannot sink the whole source current,
-    # and the mirror input would drag QN4's collector up through PC4
-    device("pmos", "PCL", 1, "VSS", "e4", "d4", "d4", 4, 2)
+    # clamp: while the collectors starve during the supply ramp the degenerated mirror cannot sink the whole source
+    # current, and the mirror input and X would drag both top collectors up through PC4 and PC3. PCL holds the
+    # input one VSG over QN4's emitter, and NCX takes what PCL takes from X as well (R8.1)
+    device("pmos", "PCL", 1, "cl", "e4", "d4", "d4", 4, 2)
+    device("nmos", "NCD", 1, "cl", "cl", "VSS", "VSS", 2, 2)
+    device("nmos", "NCX", 1, node_x, "cl", "VSS", "VSS", 2, 2)
 
     # cascoded nmos mirror, input on the 5-unit side, with balanced keepers against the latched state
     device("nmos", "NC3", 1, node_x, "vcn", "m3", "VSS", 2, 2)
