@@ -52,17 +52,19 @@ core: $(PYTHON) $(patsubst %,$(BUILD)/bench/core_%.spice,$(sort $(patsubst ramp,
 	  $(PYTHON) -m analysis.core_bench $$kind --deck $(BUILD)/bench/core_$$deck.spice --run $(BUILD)/core \
 	    --out $(BUILD)/tables || exit 1; \
 	done
-	$(PYTHON) -m analysis.mismatch study --deck $(BUILD)/bench/core_offset.spice --run $(BUILD)/core --out $(BUILD)/tables
+	$(PYTHON) -m analysis.mismatch study --deck $(BUILD)/bench/core_offset.spice --run $(BUILD)/core --out $(BUILD)/tables \
+	  --jobs 2
 	@for table in mismatch_units mismatch_budget; do \
 	  cmp -s $(BUILD)/tables/$$table.csv analysis/tables/$$table.csv || \
 	    { echo "analysis/tables/$$table.csv differs from this build's; make study rewrites it"; exit 1; }; \
 	done
 	$(PYTHON) -m analysis.mismatch trim --deck $(BUILD)/bench/core_trim.spice --run $(BUILD)/core --out $(BUILD)/tables \
-	  --samples 4
+	  --samples 4 --jobs 2
 
 # mismatch study of the core's folded stage; writes the committed, generated budget tables
 study: $(PYTHON) cores $(BUILD)/bench/core_offset.spice
-	$(PYTHON) -m analysis.mismatch study --deck $(BUILD)/bench/core_offset.spice --run $(BUILD)/study --out analysis/tables
+	$(PYTHON) -m analysis.mismatch study --deck $(BUILD)/bench/core_offset.spice --run $(BUILD)/study --out analysis/tables \
+	  --jobs $(MC_JOBS)
 
 # xschem exits 0 on a missing symbol, so the deck is read back for the marker it leaves
 $(BUILD)/bench/%.spice: benches/%.sch benches/*.sym benches/xschemrc blocks/bandgap/*.sch blocks/bandgap/*.sym

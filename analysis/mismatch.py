@@ -198,9 +198,106 @@ def temp_label(temp):
     return f"m{-temp}" if temp < 0 else str(temp)
 
 
-def offset_names():
-    moves = [f"{device}_{temp_label(temp)}_uv" for device in ("base",) + DEVICES for temp in TEMPS]
-    return ["gm_mps3_unit", "gm_mnm3_unit", "gmb_mnm3_unit", "ids_mnm3_unit", "v_n3"] + moves
+OFFSET_NAMES = ("gm_mps3_unit", "gm_mnm3_unit", "gmb_mnm3_unit", "ids_mnm3_unit", "v_n3")
+MOVE_LIMIT = 50e3
+
+
+def offset_deck(body, device):
+    """The bench with 2 mV on the gate of one device, or on none for the base run."""
+    if device == "base":
+        return body
+    text, count = re.subn(rf"\boff_{device}=0(?=\s)", f"off_{device}={OFFSET:g}", body)
+    if count != 1:
+        raise AnalysisError(f"the bench sets off_{device}=0 {count} times, expected once")
+    return text
+
+
+def offset_values(results):
+    """The printed figures of every run, keyed as DEVICE_TEMP_uv, with the base run's operating point; a run
+    whose VREF moves more than MOVE_LIMIT uV found another operating point and fails."""
+    values = {name: results["base"][name] for name in OFFSET_NAMES}
+    for device, printed in results.items():
+        for temp in TEMPS:
+            label = temp_label(temp)
+            values[f"{device}_{label}_uv"] = printed[f"vref_{label}_uv"]
+            move = printed[f"vref_{label}_uv"] - results["base"][f"vref_{label}_uv"]
+            if abs(move) > MOVE_LIMIT:
+                raise AnalysisError(f"2 mV on {device} moved VREF by {move / 1e3:.1f} mV at {temp} C, so that run "
+                                    "found another operating point")
+    return values
+
+
+NODE = re.compile(r"^v\(([\w.]+)\)\s*=\s*(\S+)$")
+
+
+def base_nodeset(text, source):
+    """A .nodeset line of every node voltage that the base run printed after its operating point."""
+    found = []
+    for line in text.splitlines():
+        match = NODE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise AnalysisError(f"{source}: v({match.group(1)}) = {match.group(2)} is not a number") from None
+            found.append(f"v({match.group(1)})={value:.9g}")
+    if not found:
+        raise AnalysisError(f"{source}: no node voltage printed")
+    return ".nodeset " + " ".join(found)
+
+
+def with_nodeset(deck, line):
+    """The deck with one more .nodeset line before its control block; a later nodeset of a node wins."""
+    if deck.count("\n.control\n") != 1:
+        raise AnalysisError("the bench has no single .control block")
+    return deck.replace("\n.control\n", f"\n{line}\n.control\n")
+
+
+# the nominal core's operating point ends in NaN from some starting points, about one run in twenty-five whatever the
+# nodeset or tolerance, so a run that finds none is repeated from the next start; each start is the same circuit
+STARTS = ("base run's node voltages", "bench's nodeset", "reltol 1e-4", "itl1 400")
+
+
+def start_deck(deck, start, nodeset):
+    if start == STARTS[0]:
+        return with_nodeset(deck, nodeset)
+    if start == STARTS[1]:
+        return deck
+    option = {"reltol 1e-4": "reltol=1e-4", "itl1 400": "itl1=400"}[start]
+    return with_nodeset(deck, f".option {option}")
+
+
+def run_started(deck, nodeset, folder, names, starts=STARTS):
+    """The first start from which the run prints every figure: (start, figures, log)."""
+    failures = []
+    for index, start in enumerate(starts):
+        run = os.path.join(folder, str(index))
+        try:
+            return start, run_bench(start_deck(deck, start, nodeset), run, names), os.path.join(run, "bench.log")
+        except AnalysisError as error:
+            failures.append(f"{start}: {error}")
+    raise AnalysisError(f"{folder}: no start found an operating point ({'; '.join(failures)})")
+
+
+def run_offsets(body, corner, folder, jobs):
+    """The base run first, then one run a device, from the base run's node voltages where that converges."""
+    names = list(OFFSET_NAMES) + [f"vref_{temp_label(temp)}_uv" for temp in TEMPS]
+    deck = corner_deck(body, dict(corner, vdd=STUDY_VDD))
+    _, base, log = run_started(deck, None, os.path.join(folder, "base"), names, STARTS[1:])
+    with open(log) as stream:
+        nodeset = base_nodeset(stream.read(), log)
+
+    def one(device):
+        start, printed, _ = run_started(offset_deck(deck, device), nodeset, os.path.join(folder, device), names)
+        return device, start, printed
+
+    results = {"base": base}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for device, start, printed in pool.map(one, DEVICES):
+            results[device] = printed
+            if start != STARTS[0]:
+                print(f"offset run {device} started from the {start}")
+    return offset_values(results)
 
 
 def sensitivities(values):
@@ -457,8 +554,7 @@ def study(args):
         body = stream.read()
     pending = pending_keys(args.pending)
     sigmas = run_units(geometry, os.path.join(args.run, "units"), args.unit_samples)
-    values = run_bench(corner_deck(body, dict(typical_corner(args.limits), vdd=STUDY_VDD)),
-                       os.path.join(args.run, "offsets"), offset_names())
+    values = run_offsets(body, typical_corner(args.limits), os.path.join(args.run, "offsets"), args.jobs)
     slopes = sensitivities(values)
     budget = budget_rows(geometry, sigmas, slopes)
     checks = hand_rows(values, geometry, read_design(args.design), slopes)

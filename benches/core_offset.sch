@@ -16,10 +16,12 @@ C {gnd.sym} -80 0 0 0 {name=lx11 lab=0}
 C {lab_pin.sym} -80 20 0 0 {name=lx12 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -80 40 0 0 {name=lx13 sig_type=std_logic lab=ipt}
 C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="
-* gate offsets of 2 mV on the matched devices of core A, one at a time; the runner reads VREF at -40, 27 and 100 C
+* gate offsets of the matched devices of core A: the runner sets one of off_* to 2 mV in each run and reads VREF
+* at -40, 27 and 100 C; each offset run starts from the base run's node voltages
 .param off_mps3=0 off_mps4=0 off_mnm3=0 off_mnm4=0 off_mnc3=0 off_mnc4=0 off_mpc3=0 off_mpc4=0
 .param off_mnk3=0 off_mnk4=0 off_mpb1=0 off_mpb2=0 off_mnb1=0 off_mnb2=0 off_mpv=0 off_mnv=0
-.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0
+* leg 2 and the clamp's diode off, as in core_startup
+.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0 v(x1.cl)=0
 .control
 set num_threads=1
 op
@@ -33,27 +35,19 @@ echo \\"gm_mnm3_unit = $&gm_mnm3_unit\\"
 echo \\"gmb_mnm3_unit = $&gmb_mnm3_unit\\"
 echo \\"ids_mnm3_unit = $&ids_mnm3_unit\\"
 echo \\"v_n3 = $&v_n3\\"
-* both sweeps start at 27 C; VREF is printed in uV from 2.5 V, so that the printed digits resolve 1 nV
-dc temp 27 100 73
+* node voltages of the base run, which the runner gives the offset runs as a nodeset
+print v(vref) v(x1.v2bg) v(x1.e) v(x1.e1) v(x1.e1m) v(x1.e3) v(x1.e4) v(x1.c3) v(x1.c4) v(x1.x) v(x1.d4) v(x1.m3) v(x1.m4)
+print v(x1.n3) v(x1.n4) v(x1.vcn) v(x1.vcr) v(x1.cl) v(x1.g1) v(x1.g2) v(x1.nb1) v(x1.nc5) v(x1.eb5) v(x1.pd) v(x1.scs)
+print v(x1.j) v(x1.nq) v(x1.k) v(x1.su1) v(x1.su2) v(x1.s2) v(x1.s3)
+* both sweeps start at 27 C and step by 1 C, which keeps every run on the core's operating point; VREF is printed in uV
+* from 2.5 V, so that the printed digits resolve 1 nV
+dc temp 27 100 1
 let warm = 1e6 * (v(vref)[0] - 2.5)
-let hot = 1e6 * (v(vref)[1] - 2.5)
-echo \\"base_27_uv = $&warm\\"
-echo \\"base_100_uv = $&hot\\"
-dc temp 27 -40 -67
-let cold = 1e6 * (v(vref)[1] - 2.5)
-echo \\"base_m40_uv = $&cold\\"
-foreach dev mps3 mps4 mnm3 mnm4 mnc3 mnc4 mpc3 mpc4 mnk3 mnk4 mpb1 mpb2 mnb1 mnb2 mpv mnv
-  alterparam off_\{$dev\} = 0.002
-  reset
-  dc temp 27 100 73
-  let warm = 1e6 * (v(vref)[0] - 2.5)
-  let hot = 1e6 * (v(vref)[1] - 2.5)
-  echo \\"\{$dev\}_27_uv = $&warm\\"
-  echo \\"\{$dev\}_100_uv = $&hot\\"
-  dc temp 27 -40 -67
-  let cold = 1e6 * (v(vref)[1] - 2.5)
-  echo \\"\{$dev\}_m40_uv = $&cold\\"
-  alterparam off_\{$dev\} = 0
-end
+let hot = 1e6 * (v(vref)[73] - 2.5)
+echo \\"vref_27_uv = $&warm\\"
+echo \\"vref_100_uv = $&hot\\"
+dc temp 27 -40 -1
+let cold = 1e6 * (v(vref)[67] - 2.5)
+echo \\"vref_m40_uv = $&cold\\"
 .endc
 "}

@@ -14,8 +14,9 @@ C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="
 Vdd vdd 0 dc \{vdd\} pwl(0 0 10u \{vdd\})
 Vipt ipt 0 1
 Cl vref 0 5p
-* the operating point found no solution at slow_transistors_fast_passives and 27 C without it: leg 2 off
-.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0
+* leg 2 and the clamp's diode off: without them operating points found no solution (slow_transistors_fast_passives
+* at 27 C, and core_offset with 2 mV on MNB2)
+.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0 v(x1.cl)=0
 .control
 set num_threads=1
 save all @q.x1.xqn3_1.qnpn13g2[ic] @q.x1.xqn2_1.qnpn13g2[ie] @q.x1.xqn3_2.qnpn13g2[ic] @q.x1.xqn2_2.qnpn13g2[ie] @q.x1.xqn3_3.qnpn13g2[ic] @q.x1.xqn2_3.qnpn13g2[ie] @q.x1.xqn3_4.qnpn13g2[ic] @q.x1.xqn2_4.qnpn13g2[ie] @q.x1.xqn4_1.qnpn13g2[ic] @q.x1.xqn1_1.qnpn13g2[ie] @q.x1.xqn4_2.qnpn13g2[ic] @q.x1.xqn1_2.qnpn13g2[ie] @q.x1.xqn4_3.qnpn13g2[ic] @q.x1.xqn1_3.qnpn13g2[ie] @q.x1.xqn4_4.qnpn13g2[ic] @q.x1.xqn1_4.qnpn13g2[ie] @q.x1.xqn4_5.qnpn13g2[ic] @q.x1.xqn1_5.qnpn13g2[ie] @q.x1.xqn4_6.qnpn13g2[ic] @q.x1.xqn1_6.qnpn13g2[ie] @q.x1.xqn4_7.qnpn13g2[ic] @q.x1.xqn1_7.qnpn13g2[ie] @q.x1.xqn4_8.qnpn13g2[ic] @q.x1.xqn1_8.qnpn13g2[ie] @q.x1.xqn4_9.qnpn13g2[ic] @q.x1.xqn1_9.qnpn13g2[ie] @q.x1.xqn4_10.qnpn13g2[ic] @q.x1.xqn1_10.qnpn13g2[ie] @q.x1.xqn4_11.qnpn13g2[ic] @q.x1.xqn1_11.qnpn13g2[ie] @q.x1.xqn4_12.qnpn13g2[ic] @q.x1.xqn1_12.qnpn13g2[ie] @q.x1.xqn4_13.qnpn13g2[ic] @q.x1.xqn1_13.qnpn13g2[ie] @q.x1.xqn4_14.qnpn13g2[ic] @q.x1.xqn1_14.qnpn13g2[ie] @q.x1.xqn4_15.qnpn13g2[ic] @q.x1.xqn1_15.qnpn13g2[ie] @q.x1.xqn4_16.qnpn13g2[ic] @q.x1.xqn1_16.qnpn13g2[ie] @q.x1.xqn4_17.qnpn13g2[ic] @q.x1.xqn1_17.qnpn13g2[ie] @q.x1.xqn4_18.qnpn13g2[ic] @q.x1.xqn1_18.qnpn13g2[ie] @q.x1.xqn4_19.qnpn13g2[ic] @q.x1.xqn1_19.qnpn13g2[ie] @q.x1.xqn4_20.qnpn13g2[ic] @q.x1.xqn1_20.qnpn13g2[ie] @n.x1.xmps3_1.nsg13_hv_pmos[ids] @n.x1.xmps3_2.nsg13_hv_pmos[ids] @n.x1.xmps3_3.nsg13_hv_pmos[ids] @n.x1.xmps3_4.nsg13_hv_pmos[ids] @n.x1.xmps3_5.nsg13_hv_pmos[ids] @n.x1.xmps3_6.nsg13_hv_pmos[ids] @n.x1.xmps3_7.nsg13_hv_pmos[ids] @n.x1.xmps3_8.nsg13_hv_pmos[ids] @n.x1.xmps3_9.nsg13_hv_pmos[ids] @n.x1.xmps3_10.nsg13_hv_pmos[ids] @n.x1.xmps3_11.nsg13_hv_pmos[ids] @n.x1.xmps3_12.nsg13_hv_pmos[ids] @n.x1.xmpb2.nsg13_hv_pmos[ids] @n.x1.xmpjx_1.nsg13_hv_pmos[ide] @n.x1.xmpjx_2.nsg13_hv_pmos[ide] @n.x1.xmnq.nsg13_hv_nmos[ide] @n.x1.xmnst1.nsg13_hv_nmos[ide] @n.x1.xmpcl.nsg13_hv_pmos[ide] @n.x1.xmncx.nsg13_hv_nmos[ide]

@@ -22,7 +22,8 @@ C {lab_pin.sym} 320 20 0 0 {name=lx22 sig_type=std_logic lab=vrefb}
 C {lab_pin.sym} 320 40 0 0 {name=lx23 sig_type=std_logic lab=ipt}
 C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="
 * untrimmed VREF of both cores from -40 to 100 C; the runner sets the seed and trims each sample itself
-.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0 v(x2.j)=\{vdd\} v(x2.nq)=0
+* leg 2 and the clamp's diode off, as in core_startup
+.nodeset v(x1.j)=\{vdd\} v(x1.nq)=0 v(x1.cl)=0 v(x2.j)=\{vdd\} v(x2.nq)=0 v(x2.cl)=0
 .control
 set num_threads=1
 set wr_singlescale

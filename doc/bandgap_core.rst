@@ -19,14 +19,20 @@ Circuit of one core
    resistors                  R1A, R1B, R3, R4, R5, one rppd each                    w = 0.5 µm
    bias cell                  QB1 (1 unit), QB5 (5 units) with RB, NMOS diode MNB1   2/4 µm NMOS, 2/20 µm PMOS
                               on QB1, cascode MNB2 on QB5, PMOS mirror MPB1, MPB2
-   sources                    MPS3, MPS4, six 2/20 µm units each, gates on the bias  6 × 40 µm² each
-                              cell's PMOS diode
+   sources                    MPS3, MPS4, twelve 2/40 µm units each, gates on the    12 × 80 µm² each
+                              bias cell's PMOS diode
    common-gate devices        MPC3, MPC4, each in a well tied to its source, both    4/2 µm
                               gates on QN4's emitter
-   NMOS mirror                MNM3, MNM4, five 2/20 µm units each, cascodes MNC3,    200 µm² each
-                              MNC4 (2/2 µm) on VCN, fed by three 2/20 µm copies of
-                              the bias mirror (MPV) into three 0.5/20 µm diodes (MNV)
-   keepers                    MNK3 on X, MNK4 on the mirror input, gates on VCN      0.3/200 µm, about 14 nA
+   NMOS mirror                MNM3, MNM4, five 2/20 µm units each, each side's       200 µm² each, RM3 and RM4
+                              sources on an rppd (RM3, RM4), cascodes MNC3, MNC4     800 kΩ (0.6 V at 27 °C)
+                              (2/2 µm) on VCN, fed by three 2/20 µm copies of the
+                              bias mirror (MPV) into three 0.5/20 µm diodes (MNV)
+                              whose sources sit on RV (node VCR)                     RV 800 kΩ
+   keepers                    MNK3 on X, MNK4 on the mirror input, gates on VCN,     0.3/200 µm, about 14 nA
+                              sources on VCR
+   mirror-input clamp         MPCL, source and well on the mirror input, gate on     MPCL 4/2 µm, MNCD and
+                              QN4's emitter, into the diode MNCD, whose copy MNCX    MNCX 2/2 µm
+                              takes the same current out of X
    output                     MNCS (2/4 µm) on X with 2 MΩ of rppd in its source,    CX: MIM 85 × 85 µm on X
                               PMOS diode MPD (three 2/2 µm units), output MPO (six
                               2/2 µm units)
@@ -48,6 +54,8 @@ Six parts were added while the schematic was brought up, each for a case found i
 - Both common-gate devices have their gate on QN4's emitter. With each on its own top emitter the two collectors, and so the two source drains, were 43 mV apart, and the sources' output resistance left a 0.012 % current error.
 - Leg 2 charges X as well as pulling MPD, and acts through a PMOS diode with a bleeder, so that its off-state leakage goes to the bleeder and not into the core. The parts of the start-up section below follow from it.
 - CE4 on QN4's emitter, the three VCN feeds and the four-unit release device of leg 1 keep every npn13G2 under 1.2 V during the supply ramp.
+
+The mismatch study of release 2 step 3 resized the folded stage: the sources took four times the gate area at the same W/L, the NMOS mirror and the VCN diodes took 0.6 V of rppd degeneration, and the keepers moved onto VCR. The degenerated mirror cannot sink the whole source current while the collectors starve during the supply ramp, which added the clamp and its copy into X (design review, S2.1 and R8.1). The section "Mismatch of the folded stage" gives the study and its results.
 
 The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim and the shared divider of the two-core reference are not drawn yet.
 

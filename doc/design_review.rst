@@ -457,3 +457,111 @@ The rules that answered R6.1 to R6.6 and S1.1 to S1.7 went, with the specificati
      - two-core loop bench, not written (own:bandgap:handover_loop)
 
 The fifth reviewer also found the following to hold, on its own sizes. The top pair keeps a VCE of 0.92 V at slow and −40 °C, and X has about 0.45 V of margin under the top collectors (run and hand). At k = 4 the trim range needs 75.5 and 80.6 mV on either side of the mean against 64 mV from 16 codes of 8 mV, and at k = 9 it needs 58.7 and 62.1 mV, which fit (hand). A minimal bias cell stays within −0.45 % of its PTAT line, its 5-unit collector at 0.46 to 0.70 V, and without start-up it stays at 0.06 to 7.3 pA after 200 µs at 27 and 100 °C, −40 °C not run. A 2/2 µm PMOS copy with its gate at VDD leaks about 7 pA at ff, 3.6 V and 100 °C and gives 1.83 µA when on, while a 10/1 µm copy leaks 63 pA, so the copies of leg 2 must stay small (run). An emitter capacitor of 0.2 pF costs about 0.8° by the 8° the core lost at 2 pF (hand). The reviewer also noted that R6.5 named one long diode for the cascode line while S1.6 named three units, and the rule now names three long unit diodes.
+
+Mismatch of the single core (MM1)
+---------------------------------
+
+At the review after release 2 step 2 the two single-core schematics (core_a.sch and core_b.sch at commit 25c11aa) were run outside the project with the kit's mismatch sections, 100 samples of both cores with every section and 60 samples with one kind of section at a time, at tt and 3.0 V, each curve trimmed by an ideal shared PTAT correction. The finding was written up with the plan. The mismatch study of release 2 step 3 (doc/bandgap_core.rst, "Mismatch of the folded stage") reproduces its offset figures in the project's own bench: 2 mV on MPS3 moves VREF by −22.66, −22.54 and −22.10 mV at −40, 27 and 100 °C, and on MNM3 by −20.93, −22.22 and −22.47 mV (``make study`` at commit 46eb495).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MM1
+     - Folded-stage MOS mismatch is not PTAT, and the Monte Carlo row fails about four times in five
+     - A threshold offset on the sources or the NMOS mirror moves VREF by nearly the same amount at −40, 27 and 100 °C, so the 27 °C PTAT trim turns it into bow. With the MOS alone one core spread by σ = 9.3 mV, and 10 of 100 samples of both cores exceeded 25 ppm/°C after an ideal trim (review runs). The project's series gave 14.5 % with an ideal trim and 16.5 % with 16 codes of 8 mV, worst 44.5 ppm/°C (trimmed-TC series of make mc, 200 samples, at commit 46eb495)
+     - high
+     - The sources became twelve 2/40 µm units a side (four times the gate area at the same W/L and overdrive), and each side of the NMOS mirror and the VCN diodes sit on 800 kΩ of rppd (0.6 V at 27 °C). The MOS part of one core's σ fell from 8.89 to 2.46 mV and its trimmed TC at 1σ from 10.6 to 3.4 ppm/°C (make study at commits 46eb495 and b341f02), and the series gives the shares of doc/bandgap_core.rst
+     - make study (budget, in make core), the trimmed-TC series (first 4 samples in make core, 200 in make mc), and the Monte Carlo row on the block (bandgap:spec:tc_monte_carlo)
+
+Schematic of the resized folded stage (S2.1)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2.1
+     - The degenerated mirror cannot sink the whole source current while the collectors starve
+     - During the supply ramp the tap lags, so the folded stage carries the whole source current, twice the mirror's normal one. The degenerated mirror input needs about 2 V for that, and it rose to 3.1 V and dragged QN4's collector to a VCE of 2.7 V (core_startup at tt and 27 °C, and every corner, on the resized stage before any clamp, not committed). A clamp on the mirror input alone (commit 19d5de9) met core_startup, but it took the input's current away from the mirror, so X rose instead and QN3's VCE passed 1.2 V in 35 of 40 mismatch samples of the 1 ms ramp at −40 °C, at most 1.25 V (make mc at commit 19d5de9)
+     - high
+     - PCL (4/2 µm PMOS, source and well on the mirror input, gate on QN4's emitter) holds the input one VSG over QN4's emitter, and NCD and NCX (2/2 µm) mirror PCL's current out of X, so that both sides are relieved alike (R8.1). Both are off at the operating point (10 pA at most, judged with the start-up leakage)
+     - core_startup and the start-up series of make mc (VCE peak, leak_d4_pa and leak_xc_pa)
+
+Review of the resized folded stage (R8.1 to R8.8)
+-------------------------------------------------
+
+The changed plan of the core (the folded stage with twelve 2/40 µm source units, the degenerated NMOS mirror and VCN diodes, the keepers on VCR and the mirror-input clamp, the mismatch budget and the trim) and the rules R7.1 to R7.5 went, with the specification, to a sixth reviewer who saw neither the schematic nor the benches nor any earlier case. The reviewer built its own model of core A on the plan's sizes, with the bias cell replaced by an ideal PTAT current into MPB2 and without the start-up legs or IPTAT, and ran it in scratch decks of the review, one thread each and with fixed seeds. Every figure below is the reviewer's, from a run unless marked hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8.1
+     - QN3 has no clamp, so its collector follows X whenever the tap lags X
+     - With the collectors starved MPC3 pushes the whole folded current into X, MPC3 leaves saturation and QN3's collector follows X. A 10 µs ramp without start-up legs put QN3's VCE at 1.60 V at tt and 27 °C, 1.62 V at slow and −40 °C and 1.53 V at fast and 100 °C. The project's own runs showed the same at the 1 ms ramp with the legs in place (S2.1)
+     - high
+     - NCD and NCX return the mirror-input clamp's current from X (S2.1). VCE peaks at 0.89 to 1.11 V in core_startup and at 1.00 V or less in the 1 ms series at −40 °C (doc/bandgap_core.rst)
+     - core_startup and the start-up series of make mc
+   * - R8.2
+     - The 0.1 to 10 Hz noise is about 3.5 times the 12 µV rms stretch row, nearly all of it source flicker
+     - Closed loop at tt, 3.3 V and 27 °C: 41.5 µV rms, of which MPS3 and MPS4 give 28.6 µV each and MNM3 and MNM4 4.8 µV each. The degeneration rppd adds under 1.4 µV. With the old six 2/20 µm sources the total was 82 µV
+     - medium
+     - None yet. The source sensitivity (11 mV per mV) sets it, and about twelve times the present source gate area would be needed by area alone (hand). The noise bench of release 2 step 5 measures it on the block
+     - own:bandgap:noise
+   * - R8.3
+     - X sits close to the saturation edge of MPC3 when cold
+     - X is 0.5 µA through 2 MΩ plus MNCS's VGS, 1.85 to 2.09 V, and at −40 °C it stands only 68 to 90 mV under the edge where MPC3 leaves saturation at every corner. The output also has little spare current (VREF falls 15 mV with 500 nA of DC load at slow and −40 °C)
+     - medium
+     - Not changed in this step, because the level of X is tied to the compensation, which the two-core loop sizes again (R7.1). A bound of X at least 0.25 V under QN3's collector in the core that holds VREF is proposed
+     - own:bandgap:x_below_collector
+   * - R8.4
+     - The 8 mV step and the top of the code range are not in the TC budget
+     - Up to ±4 mV of PTAT residual is left after the code, ±5.3 ppm/°C of box TC (hand). The codes span −46 to +74 mV about nominal, and with one core's σ of 28 mV about 0.5 % of dies need more than +78 mV (hand)
+     - medium
+     - The trimmed-TC series judges every sample with the 16 real codes, so the residual and the range are in its share. Range and step are set by the trim study of release 2 step 6
+     - trimmed-TC series of make mc; own:bandgap:trim_step_over_mismatch
+   * - R8.5
+     - The budget holds only with each source unit its own instance, and it leaves out the kit's width and mobility terms
+     - With each source as one m = 12 instance the MOS-only σ of VREF was 5.3 mV against 2.87 mV with twelve instances (30 samples each). The keeper's current σ is 1.07 %, mostly from 3 nm on a 0.3 µm width, 0.34 mV of PTAT error against the budget's 0.12 mV
+     - low
+     - Every unit is its own instance in core.py, and the layout will draw them so. The budget table carries threshold terms only, and the trimmed-TC series carries every term of the kit's mismatch sections
+     - tests/test_mismatch.py (a unit with m or ng other than 1 fails the study); the trimmed-TC series
+   * - R8.6
+     - A ratio error of the divider is constant at VREF, not PTAT
+     - +0.1 % on R4 moves VREF by 0.41 mV at every temperature, while +0.1 % on R3 or on a degeneration resistor moves it by a PTAT amount (0.70 to 1.15 mV and 0.97 to 1.53 mV from −40 to 100 °C). σ(R4/R5) of about 0.10 % leaves 0.55 ppm/°C at 1σ after trim (hand)
+     - low
+     - The statement is corrected in doc/bandgap_core.rst, and the term is carried by the trimmed-TC series
+     - trimmed-TC series of make mc
+   * - R8.7
+     - The mirror-input clamp holds QN4 under 1.2 V only up to about 3.5 times the nominal source current
+     - With the tap at 0 V QN4's VCE reaches 1.21 to 1.28 V at four times nominal (slow −40 °C, tt 27 °C, fast 100 °C), because MPC4 and PCL act in series like one 4/4 µm device. Not shown in a transient
+     - low
+     - The start-up bench judges the VCE peak and the bias and source currents at the end. The bias cell's peak during the ramp is not printed
+     - core_startup (VCE peak at every corner and temperature)
+   * - R8.8
+     - The larger sources triple the load on the bias gate and slow start-up
+     - About 7 pF on the bias gate against 2.3 pF before, about 7 µs more slewing after leg 1 releases (hand). Settling without leg 1 was 124 to 147 µs
+     - low
+     - None needed: with the legs in place the core settles in 64 to 113 µs (doc/bandgap_core.rst)
+     - core_startup
+
+The sixth reviewer also found the following to hold, on the plan's sizes. X stands 0.715 V or more above M3 (R7.5), MPC4 keeps 0.555 V beyond its saturation voltage, the mirror devices 0.144 V, and the sources 0.579 V across them at 3.0 V and 100 °C (R7.3). The normal VCE is 0.919 V at most, the mirror input sits within −0.12 to +0.04 V of QN4's emitter, and PCL leaks 3.4 pA at most. The sensitivities of the budget match the reviewer's runs (1 mV on MNM3 gives 1.41 mV at VREF, flat over temperature, and gmb/gm = 0.256 reproduces the attenuation of 7.7). The loop keeps 45.7 to 47.6° into 5 pF, and removing the degeneration moves it by only 1°. The resistor terms of the core and the degeneration are PTAT at VREF within 0.02 mV.

@@ -162,7 +162,7 @@ def test_tc_of_a_box_by_hand():
     assert tc_ppm(3.5e-3) == pytest.approx(10.0)
 
 
-def offset_values(moves, v_n3=0.0):
+def printed_values(moves, v_n3=0.0):
     values = {"gm_mps3_unit": 1.1e-6, "gm_mnm3_unit": 1.3e-6, "gmb_mnm3_unit": 0.3e-6, "ids_mnm3_unit": 0.15e-6,
               "v_n3": v_n3}
     for device in ("base",) + mismatch.DEVICES:
@@ -172,8 +172,46 @@ def offset_values(moves, v_n3=0.0):
     return values
 
 
+BENCH = "* bench\n.param off_mps3=0 off_mps4=0\n.param off_mnm3=0 off_mnm4=0\n"
+
+
+def test_offset_deck_sets_one_device():
+    assert ".param off_mps3=0 off_mps4=0.002\n" in mismatch.offset_deck(BENCH, "mps4")
+    assert mismatch.offset_deck(BENCH, "base") == BENCH
+
+
+@pytest.mark.parametrize("text, count", [(BENCH.replace("off_mnm4=0", "off_mnm5=0"), 0),
+                                         (BENCH + ".param off_mnm4=0 \n", 2)])
+def test_offset_deck_without_exactly_one_parameter_fails(text, count):
+    with pytest.raises(AnalysisError, match=f"off_mnm4=0 {count} times"):
+        mismatch.offset_deck(text, "mnm4")
+
+
+def run_results(moves):
+    base = {name: 1.0 for name in mismatch.OFFSET_NAMES}
+    base.update({f"vref_{mismatch.temp_label(temp)}_uv": -1000.0 for temp in mismatch.TEMPS})
+    results = {"base": base}
+    for device in mismatch.DEVICES:
+        shift = moves.get(device, 0.0)
+        results[device] = dict(base, **{f"vref_{mismatch.temp_label(temp)}_uv": -1000.0 + shift
+                                        for temp in mismatch.TEMPS})
+    return results
+
+
+@pytest.mark.parametrize("move", [49.9e3, -49.9e3])
+def test_offset_move_just_inside_the_limit(move):
+    values = mismatch.offset_values(run_results({"mnk3": move}))
+    assert values["mnk3_27_uv"] - values["base_27_uv"] == pytest.approx(move)
+
+
+@pytest.mark.parametrize("move", [50.1e3, -50.1e3])
+def test_offset_move_past_the_limit_fails(move):
+    with pytest.raises(AnalysisError, match="2 mV on mnk3 moved VREF"):
+        mismatch.offset_values(run_results({"mnk3": move}))
+
+
 def test_sensitivity_is_the_move_over_the_offset():
-    slopes = sensitivities(offset_values({"mps3": (-22000.0, -22500.0, -22100.0)}))
+    slopes = sensitivities(printed_values({"mps3": (-22000.0, -22500.0, -22100.0)}))
     assert slopes["mps3"] == pytest.approx((-11.0, -11.25, -11.05))
     assert slopes["mnm4"] == (0.0, 0.0, 0.0)
 
@@ -233,7 +271,7 @@ def test_hand_check_either_side_of_fifteen_percent(scale, status):
     resistance = core_transresistance(DESIGN)
     slopes = {"mps3": (0.0, -scale * 1.1e-6 * 4 * resistance, 0.0),
               "mnm3": (0.0, -1.3e-6 * 4 * resistance, 0.0)}
-    rows = hand_rows(offset_values({}), geometry(), DESIGN, slopes)
+    rows = hand_rows(printed_values({}), geometry(), DESIGN, slopes)
     assert rows[0]["error"] == pytest.approx(scale - 1)
     assert [row["status"] for row in rows] == [status, "met"]
 
@@ -242,20 +280,20 @@ def test_hand_check_takes_the_mirror_degeneration_by_hand():
     resistance = core_transresistance(DESIGN)
     # four units of 1.3 uS (0.3 uS of body) and 0.15 uA over 0.6 V: 5.2 uS against 1 MOhm, cut to 5.2 / 7.4 uS
     slopes = {"mps3": (0.0, -1.1e-6 * 4 * resistance, 0.0), "mnm3": (0.0, -5.2e-6 / 7.4 * resistance, 0.0)}
-    rows = hand_rows(offset_values({}, v_n3=0.6), geometry(), DESIGN, slopes)
+    rows = hand_rows(printed_values({}, v_n3=0.6), geometry(), DESIGN, slopes)
     assert rows[1]["error"] == pytest.approx(0.0, abs=1e-9)
     plain = {"mps3": slopes["mps3"], "mnm3": (0.0, -5.2e-6 * resistance, 0.0)}
-    assert hand_rows(offset_values({}, v_n3=0.6), geometry(), DESIGN, plain)[1]["status"] == "miss"
+    assert hand_rows(printed_values({}, v_n3=0.6), geometry(), DESIGN, plain)[1]["status"] == "miss"
 
 
 def test_hand_check_fails_on_the_wrong_sense():
     resistance = core_transresistance(DESIGN)
     slopes = {"mps3": (0.0, 1.1e-6 * 4 * resistance, 0.0), "mnm3": (0.0, -1.3e-6 * 4 * resistance, 0.0)}
-    assert hand_rows(offset_values({}), geometry(), DESIGN, slopes)[0]["status"] == "miss"
+    assert hand_rows(printed_values({}), geometry(), DESIGN, slopes)[0]["status"] == "miss"
 
 
 def test_hand_check_without_mirror_current_fails():
-    values = dict(offset_values({}), ids_mnm3_unit=0.0)
+    values = dict(printed_values({}), ids_mnm3_unit=0.0)
     with pytest.raises(AnalysisError, match="MNM3 carries"):
         hand_rows(values, geometry(), DESIGN, {})
 
@@ -388,3 +426,39 @@ def test_missing_deck_fails(tmp_path, capsys):
 def test_too_few_samples_fail(capsys):
     assert mismatch.main(["trim", "--deck", "x", "--samples", "0"]) == 1
     assert "too few samples" in capsys.readouterr().err
+
+
+def test_base_nodeset_takes_every_printed_node():
+    text = "v(vref) = 2.499e+00\nv(x1.c3) = 2.28\nvref_27_uv = -877.6\n"
+    assert mismatch.base_nodeset(text, "log") == ".nodeset v(vref)=2.499 v(x1.c3)=2.28"
+
+
+@pytest.mark.parametrize("text, message", [("vref_27_uv = -877.6\n", "no node voltage"),
+                                           ("v(x1.c3) = high\n", "is not a number")])
+def test_base_nodeset_missing_or_garbled_fails(text, message):
+    with pytest.raises(AnalysisError, match=message):
+        mismatch.base_nodeset(text, "log")
+
+
+def test_nodeset_goes_before_the_control_block():
+    deck = "* bench\n.nodeset v(j)=3\n.control\nop\n.endc\n"
+    expected = "* bench\n.nodeset v(j)=3\n.nodeset v(x)=2\n.control\nop\n.endc\n"
+    assert mismatch.with_nodeset(deck, ".nodeset v(x)=2") == expected
+    with pytest.raises(AnalysisError, match="no single .control"):
+        mismatch.with_nodeset(deck + ".control\n", ".nodeset v(x)=2")
+
+
+def test_every_start_is_the_same_circuit():
+    deck = "* bench\n.param off_mps3=0\n.nodeset v(j)=3\n.control\nop\n.endc\n"
+    for start in mismatch.STARTS:
+        text = mismatch.start_deck(deck, start, ".nodeset v(x)=2")
+        assert text.replace(".nodeset v(x)=2\n", "").replace(".option reltol=1e-4\n", "") \
+            .replace(".option itl1=400\n", "") == deck
+
+
+def test_run_without_any_start_fails(tmp_path, monkeypatch):
+    def refuse(deck, folder, names):
+        raise AnalysisError("ngspice exited with 1")
+    monkeypatch.setattr(mismatch, "run_bench", refuse)
+    with pytest.raises(AnalysisError, match="no start found an operating point"):
+        mismatch.run_started("* bench\n.control\n.endc\n", ".nodeset v(x)=2", str(tmp_path), ["a"])

@@ -162,10 +162,13 @@ def core(name, design, loop=False, startup=True, offsets=False):
     device("pmos", "PC4", 1, "d4", "e4", "c4", "c4", 4, 2)
     # clamp: while the collectors starve during the supply ramp the degenerated mirror cannot sink the whole source
     # current, and the mirror input and X would drag both top collectors up through PC4 and PC3. PCL holds the
-    # input one VSG over QN4's emitter, and NCX takes what PCL takes from X as well (R8.1)
+    # input one VSG over QN4's emitter, and NCX takes what PCL takes from X as well (R8.1). NCB holds the
+    # clamp's diode at ground while PCL is off; with that node left on a diode at femtoamperes about one operating
+    # point in twenty found no solution
     device("pmos", "PCL", 1, "cl", "e4", "d4", "d4", 4, 2)
     device("nmos", "NCD", 1, "cl", "cl", "VSS", "VSS", 2, 2)
     device("nmos", "NCX", 1, node_x, "cl", "VSS", "VSS", 2, 2)
+    device("nmos", "NCB", 1, "cl", "vcr", "VSS", "VSS", 0.3, 20)
 
     # cascoded nmos mirror, input on the 5-unit side, with balanced keepers against the latched state
     device("nmos", "NC3", 1, node_x, "vcn", "m3", "VSS", 2, 2)

@@ -1,6 +1,6 @@
 # Bandgap reference
 
-The two-core bandgap is not built yet, and one core exists on schematic (core_a.sch and core_b.sch, typed out by core.py from the hand analysis, doc/bandgap_core.rst). This page holds the design rules that the block must follow when it is built, on top of the circuit of the project plan. The circuit is the stacked, max-selected two-core reference of "A 2.6 ppm/°C 2.5 V Piece-Wise Compensated Bandgap Reference with Low Beta Bipolar", section 3, on ANTRIM's npn13G2 arrays, rppd arrays and long-L hv mirrors. Every open item is a row of signoff/pending.
+The two-core bandgap is not built yet, and one core exists on schematic (core_a.sch and core_b.sch, typed out by core.py from the hand analysis, with core_a_offset.sch for the mismatch study, doc/bandgap_core.rst). This page holds the design rules that the block must follow when it is built, on top of the circuit of the project plan. The circuit is the stacked, max-selected two-core reference of "A 2.6 ppm/°C 2.5 V Piece-Wise Compensated Bandgap Reference with Low Beta Bipolar", section 3, on ANTRIM's npn13G2 arrays, rppd arrays and long-L hv mirrors. Every open item is a row of signoff/pending.
 
 ## Circuit in short
 
@@ -18,7 +18,7 @@ Each core (SBGRA, SBGRB) stacks two npn13G2 pairs at a 1:5 emitter ratio, with R
 
 ## Design rules from review
 
-The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4), from the four reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7, R5.1 to R5.5 and R6.1 to R6.6) and from the first schematic (S1.1 to S1.7). Each is binding.
+The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4), from the five reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7, R5.1 to R5.5, R6.1 to R6.6 and R8.1 to R8.8), from the first schematic (S1.1 to S1.7), from the mismatch review of the single core (MM1) and from the resized folded stage (S2.1). Each is binding.
 
 **PMOS source bias.** The long-L PMOS sources of each core are biased from a PTAT bias cell of that core: a self-biased ΔVBE pair of npn13G2 units with an rppd resistor, mirrored up so that the sources carry about twice the core's collector current over temperature and resistor corner. The bias cell's mismatch moves both sources of a core together, which the folded stage rejects. A constant bias is not allowed. No bias may be derived from the core's own collector current. A copy of the folded current, and a replica unit read through a common-gate PMOS, both return the source current minus the collector current with a gain of 2, which has no stable point between a dead state and a runaway one (103 µA and VCE 1.47 V at ff, 3.6 V, −40 °C, review case R4.1). The 5-unit collector of the bias cell is held by an NMOS cascode whose gate sits on a diode-connected NMOS stacked on the 1-unit diode, so that no collector of the bias cell follows VDD. Without it that collector sits one PMOS VSG below VDD, at a VCE of 1.95 to 2.64 V, and the cell's current moves 9 % between 3.0 and 3.6 V (R5.1, R5.5). The bias-cell units are counted in the vce bench and in vce_peak_v like the core's. The bias cells of both cores are budgeted at 1.0 µA in all (250 nA per branch, third review), which put the design target at about 9 µA against the 12 µA limit. The cascode feeds, bleeders and start-up copies added since raise it. One core with its own divider and IPTAT draws 6.11 µA at tt, 3.3 V and 27 °C (trial operating point), so two cores sharing one divider and one IPTAT come to about 10.5 µA, and the supply bench must show the margin left (R7.4).
 
@@ -34,12 +34,16 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 
 **Start-up fault.** The fault that disables core B's start-up has four entries. The plan's entry must fail spec:weaker_core_collector, because a dead core B leaves its top-pair collectors without current. The entry against spec:weaker_core, which a dead core B is expected to pass with 0.88 to 1.26 µA of base current in its R3, is kept as a listed miss. The others must fail spec:vref_trimmed (a dead core B draws about 1 µA from its tap and lifts VREF by about 0.4 V, R4.4) and the start-up bench's source-current check.
 
-**Node X and the NMOS mirror.** In the core that holds VREF, X must sit 0.2 V or more above the source node of the mirror's output cascode at every corner and temperature, or the cascode leaves saturation and the gain from V2BG to X falls far below the budget (R6.5). The core that loses the max selection carries no output current, and its X falls below the common-source device's threshold with the cascode out of saturation, which is its normal state and is not judged (R7.5). The core uses a wide-swing cascode, its gates on three long unit diodes (0.5/20 µm) fed from the bias cell, and the loop bench fails a run in which X stands less than 0.2 V above the cascode's source node. The long-L sources must keep 0.45 V or more across them at 3.0 V and 100 °C, where the common-gate gates on QN4's emitter put the collectors highest, because the line regulation of a mismatched pair of sources grows fast below it (R7.3).
+**Node X and the NMOS mirror.** In the core that holds VREF, X must sit 0.2 V or more above the source node of the mirror's output cascode at every corner and temperature, or the cascode leaves saturation and the gain from V2BG to X falls far below the budget (R6.5). The core that loses the max selection carries no output current, and its X falls below the common-source device's threshold with the cascode out of saturation, which is its normal state and is not judged (R7.5). The core uses a wide-swing cascode, its gates on three long unit diodes (0.5/20 µm) fed from the bias cell, and the loop bench fails a run in which X stands less than 0.2 V above the cascode's source node. X also sits only 68 to 90 mV under the edge where the common-gate device on QN3 leaves saturation at −40 °C (R8.3). A bound of X at least 0.25 V under QN3's collector in the core that holds VREF is proposed, and it is settled with the two-core loop, because the level of X follows the compensation. The long-L sources must keep 0.45 V or more across them at 3.0 V and 100 °C, where the common-gate gates on QN4's emitter put the collectors highest, because the line regulation of a mismatched pair of sources grows fast below it (R7.3).
 
-**Cascode bias.** The gate line of the mirror's cascodes and keepers (VCN) is fed by three unit copies of the bias mirror into three unit diodes, so that it follows the sources during the supply ramp. Fed by one unit it lagged by about 2 µs, and the mirror's input rose until QN4 saw 1.37 V (S1.6).
+**Cascode bias.** The gate line of the mirror's cascodes and keepers (VCN) is fed by three unit copies of the bias mirror into three unit diodes, so that it follows the sources during the supply ramp. Fed by one unit it lagged by about 2 µs, and the mirror's input rose until QN4 saw 1.37 V (S1.6). The diodes' sources sit on an rppd equal to the mirror's degeneration (node VCR), so that the diodes see the cascodes' body bias and the cascodes keep the mirror devices out of triode.
 
-**Latched state.** With both top collectors taking all the source current, no current reaches the NMOS mirror and X has no pull-down, so the core can latch with VREF at the supply (S1.1). Two equal keepers, on X and on the mirror input, pull both down by about 14 nA. They cancel in normal operation.
+**Latched state.** With both top collectors taking all the source current, no current reaches the NMOS mirror and X has no pull-down, so the core can latch with VREF at the supply (S1.1). Two equal keepers, on X and on the mirror input, pull both down by about 14 nA. They cancel in normal operation. Their gates are on VCN and their sources on VCR, so that their current does not follow the mirror's degeneration.
 
 **Matched collectors.** QN3's collector carries 4k off npn13G2 units (16 at k = 4, collector on the collector, base and emitter on V2BG), so that both top collectors leak through the junction area of 5k units at any k (S1.2, R7.2), and both common-gate devices have their gates on QN4's emitter, so that both collectors and both source drains sit at one voltage (S1.3). Each imbalance alone moved core B's zero-TC point by 3 to 7 °C.
+
+**Folded-stage mismatch.** The 27 °C trim is PTAT, and a threshold offset in the folded stage moves VREF by nearly the same amount at every temperature, because gm/I falls with temperature in strong inversion as in weak inversion (MM1). The trim turns such an error e into e(1 − T/T0), 1.3 ppm/°C per mV. The folded stage is therefore sized by the mismatch study (doc/bandgap_core.rst), whose budget table gives each matched group's share. Each long-L source is twelve 2/40 µm units, four times the gate area of six 2/20 µm units at the same W/L, because the sources keep only about 0.57 V at 3.0 V and 100 °C and can take neither a higher overdrive nor degeneration. Each side of the NMOS mirror carries 800 kΩ of rppd in its source (0.6 V at 27 °C, against 0.11 V of 1/(gm/I)), which cuts the mirror's share about eight times. A ratio error of those resistors is constant with temperature and so PTAT at VREF, and the trim removes it. A ratio error of the output divider is not PTAT (R8.6). Every unit is its own instance, because the kit draws the width and length of an instance once whatever its m (R8.5). `make mc` runs both single cores over 200 samples at tt and 3.0 V, trims each with the 16 codes, and fails when more than 1 % of them exceed 25 ppm/°C. `make core` fails when the committed budget table differs from a fresh run of the study.
+
+**Start-up of the degenerated mirror.** While the tap lags during the supply ramp the collectors starve, so the folded stage carries the whole source current, twice the mirror's normal one, which the degenerated mirror sinks only with its input near 2 V. A PMOS clamp (PCL, 4/2 µm, source and well on the mirror input, gate on QN4's emitter) holds the input one VSG over QN4's emitter, and a 1 : 1 NMOS mirror of its current (NCD, NCX) takes the same current out of X, so that both top collectors stay held (S2.1, R8.1). A clamp on the input alone let X rise instead and put 1.25 V across QN3 at the 1 ms ramp and −40 °C. Both clamp paths are off at the operating point and are judged with the start-up leakage (50 pA).
 
 **Compensation.** X is the dominant pole. The common-source device carries 2 MΩ of rppd in its source and the PMOS diode is half the output device, so the gain from X to VREF is about 2, and 85 × 85 µm of MIM at X puts the crossing near 12 kHz with 46° or more into 5 pF at every corner (doc/bandgap_core.rst). The capacitor on QN4's emitter lies inside the loop and costs about 1° at 0.2 pF and 8° at 2 pF, so it stays small. This holds for one core alone. At the temperature where the two cores hand VREF over, both output devices drive it and the loop gain nearly doubles, which would leave about 33° with the present CX (R7.1). The two-core loop bench runs at that temperature, and CX is sized for it. A plain common-source device gives about 60, which no buildable capacitor at X can compensate below VREF's own pole of about 13 kHz with 5 pF.
