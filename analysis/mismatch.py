@@ -253,7 +253,7 @@ def with_nodeset(deck, line):
     return deck.replace("\n.control\n", f"\n{line}\n.control\n")
 
 
-# the nominal core's operating point ends in NaN from some starting points, about one run in twenty-five whatever the
+# the nominal core's operating point ends in NaN from some starting points, about 3 % of runs in trials whatever the
 # nodeset or tolerance, so a run that finds none is repeated from the next start; each start is the same circuit
 STARTS = ("base run's node voltages", "bench's nodeset", "reltol 1e-4", "itl1 400")
 

@@ -10,9 +10,9 @@ NOTE = "written by blocks/bandgap/core.py from analysis/tables/design.csv"
 UNITS = 4
 SOURCE_DEGENERATION = 2.0e6
 # folded stage as set by the mismatch study (doc/bandgap_core.rst): long sources of 2/40 um units at the W/L of six
-# 2/20 um units, and about 0.6 V of rppd under each side of the nmos mirror and under the vcn diodes
+# 2/20 um units, and about 0.45 V of rppd under each side of the nmos mirror and under the vcn diodes
 SOURCE_UNITS, SOURCE_L = 12, 40
-MIRROR_DEGENERATION = 800e3
+MIRROR_DEGENERATION = 600e3
 EMITTER_RATIO = 5
 PORTS = ("VDD", "VSS", "VREF", "IPTAT")
 LOOP_PORTS = ("X", "XG")
@@ -163,8 +163,8 @@ def core(name, design, loop=False, startup=True, offsets=False):
     # clamp: while the collectors starve during the supply ramp the degenerated mirror cannot sink the whole source
     # current, and the mirror input and X would drag both top collectors up through PC4 and PC3. PCL holds the
     # input one VSG over QN4's emitter, and NCX takes what PCL takes from X as well (R8.1). NCB holds the
-    # clamp's diode at ground while PCL is off; with that node left on a diode at femtoamperes about one operating
-    # point in twenty found no solution
+    # clamp's diode at ground while PCL is off; with that node left on a diode at femtoamperes some operating points
+    # found no solution
     device("pmos", "PCL", 1, "cl", "e4", "d4", "d4", 4, 2)
     device("nmos", "NCD", 1, "cl", "cl", "VSS", "VSS", 2, 2)
     device("nmos", "NCX", 1, node_x, "cl", "VSS", "VSS", 2, 2)

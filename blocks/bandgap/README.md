@@ -44,6 +44,6 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 
 **Folded-stage mismatch.** The 27 °C trim is PTAT, and a threshold offset in the folded stage moves VREF by nearly the same amount at every temperature, because gm/I falls with temperature in strong inversion as in weak inversion (MM1). The trim turns such an error e into e(1 − T/T0), 1.3 ppm/°C per mV. The folded stage is therefore sized by the mismatch study (doc/bandgap_core.rst), whose budget table gives each matched group's share. Each long-L source is twelve 2/40 µm units, four times the gate area of six 2/20 µm units at the same W/L, because the sources keep only about 0.57 V at 3.0 V and 100 °C and can take neither a higher overdrive nor degeneration. Each side of the NMOS mirror carries 800 kΩ of rppd in its source (0.6 V at 27 °C, against 0.11 V of 1/(gm/I)), which cuts the mirror's share about eight times. A ratio error of those resistors is constant with temperature and so PTAT at VREF, and the trim removes it. A ratio error of the output divider is not PTAT (R8.6). Every unit is its own instance, because the kit draws the width and length of an instance once whatever its m (R8.5). `make mc` runs both single cores over 200 samples at tt and 3.0 V, trims each with the 16 codes, and fails when more than 1 % of them exceed 25 ppm/°C. `make core` fails when the committed budget table differs from a fresh run of the study.
 
-**Start-up of the degenerated mirror.** While the tap lags during the supply ramp the collectors starve, so the folded stage carries the whole source current, twice the mirror's normal one, which the degenerated mirror sinks only with its input near 2 V. A PMOS clamp (PCL, 4/2 µm, source and well on the mirror input, gate on QN4's emitter) holds the input one VSG over QN4's emitter, and a 1 : 1 NMOS mirror of its current (NCD, NCX) takes the same current out of X, so that both top collectors stay held (S2.1, R8.1). A clamp on the input alone let X rise instead and put 1.25 V across QN3 at the 1 ms ramp and −40 °C. Both clamp paths are off at the operating point and are judged with the start-up leakage (50 pA).
+**Start-up of the degenerated mirror.** While the tap lags during the supply ramp the collectors starve, so the folded stage carries the whole source current, twice the mirror's normal one, which the degenerated mirror sinks only with its input near 2 V. A PMOS clamp (PCL, 4/2 µm, source and well on the mirror input, gate on QN4's emitter) holds the input one VSG over QN4's emitter, and a 1 : 1 NMOS mirror of its current (NCD, NCX) takes the same current out of X, so that both top collectors stay held (S2.1, R8.1). A clamp on the input alone let X rise instead and put 1.25 V across QN3 at the 1 ms ramp and −40 °C. A weak sink (NCB) holds the clamp's diode at ground while PCL is off, because with that node left on a diode at femtoamperes 2 to 6 % of the operating points of the offset study's trial runs found no solution. Both clamp paths are off at the operating point and are judged with the start-up leakage (50 pA). Even so, in trial runs about 3 % of the operating points of the nominal core ended in NaN inside the npn13G2 model from the bench's nodeset, whatever the tolerance, so every bench of the core sets the nodes of leg 2 and of the clamp, and a runner that takes many operating points of one deck must be able to repeat a run from another start.
 
 **Compensation.** X is the dominant pole. The common-source device carries 2 MΩ of rppd in its source and the PMOS diode is half the output device, so the gain from X to VREF is about 2, and 85 × 85 µm of MIM at X puts the crossing near 12 kHz with 46° or more into 5 pF at every corner (doc/bandgap_core.rst). The capacitor on QN4's emitter lies inside the loop and costs about 1° at 0.2 pF and 8° at 2 pF, so it stays small. This holds for one core alone. At the temperature where the two cores hand VREF over, both output devices drive it and the loop gain nearly doubles, which would leave about 33° with the present CX (R7.1). The two-core loop bench runs at that temperature, and CX is sized for it. A plain common-source device gives about 60, which no buildable capacitor at X can compensate below VREF's own pole of about 13 kHz with 5 pF.
