@@ -73,7 +73,36 @@ def parse_printed(text, names, source, optional=()):
     return {name: found[name] for name in wanted}
 
 
+# some operating points of the core end in NaN inside the npn13G2 model from the default start; a run that prints
+# nothing usable is repeated with each of these options in turn, each the same circuit to within its solver settings
+RETRIES = ("gmin=1e-13", "itl1=400", "gmin=1e-11")
+
+
+def with_option(deck, option):
+    if deck.count("\n.control\n") != 1:
+        raise AnalysisError("the deck has no single .control block")
+    return deck.replace("\n.control\n", f"\n.option {option}\n.control\n")
+
+
 def run_bench(deck, folder, names, optional=()):
+    """One run of the deck; where it prints nothing usable, the runs of RETRIES, each in a folder of its own."""
+    try:
+        return run_once(deck, folder, names, optional)
+    except AnalysisError as error:
+        if "ran over" in str(error) or "missing tool" in str(error) or deck.count("\n.control\n") != 1:
+            raise
+        first = error
+    for index, option in enumerate(RETRIES, 1):
+        try:
+            values = run_once(with_option(deck, option), os.path.join(folder, f"retry_{index}"), names, optional)
+        except AnalysisError:
+            continue
+        print(f"{folder}: no result from the default start, found with .option {option}")
+        return values
+    raise first
+
+
+def run_once(deck, folder, names, optional=()):
     if shutil.which("ngspice") is None:
         raise AnalysisError("missing tool: ngspice")
     os.makedirs(folder, exist_ok=True)

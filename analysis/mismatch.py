@@ -8,7 +8,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .core_bench import TIMEOUT, corner_deck, parse_printed, pending_keys, read_design, run_bench
+from .core_bench import RETRIES, TIMEOUT, corner_deck, pending_keys, read_design, run_bench, with_option
 from .hand import CORE_CURRENT, KELVIN, corners, thermal, write_csv
 from .ngspice import AnalysisError, kit_root, parse_table, spiceinit
 
@@ -503,6 +503,21 @@ def run_trim_sample(body, corner, seed, folder):
     """Seed 0 is the nominal pair without mismatch; any other seed draws the kit's mismatch sections."""
     extra = (f".option seed={seed}",) if seed else ()
     deck = corner_deck(body, dict(corner, vdd=STUDY_VDD, mismatch=bool(seed)), None, extra)
+    try:
+        return read_sweeps(deck, folder)
+    except AnalysisError as error:
+        first = error
+    for index, option in enumerate(RETRIES, 1):
+        try:
+            curves = read_sweeps(with_option(deck, option), os.path.join(folder, f"retry_{index}"))
+        except AnalysisError:
+            continue
+        print(f"{folder}: no result from the default start, found with .option {option}")
+        return curves
+    raise first
+
+
+def read_sweeps(deck, folder):
     run_deck(deck, folder)
     texts = []
     for name in ("hot.txt", "cold.txt"):

@@ -24,10 +24,10 @@ Circuit of one core
    common-gate devices        MPC3, MPC4, each in a well tied to its source, both    4/2 µm
                               gates on QN4's emitter
    NMOS mirror                MNM3, MNM4, five 2/20 µm units each, each side's       200 µm² each, RM3 and RM4
-                              sources on an rppd (RM3, RM4), cascodes MNC3, MNC4     800 kΩ (0.6 V at 27 °C)
+                              sources on an rppd (RM3, RM4), cascodes MNC3, MNC4     600 kΩ (0.45 V at 27 °C)
                               (2/2 µm) on VCN, fed by three 2/20 µm copies of the
                               bias mirror (MPV) into three 0.5/20 µm diodes (MNV)
-                              whose sources sit on RV (node VCR)                     RV 800 kΩ
+                              whose sources sit on RV (node VCR)                     RV 600 kΩ
    keepers                    MNK3 on X, MNK4 on the mirror input, gates on VCN,     0.3/200 µm, about 14 nA
                               sources on VCR
    mirror-input clamp         MPCL, source and well on the mirror input, gate on     MPCL 4/2 µm, MNCD and
@@ -55,7 +55,7 @@ Six parts were added while the schematic was brought up, each for a case found i
 - Leg 2 charges X as well as pulling MPD, and acts through a PMOS diode with a bleeder, so that its off-state leakage goes to the bleeder and not into the core. The parts of the start-up section below follow from it.
 - CE4 on QN4's emitter, the three VCN feeds and the four-unit release device of leg 1 keep every npn13G2 under 1.2 V during the supply ramp.
 
-The mismatch study of release 2 step 3 resized the folded stage: the sources took four times the gate area at the same W/L, the NMOS mirror and the VCN diodes took 0.6 V of rppd degeneration, and the keepers moved onto VCR. The degenerated mirror cannot sink the whole source current while the collectors starve during the supply ramp, which added the clamp and its copy into X (design review, S2.1 and R8.1). The section "Mismatch of the folded stage" gives the study and its results.
+The mismatch study of release 2 step 3 resized the folded stage: the sources took four times the gate area at the same W/L, the NMOS mirror and the VCN diodes took 0.45 V of rppd degeneration, and the keepers moved onto VCR. The degenerated mirror cannot sink the whole source current while the collectors starve during the supply ramp, which added the clamp and its copy into X (design review, S2.1 and R8.1). The section "Mismatch of the folded stage" gives the study and its results.
 
 The bias cell has its own NMOS cascode as the design rules ask, and its 5-unit collector sits near 0.63 V at tt. Trim and the shared divider of the two-core reference are not drawn yet.
 
@@ -176,7 +176,7 @@ core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_
    fast_transistors_slow_passives   47.8°    47.9°     48.2°       10.6–11.1 kHz   17503 to 30708                0.699 V
    ===============================  =======  ========  ==========  ==============  ============================  ==========
 
-The least margin is always the case with 5 pF. Without load the margin is near 88°. CE4 lies inside the loop and costs about 1° against the run at commit 19a8091. The DC loop gain is 86 to 93 dB, and the gain from V2BG to X times VREF/V2BG is 18 011 at ff and 100 °C against the budget of 1000. Before the resized folded stage (make core at commit 1f5992f) the margins were 46.2 to 48.0°, the gain 4593 to 9084 (9084 at ff and 100 °C) and the least headroom of X 1.487 V. The mirror's degeneration raises the output resistance at X, and with it the gain, and it lifts MNC3's source by about 0.6 V, which the headroom of X loses. The gain is measured at 0.1 Hz, where CX (147 GΩ) is about 15 times X's own resistance. The first form of the bench fed the DC through 1 GH, whose 0.63 GΩ at 0.1 Hz loaded X and held that figure near 594, a miss that the pending list carried until the bench was corrected.
+The least margin is always the case with 5 pF. Without load the margin is near 88°. CE4 lies inside the loop and costs about 1° against the run at commit 19a8091. The DC loop gain is 86 to 93 dB, and the gain from V2BG to X times VREF/V2BG is 18 011 at ff and 100 °C against the budget of 1000. Before the resized folded stage (make core at commit 1f5992f) the margins were 46.2 to 48.0°, the gain 4593 to 9084 (9084 at ff and 100 °C) and the least headroom of X 1.487 V. The mirror's degeneration raises the output resistance at X, and with it the gain, and it lifts MNC3's source by about 0.45 V, which the headroom of X loses. The gain is measured at 0.1 Hz, where CX (147 GΩ) is about 15 times X's own resistance. The first form of the bench fed the DC through 1 GH, whose 0.63 GΩ at 0.1 Hz loaded X and held that figure near 594, a miss that the pending list carried until the bench was corrected.
 
 A second simulation, in a scratch deck that is not part of the project (written up in commit cf5ef8c), checked the figure at ff and 100 °C before the resized folded stage. With the loop of core A opened and the gate of MNCS held by a DC source swept in 20 µV steps through X's operating point, X moves 7000 to 7500 times as far as V2BG, against 7720 from the AC run. The gain falls off fast away from the operating point, to about 1600 with X 0.26 V above it.
 
@@ -367,9 +367,9 @@ Each sensitivity at 27 °C is compared with a hand calculation for one source an
 Levers
 ~~~~~~
 
-The sources cannot take a higher overdrive or any degeneration, because at 3.0 V and 100 °C they keep only 0.57 V across them (slow_transistors_fast_passives) with 0.39 V of saturation voltage, against the 0.45 V of rule R7.3. Their σ was therefore cut by area alone: twelve 2/40 µm units a side, the W/L and overdrive of six 2/20 µm units with four times the gate area, which halves their share. The NMOS mirror has room: its input sits at 0.77 V and the common-gate device above it has more than 1.3 V. 800 kΩ of rppd under each side (0.6 V at 27 °C, 0.75 V at 100 °C) against 1/(gm/I) = 0.11 V cuts its share about eight times. The VCN diodes sit on a third 800 kΩ, so that the cascodes keep the mirror devices out of triode and their body bias is matched, and the keepers' sources moved onto that node so that their current did not change. The resistors' own ratio error is constant with temperature, so it is PTAT at VREF and the trim takes it out. A ratio error of the output divider is not, and the reviewer of R8.6 found σ(R4/R5) of about 0.10 %, 0.55 ppm/°C at 1σ after trim (hand). The source-to-collector ratio was left at 2, because the bias cell's mismatch (6.8 % at 1σ) must not starve a collector, and k was left at 4, because a current-ratio error reaches VREF through the core's transconductance whatever the number of units. Both are for the trim study of release 2 step 6.
+The sources cannot take a higher overdrive or any degeneration, because at 3.0 V and 100 °C they keep only 0.57 V across them (slow_transistors_fast_passives) with 0.39 V of saturation voltage, against the 0.45 V of rule R7.3. Their σ was therefore cut by area alone: twelve 2/40 µm units a side, the W/L and overdrive of six 2/20 µm units with four times the gate area, which halves their share. The NMOS mirror has room: its input sits at 0.77 V and the common-gate device above it has more than 1.3 V. 600 kΩ of rppd under each side (0.45 V at 27 °C, 0.56 V at 100 °C) against 1/(gm/I) = 0.11 V cuts its share about six times. 800 kΩ cut it eight times, but the mirror input of a die whose folded current is high then rose to within about 0.45 V of QN4's emitter when hot, where the clamp leaks, and that bent VREF by up to 30 mV (S2.2). The VCN diodes sit on a third 600 kΩ, so that the cascodes keep the mirror devices out of triode and their body bias is matched, and the keepers' sources moved onto that node so that their current did not change. The resistors' own ratio error is constant with temperature, so it is PTAT at VREF and the trim takes it out. A ratio error of the output divider is not, and the reviewer of R8.6 found σ(R4/R5) of about 0.10 %, 0.55 ppm/°C at 1σ after trim (hand). The source-to-collector ratio was left at 2, because the bias cell's mismatch (6.8 % at 1σ) must not starve a collector, and k was left at 4, because a current-ratio error reaches VREF through the core's transconductance whatever the number of units. Both are for the trim study of release 2 step 6.
 
-The change adds no branch, so the supply current is unchanged (hand). The NCB sink of the clamp draws a few nA from a node that VCR already feeds. Gate area grows by 1440 µm² a core. The three 800 kΩ resistors are 2.4 MΩ a core, about 55 units of the 43.8 kΩ rppd, which at the density of rppd_divider (58.5 units in 7795 µm², doc/rppd.rst) is about 7300 µm² a core (hand), against the 75 000 µm² stretch row for the whole block.
+The change adds no branch, so the supply current is unchanged (hand). The NCB sink of the clamp draws a few nA from a node that VCR already feeds. Gate area grows by 1440 µm² a core. The three 600 kΩ resistors are 1.8 MΩ a core, about 41 units of the 43.8 kΩ rppd, which at the density of rppd_divider (58.5 units in 7795 µm², doc/rppd.rst) is about 5500 µm² a core (hand), against the 75 000 µm² stretch row for the whole block.
 
 Start-up
 ~~~~~~~~

@@ -477,11 +477,11 @@ At the review after release 2 step 2 the two single-core schematics (core_a.sch 
      - Folded-stage MOS mismatch is not PTAT, and the Monte Carlo row fails about four times in five
      - A threshold offset on the sources or the NMOS mirror moves VREF by nearly the same amount at −40, 27 and 100 °C, so the 27 °C PTAT trim turns it into bow. With the MOS alone one core spread by σ = 9.3 mV, and 10 of 100 samples of both cores exceeded 25 ppm/°C after an ideal trim (review runs). The project's series gave 14.5 % with an ideal trim and 16.5 % with 16 codes of 8 mV, worst 44.5 ppm/°C (trimmed-TC series of make mc, 200 samples, at commit 46eb495)
      - high
-     - The sources became twelve 2/40 µm units a side (four times the gate area at the same W/L and overdrive), and each side of the NMOS mirror and the VCN diodes sit on 800 kΩ of rppd (0.6 V at 27 °C). The MOS part of one core's σ fell from 8.89 to 2.46 mV and its trimmed TC at 1σ from 10.6 to 3.4 ppm/°C (make study at commits 46eb495 and b341f02), and the series gives the shares of doc/bandgap_core.rst
+     - The sources became twelve 2/40 µm units a side (four times the gate area at the same W/L and overdrive), and each side of the NMOS mirror and the VCN diodes sit on 600 kΩ of rppd (0.45 V at 27 °C). The MOS part of one core's σ fell from 8.89 to 2.58 mV and its trimmed TC at 1σ from 10.6 to 3.5 ppm/°C (make study at commits 46eb495 and 22d146c), and the series gives the shares of doc/bandgap_core.rst
      - make study (budget, in make core), the trimmed-TC series (first 4 samples in make core, 200 in make mc), and the Monte Carlo row on the block (bandgap:spec:tc_monte_carlo)
 
-Schematic of the resized folded stage (S2.1)
---------------------------------------------
+Schematic of the resized folded stage (S2.1 and S2.2)
+-----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -499,6 +499,12 @@ Schematic of the resized folded stage (S2.1)
      - high
      - PCL (4/2 µm PMOS, source and well on the mirror input, gate on QN4's emitter) holds the input one VSG over QN4's emitter, and NCD and NCX (2/2 µm) mirror PCL's current out of X, so that both sides are relieved alike (R8.1). Both are off at the operating point (10 pA at most, judged with the start-up leakage)
      - core_startup and the start-up series of make mc (VCE peak, leak_d4_pa and leak_xc_pa)
+   * - S2.2
+     - With 800 kΩ of degeneration the clamp leaks when hot in a die whose folded current is high
+     - The drop of the degeneration follows the folded current, source minus collector, which mismatch spreads by about 14 % at 1σ. In such a die the mirror input stood 0.45 V above QN4's emitter at 100 °C (2.11 against 1.67 V, seed 8), MPCL conducted below threshold, and its current, returned from X, lifted core B's VREF by 30 mV from 40 to 100 °C. 4 % of 200 samples then exceeded 25 ppm/°C with an ideal trim and 7 % with the codes, worst 96.9 ppm/°C (trimmed-TC series of make mc at commit 83fdc51)
+     - high
+     - 600 kΩ (0.45 V at 27 °C) under each side of the mirror and the VCN diodes. The five worst samples of that run then gave 14.7 to 22.8 ppm/°C with an ideal trim (trial run of those seeds on the same dies). The mirror's share rises from 0.99 to 1.26 mV
+     - trimmed-TC series (first 4 samples in make core, 200 in make mc)
 
 Review of the resized folded stage (R8.1 to R8.8)
 -------------------------------------------------

@@ -502,3 +502,44 @@ def test_iptat_against_the_analysis_either_side_of_five_percent(tmp_path, scale,
     else:
         with pytest.raises(AnalysisError, match="from the analysis"):
             core_bench.bias_check(rows, str(path))
+
+
+DECK = "* bench\n.option rshunt=1e13\n.control\nop\n.endc\n"
+
+
+def test_run_is_repeated_with_each_retry_in_turn(monkeypatch, tmp_path):
+    seen = []
+
+    def once(deck, folder, names, optional=()):
+        seen.append((deck, folder))
+        if len(seen) < 3:
+            raise AnalysisError("no value printed for vref_op")
+        return {"vref_op": 2.5}
+
+    monkeypatch.setattr(core_bench, "run_once", once)
+    assert core_bench.run_bench(DECK, str(tmp_path), ["vref_op"]) == {"vref_op": 2.5}
+    assert seen[0] == (DECK, str(tmp_path))
+    assert f".option {core_bench.RETRIES[1]}\n.control\n" in seen[2][0]
+    assert seen[2][1] == os.path.join(str(tmp_path), "retry_2")
+
+
+def test_run_without_result_from_any_start_fails(monkeypatch, tmp_path):
+    def refuse(deck, folder, names, optional=()):
+        raise AnalysisError("no value printed for vref_op")
+
+    monkeypatch.setattr(core_bench, "run_once", refuse)
+    with pytest.raises(AnalysisError, match="no value printed"):
+        core_bench.run_bench(DECK, str(tmp_path), ["vref_op"])
+
+
+def test_time_out_is_not_repeated(monkeypatch, tmp_path):
+    calls = []
+
+    def slow(deck, folder, names, optional=()):
+        calls.append(folder)
+        raise AnalysisError(f"{folder}: ngspice ran over 600 s")
+
+    monkeypatch.setattr(core_bench, "run_once", slow)
+    with pytest.raises(AnalysisError, match="ran over"):
+        core_bench.run_bench(DECK, str(tmp_path), ["vref_op"])
+    assert len(calls) == 1

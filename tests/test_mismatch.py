@@ -462,3 +462,29 @@ def test_run_without_any_start_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(mismatch, "run_bench", refuse)
     with pytest.raises(AnalysisError, match="no start found an operating point"):
         mismatch.run_started("* bench\n.control\n.endc\n", ".nodeset v(x)=2", str(tmp_path), ["a"])
+
+
+def test_trim_sample_is_repeated_from_another_start(monkeypatch, tmp_path):
+    seen = []
+
+    def sweeps_once(deck, folder):
+        seen.append((deck, folder))
+        if len(seen) == 1:
+            raise AnalysisError("temperatures are not 27 to 100 C in steps of 1")
+        return "curves"
+
+    monkeypatch.setattr(mismatch, "read_sweeps", sweeps_once)
+    monkeypatch.setattr(mismatch, "corner_deck", lambda body, corner, temp, extra: body)
+    assert mismatch.run_trim_sample("* bench\n.control\n.endc\n", {}, 3, str(tmp_path)) == "curves"
+    assert ".option gmin=1e-13\n.control" in seen[1][0]
+    assert seen[1][1].endswith("retry_1")
+
+
+def test_trim_sample_without_result_from_any_start_fails(monkeypatch, tmp_path):
+    def refuse(deck, folder):
+        raise AnalysisError("ngspice wrote no hot.txt")
+
+    monkeypatch.setattr(mismatch, "read_sweeps", refuse)
+    monkeypatch.setattr(mismatch, "corner_deck", lambda body, corner, temp, extra: body)
+    with pytest.raises(AnalysisError, match="wrote no hot.txt"):
+        mismatch.run_trim_sample("* bench\n.control\n.endc\n", {}, 3, str(tmp_path))

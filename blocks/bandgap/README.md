@@ -18,7 +18,7 @@ Each core (SBGRA, SBGRB) stacks two npn13G2 pairs at a 1:5 emitter ratio, with R
 
 ## Design rules from review
 
-The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4), from the five reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7, R5.1 to R5.5, R6.1 to R6.6 and R8.1 to R8.8), from the first schematic (S1.1 to S1.7), from the mismatch review of the single core (MM1) and from the resized folded stage (S2.1). Each is binding.
+The rules below come from the second review of the plan (doc/design_review.rst, cases R2.1 to R2.4), from the five reviews of the changed plan that followed (R3.1 to R3.6, R4.1 to R4.7, R5.1 to R5.5, R6.1 to R6.6 and R8.1 to R8.8), from the first schematic (S1.1 to S1.7), from the mismatch review of the single core (MM1) and from the resized folded stage (S2.1 and S2.2). Each is binding.
 
 **PMOS source bias.** The long-L PMOS sources of each core are biased from a PTAT bias cell of that core: a self-biased ΔVBE pair of npn13G2 units with an rppd resistor, mirrored up so that the sources carry about twice the core's collector current over temperature and resistor corner. The bias cell's mismatch moves both sources of a core together, which the folded stage rejects. A constant bias is not allowed. No bias may be derived from the core's own collector current. A copy of the folded current, and a replica unit read through a common-gate PMOS, both return the source current minus the collector current with a gain of 2, which has no stable point between a dead state and a runaway one (103 µA and VCE 1.47 V at ff, 3.6 V, −40 °C, review case R4.1). The 5-unit collector of the bias cell is held by an NMOS cascode whose gate sits on a diode-connected NMOS stacked on the 1-unit diode, so that no collector of the bias cell follows VDD. Without it that collector sits one PMOS VSG below VDD, at a VCE of 1.95 to 2.64 V, and the cell's current moves 9 % between 3.0 and 3.6 V (R5.1, R5.5). The bias-cell units are counted in the vce bench and in vce_peak_v like the core's. The bias cells of both cores are budgeted at 1.0 µA in all (250 nA per branch, third review), which put the design target at about 9 µA against the 12 µA limit. The cascode feeds, bleeders and start-up copies added since raise it. One core with its own divider and IPTAT draws 6.11 µA at tt, 3.3 V and 27 °C (trial operating point), so two cores sharing one divider and one IPTAT come to about 10.5 µA, and the supply bench must show the margin left (R7.4).
 
@@ -42,7 +42,7 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 
 **Matched collectors.** QN3's collector carries 4k off npn13G2 units (16 at k = 4, collector on the collector, base and emitter on V2BG), so that both top collectors leak through the junction area of 5k units at any k (S1.2, R7.2), and both common-gate devices have their gates on QN4's emitter, so that both collectors and both source drains sit at one voltage (S1.3). Each imbalance alone moved core B's zero-TC point by 3 to 7 °C.
 
-**Folded-stage mismatch.** The 27 °C trim is PTAT, and a threshold offset in the folded stage moves VREF by nearly the same amount at every temperature, because gm/I falls with temperature in strong inversion as in weak inversion (MM1). The trim turns such an error e into e(1 − T/T0), 1.3 ppm/°C per mV. The folded stage is therefore sized by the mismatch study (doc/bandgap_core.rst), whose budget table gives each matched group's share. Each long-L source is twelve 2/40 µm units, four times the gate area of six 2/20 µm units at the same W/L, because the sources keep only about 0.57 V at 3.0 V and 100 °C and can take neither a higher overdrive nor degeneration. Each side of the NMOS mirror carries 800 kΩ of rppd in its source (0.6 V at 27 °C, against 0.11 V of 1/(gm/I)), which cuts the mirror's share about eight times. A ratio error of those resistors is constant with temperature and so PTAT at VREF, and the trim removes it. A ratio error of the output divider is not PTAT (R8.6). Every unit is its own instance, because the kit draws the width and length of an instance once whatever its m (R8.5). `make mc` runs both single cores over 200 samples at tt and 3.0 V, trims each with the 16 codes, and fails when more than 1 % of them exceed 25 ppm/°C. `make core` fails when the committed budget table differs from a fresh run of the study.
+**Folded-stage mismatch.** The 27 °C trim is PTAT, and a threshold offset in the folded stage moves VREF by nearly the same amount at every temperature, because gm/I falls with temperature in strong inversion as in weak inversion (MM1). The trim turns such an error e into e(1 − T/T0), 1.3 ppm/°C per mV. The folded stage is therefore sized by the mismatch study (doc/bandgap_core.rst), whose budget table gives each matched group's share. Each long-L source is twelve 2/40 µm units, four times the gate area of six 2/20 µm units at the same W/L, because the sources keep only about 0.57 V at 3.0 V and 100 °C and can take neither a higher overdrive nor degeneration. Each side of the NMOS mirror carries 600 kΩ of rppd in its source (0.45 V at 27 °C, against 0.11 V of 1/(gm/I)), which cuts the mirror's share about six times. The degeneration's drop follows the folded current, source minus collector, which mismatch spreads by about 14 % at 1σ, and with 800 kΩ the mirror input of such a die rose to within about 0.45 V of QN4's emitter when hot, where the clamp below leaks (S2.2). A ratio error of those resistors is constant with temperature and so PTAT at VREF, and the trim removes it. A ratio error of the output divider is not PTAT (R8.6). Every unit is its own instance, because the kit draws the width and length of an instance once whatever its m (R8.5). `make mc` runs both single cores over 200 samples at tt and 3.0 V, trims each with the 16 codes, and fails when more than 1 % of them exceed 25 ppm/°C. `make core` fails when the committed budget table differs from a fresh run of the study.
 
 **Start-up of the degenerated mirror.** While the tap lags during the supply ramp the collectors starve, so the folded stage carries the whole source current, twice the mirror's normal one, which the degenerated mirror sinks only with its input near 2 V. A PMOS clamp (PCL, 4/2 µm, source and well on the mirror input, gate on QN4's emitter) holds the input one VSG over QN4's emitter, and a 1 : 1 NMOS mirror of its current (NCD, NCX) takes the same current out of X, so that both top collectors stay held (S2.1, R8.1). A clamp on the input alone let X rise instead and put 1.25 V across QN3 at the 1 ms ramp and −40 °C. A weak sink (NCB) holds the clamp's diode at ground while PCL is off, because with that node left on a diode at femtoamperes 2 to 6 % of the operating points of the offset study's trial runs found no solution. Both clamp paths are off at the operating point and are judged with the start-up leakage (50 pA). Even so, in trial runs about 3 % of the operating points of the nominal core ended in NaN inside the npn13G2 model from the bench's nodeset, whatever the tolerance, so every bench of the core sets the nodes of leg 2 and of the clamp, and a runner that takes many operating points of one deck must be able to repeat a run from another start.
 
