@@ -499,6 +499,24 @@ def trim_summary(rows, corrections, nominal):
     return summary
 
 
+STUDY_STEPS = (4e-3, 5e-3, 6e-3, 7e-3, 8e-3)
+
+
+def step_rows(curves, nominal, steps=STUDY_STEPS):
+    """The same samples trimmed by 16 codes at each step: the share above the limit, the samples beyond the codes
+    and the 99th percentile of the TC. A sample without curves counts above the limit at every step."""
+    rows = []
+    for step in steps:
+        corrections = codes(nominal, step)
+        trimmed = [error_row(seed, "no result") if found is None else trim_row(seed, found, corrections)
+                   for seed, found in curves.items()]
+        summary = trim_summary(trimmed, corrections, nominal)
+        rows.append({"step_mv": 1e3 * step, "share_code": summary["share_code"],
+                     "outside_range": summary["outside_range"], "tc_p99_code": summary["tc_p99_code"],
+                     "range_low_mv": summary["range_low_mv"], "range_high_mv": summary["range_high_mv"]})
+    return rows
+
+
 def run_trim_sample(body, corner, seed, folder):
     """Seed 0 is the nominal pair without mismatch; any other seed draws the kit's mismatch sections."""
     extra = (f".option seed={seed}",) if seed else ()
@@ -559,6 +577,7 @@ TRIM_COLUMNS = ("seed", "vref_a_27", "vref_b_27", "holder", "tc_ideal", "code", 
 SUMMARY_COLUMNS = ("samples", "no_result", "share_ideal", "share_code", "worst_tc_ideal", "worst_tc_code",
                    "tc_p99_code", "range_low_mv", "range_high_mv", "step_mv", "outside_range", "worst_vref_error_mv",
                    "nominal_27", "sigma_a_mv", "sigma_b_mv", "larger_mean_mv", "larger_sigma_mv", "status")
+STEP_COLUMNS = ("step_mv", "range_low_mv", "range_high_mv", "share_code", "outside_range", "tc_p99_code")
 NOTE = "written by python -m analysis.mismatch, do not edit"
 
 
@@ -600,17 +619,20 @@ def trim(args):
 
     def one(seed):
         try:
-            curves = run_trim_sample(body, corner, seed, os.path.join(args.run, "trim", f"seed_{seed}"))
+            return seed, run_trim_sample(body, corner, seed, os.path.join(args.run, "trim", f"seed_{seed}")), None
         except AnalysisError as error:
-            return error_row(seed, f"no result: {error}")
-        return trim_row(seed, curves, corrections)
+            return seed, None, f"no result: {error}"
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        rows = list(pool.map(one, range(1, args.samples + 1)))
+        results = list(pool.map(one, range(1, args.samples + 1)))
+    rows = [error_row(seed, message) if curves is None else trim_row(seed, curves, corrections)
+            for seed, curves, message in results]
     summary = trim_summary(rows, corrections, nominal)
+    steps = step_rows({seed: curves for seed, curves, _ in results}, nominal)
     os.makedirs(args.out, exist_ok=True)
     write_csv(os.path.join(args.out, "core_trim.csv"), rows, TRIM_COLUMNS, NOTE)
     write_csv(os.path.join(args.out, "core_trim_summary.csv"), [summary], SUMMARY_COLUMNS, NOTE)
+    write_csv(os.path.join(args.out, "core_trim_steps.csv"), steps, STEP_COLUMNS, NOTE)
     show(rows, TRIM_COLUMNS)
     print(f"samples {summary['samples']}, no result {summary['no_result']}")
     print(f"above {TC_LIMIT:g} ppm/C: ideal trim {summary['share_ideal']:.2%}, {TRIM_CODES} codes "
@@ -621,6 +643,10 @@ def trim(args):
           f"{summary['step_mv']:.1f} mV, {summary['outside_range']} samples outside it")
     print(f"vref at 27 C: sigma core A {summary['sigma_a_mv']:.2f} mV, core B {summary['sigma_b_mv']:.2f} mV, "
           f"larger core {summary['larger_mean_mv']:+.2f} mV from nominal, sigma {summary['larger_sigma_mv']:.2f} mV")
+    for row in steps:
+        print(f"codes {row['step_mv']:.0f} mV apart ({row['range_low_mv']:+.1f} to {row['range_high_mv']:+.1f} mV): "
+              f"{row['share_code']:.2%} above {TC_LIMIT:g} ppm/C, {row['outside_range']} samples outside, 99 % within "
+              f"{row['tc_p99_code']:.2f} ppm/C")
     code, word = verdict("trim", summary["status"] != "met" or summary["no_result"], pending)
     print(f"mismatch trim: {word}")
     return code

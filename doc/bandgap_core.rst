@@ -128,22 +128,22 @@ Benches on the schematic
 
 core_tc runs core A alone and core B alone from −40 to 100 °C in 1 °C steps at tt and finds each zero-TC point where dVREF/dT crosses zero. The check asks for the zero-TC point within 5 °C of the analysis and V2BG at 27 °C within 1 %. This is the analysis's one comparison with a second simulation.
 
-.. table:: core_tc at tt (make core in .ci/run on a clean clone at commit 83fdc51)
+.. table:: core_tc at tt (make core in .ci/run on a clean clone at commit 22d146c)
 
    ========================  ==========  ==========  ==========  ======
    Quantity                  Schematic   Analysis    Difference  Limit
    ========================  ==========  ==========  ==========  ======
-   core A zero-TC point      −5.27 °C    −5 °C       −0.27 °C    5 °C
-   core B zero-TC point      66.47 °C    65 °C       +1.47 °C    5 °C
-   core A V2BG at 27 °C      2.07370 V   2.07397 V   −0.013 %    1 %
-   core B V2BG at 27 °C      2.09080 V   2.09107 V   −0.013 %    1 %
+   core A zero-TC point      −5.30 °C    −5 °C       −0.30 °C    5 °C
+   core B zero-TC point      66.30 °C    65 °C       +1.30 °C    5 °C
+   core A V2BG at 27 °C      2.07369 V   2.07397 V   −0.014 %    1 %
+   core B V2BG at 27 °C      2.09079 V   2.09107 V   −0.014 %    1 %
    ========================  ==========  ==========  ==========  ======
 
 Before the leakage units and the shared common-gate node, the same bench put core B's zero-TC point at 74.8 °C and then at 71.9 °C, and with them at 68.2 °C (commit 3e54a9c, before the compensation of this page). At commit 19a8091, before the start-up changes of commit d694c5d, it gave −5.52 °C and 65.90 °C; the commits between were not run one by one, so the 0.1 °C move of core B is not assigned to one change. Before the resized folded stage of the mismatch study (commit 81ba5f6) it gave −5.53 °C and 66.00 °C. What remains at the hot end is a collector-current error that still grows from 0.002 % at −40 °C to 0.012 % at 100 °C, which the analysis does not model.
 
 core_vce sweeps both cores from −40 to 100 °C in 5 °C steps at 3.0 and 3.6 V, and measures the VCE of every npn13G2 of the stacks and of the bias cell from its terminal voltages.
 
-.. table:: core_vce, largest and least VCE of any npn13G2 (make core in .ci/run on a clean clone at commit 83fdc51; within 1.4 mV of the figures at 81ba5f6)
+.. table:: core_vce, largest and least VCE of any npn13G2 (make core in .ci/run on a clean clone at commit 22d146c; within 1.4 mV of the figures at 81ba5f6)
 
    ===============================  ==========  ==========  ===============================
    Corner                           Largest V   Least V     Row 1.2 V, design target 0.95 V
@@ -157,37 +157,37 @@ core_vce sweeps both cores from −40 to 100 °C in 5 °C steps at 3.0 and 3.6 V
 
 The least VCE is that of a bottom diode, which is its VBE. At tt the bench's bottom diodes are compared with the swept VBE at −40 and 100 °C and agree within 0.07 mV, against a 2 mV bound of the check (``tests/test_core_bench.py`` holds the cases either side of each bound).
 
-The DC sweeps above start from the first temperature and follow the solution. Every bench run also carries ``.option rshunt=1e13``, because isolated operating points at ss and 100 °C did not converge without it in trial runs. The shunt draws 0.25 pA at 2.5 V.
+The DC sweeps above start from the first temperature and follow the solution. Every bench run also carries ``.option rshunt=1e13``, because isolated operating points at ss and 100 °C did not converge without it in trial runs. The shunt draws 0.25 pA at 2.5 V. Some operating points of the core end in NaN inside the npn13G2 model from ngspice's default start (two of 240 start-up runs of make mc at commit 22d146c, sample 22 at 100 °C in both series, and about 3 % of the offset study's trial runs), so ``python -m analysis.core_bench`` and the trimmed-TC series repeat a run that prints nothing usable with gmin 1e-13, then itl1 400, then gmin 1e-11, each in a folder of its own, and print every run that needed it. A run that finds nothing from any of them fails.
 
 Loop
 ----
 
 core_loop breaks each core's loop at the gate of MNCS (core_a_loop.sch and core_b_loop.sch, typed out by core.py with that gate on a port of its own), feeds the gate's DC through 1e15 H from X and injects 1 V AC through 1 F. The loop gain is −v(X)/v(gate). Both cores run with 5 pF and with nothing on VREF, at every corner and at −40, 27 and 100 °C. The check asks for 45° of phase margin everywhere, for X to stand 0.2 V or more above the source node of the mirror's output cascode MNC3 in the operating point of every run (R6.5), and for the gain from V2BG to X times VREF/V2BG to be 1000 or more at ff and 100 °C.
 
-.. table:: core_loop, least phase margin of both cores and both loads, and least height of X over MNC3's source (make core in .ci/run on a clean clone at commit 83fdc51)
+.. table:: core_loop, least phase margin of both cores and both loads, and least height of X over MNC3's source (make core in .ci/run on a clean clone at commit 22d146c)
 
    ===============================  =======  ========  ==========  ==============  ============================  ==========
    Corner                           −40 °C   27 °C     100 °C      Crossing        Gain V2BG to X × VREF/V2BG    X headroom
    ===============================  =======  ========  ==========  ==============  ============================  ==========
-   tt                               47.6°    47.8°     48.1°       11.6–12.2 kHz   19998 to 32126                0.756 V
-   slow                             48.2°    48.5°     48.9°       10.5–11.0 kHz   18624 to 28874                0.831 V
-   fast                             47.3°    47.5°     47.7°       13.0–13.6 kHz   18011 to 33354                0.686 V
-   slow_transistors_fast_passives   48.4°    48.7°     49.1°       12.7–13.3 kHz   16074 to 26219                0.826 V
-   fast_transistors_slow_passives   47.8°    47.9°     48.2°       10.6–11.1 kHz   17503 to 30708                0.699 V
+   tt                               47.4°    47.6°     47.9°       11.6–12.2 kHz   22072 to 29551                0.954 V
+   slow                             48.0°    48.3°     48.7°       10.5–11.0 kHz   19838 to 25878                1.029 V
+   fast                             47.1°    47.2°     47.5°       13.0–13.6 kHz   20541 to 31387                0.885 V
+   slow_transistors_fast_passives   48.1°    48.4°     48.8°       12.7–13.3 kHz   17049 to 24789                1.023 V
+   fast_transistors_slow_passives   47.6°    47.7°     47.9°       10.6–11.1 kHz   19520 to 28888                0.897 V
    ===============================  =======  ========  ==========  ==============  ============================  ==========
 
-The least margin is always the case with 5 pF. Without load the margin is near 88°. CE4 lies inside the loop and costs about 1° against the run at commit 19a8091. The DC loop gain is 86 to 93 dB, and the gain from V2BG to X times VREF/V2BG is 18 011 at ff and 100 °C against the budget of 1000. Before the resized folded stage (make core at commit 1f5992f) the margins were 46.2 to 48.0°, the gain 4593 to 9084 (9084 at ff and 100 °C) and the least headroom of X 1.487 V. The mirror's degeneration raises the output resistance at X, and with it the gain, and it lifts MNC3's source by about 0.45 V, which the headroom of X loses. The gain is measured at 0.1 Hz, where CX (147 GΩ) is about 15 times X's own resistance. The first form of the bench fed the DC through 1 GH, whose 0.63 GΩ at 0.1 Hz loaded X and held that figure near 594, a miss that the pending list carried until the bench was corrected.
+The least margin is always the case with 5 pF. Without load the margin is near 88°. CE4 lies inside the loop and costs about 1° against the run at commit 19a8091. The DC loop gain is 87 to 92 dB, and the gain from V2BG to X times VREF/V2BG is 20 541 at ff and 100 °C against the budget of 1000. Before the resized folded stage (make core at commit 1f5992f) the margins were 46.2 to 48.0°, the gain 4593 to 9084 (9084 at ff and 100 °C) and the least headroom of X 1.487 V. The mirror's degeneration raises the output resistance at X, and with it the gain, and it lifts MNC3's source by about 0.45 V, which the headroom of X loses. The gain is measured at 0.1 Hz, where CX (147 GΩ) is about 15 times X's own resistance. The first form of the bench fed the DC through 1 GH, whose 0.63 GΩ at 0.1 Hz loaded X and held that figure near 594, a miss that the pending list carried until the bench was corrected.
 
 A second simulation, in a scratch deck that is not part of the project (written up in commit cf5ef8c), checked the figure at ff and 100 °C before the resized folded stage. With the loop of core A opened and the gate of MNCS held by a DC source swept in 20 µV steps through X's operating point, X moves 7000 to 7500 times as far as V2BG, against 7720 from the AC run. The gain falls off fast away from the operating point, to about 1600 with X 0.26 V above it.
 
-The headroom of X is least at 100 °C and greatest at −40 °C at every corner. Before the resized folded stage it was 1.66 V at tt and 27 °C, which an operating point of that run's tt, 27 °C deck with the node voltages printed split as 1.00 V across the 2 MΩ source resistor plus 0.97 V of MNCS's VGS, less the 0.31 V at MNC3's source. MNC3's source now sits about 0.95 V up (0.6 V of degeneration and the mirror device's drain), and the headroom is 1.03 V. By hand the resistor carries MPD's current, half of MPO's 1.0 µA into the 2.5 MΩ divider, so 0.5 µA × 2 MΩ = 1.00 V, and the operating point gives 1.001 V.
+The headroom of X is least at 100 °C and greatest at −40 °C at every corner. Before the resized folded stage it was 1.66 V at tt and 27 °C, which an operating point of that run's tt, 27 °C deck with the node voltages printed split as 1.00 V across the 2 MΩ source resistor plus 0.97 V of MNCS's VGS, less the 0.31 V at MNC3's source. MNC3's source now sits about 0.45 V higher, on the degeneration, and the headroom is 1.19 V. By hand the resistor carries MPD's current, half of MPO's 1.0 µA into the 2.5 MΩ divider, so 0.5 µA × 2 MΩ = 1.00 V, and the operating point gives 1.001 V.
 
 IPTAT
 -----
 
 core_iptat runs core A with IPTAT into 0.5 V and into 1.5 V from −40 to 100 °C at every corner. The check asks that IPTAT at −40 and at 100 °C lie within 5 % of the line through 0 K and its own 27 °C value. At tt and 27 °C the bench is compared with the analysis's bias-cell current (250 nA), within the same 5 %.
 
-.. table:: core_iptat into 0.5 V, nA (make core in .ci/run on a clean clone at commit 83fdc51, the same figures as at 42f25e7 and d694c5d)
+.. table:: core_iptat into 0.5 V, nA (make core in .ci/run on a clean clone at commit 22d146c, the same figures as at 42f25e7 and d694c5d)
 
    ===============================  =======  =======  =======  ===================
    Corner                           −40 °C   27 °C    100 °C   Worst off the line
@@ -203,7 +203,7 @@ Into 1.5 V the currents are 0.1 % lower and the deviations the same within 0.01 
 
 ``make mc`` repeats the bench at tt over 40 mismatch samples (``.option seed=n``, n = 1 to 40, with the kit's mismatch sections), each sample two independent copies of core A, one into 0.5 V and one into 1.5 V. The temperature sweep runs from 27 °C up to 100 °C and then from 27 °C down to −40 °C, because a sweep that starts at −40 °C found no operating point for sample 24. A sample that prints no result fails both of its rows.
 
-.. table:: core_iptat over 40 mismatch samples at tt (make mc at commit 83fdc51)
+.. table:: core_iptat over 40 mismatch samples at tt (make mc at commit b9e0ad6, the same figures as at 83fdc51)
 
    ======  =========  ===========================  =========================
    Load    Not met    IPTAT at 27 °C, nA           Worst off the line
@@ -218,7 +218,7 @@ Mismatch moves IPTAT's size by about ±13 % over the 40 samples but not its shap
 
 The spread is compared with a hand calculation. The bias cell's loop sets VBE(QB1) = VBE(QB5) + I·RB, with QB1 one unit and QB5 five units, each unit its own instance and its own draw of the kit's npn area factor (σ 10 % per unit). The logarithm of the area ratio then has σ = sqrt(0.1² + 0.1²/5) = 0.110, and I·RB = 250 nA × 170.4 kΩ = 42.6 mV against VT = 25.9 mV at 27 °C, so the npn units give σ(IPTAT)/IPTAT = 0.110 × 25.9/42.6 = 6.65 %. The MPB1:MPB2 ratio (0.71 mV of threshold each at gm/Id near 4 /V) adds about 0.25 %, MPI's copy of MPB2 about 0.4 % and RB about 0.12 %; the NMOS cascode moves only QB5's collector voltage. In quadrature that is 6.7 %.
 
-.. table:: σ of IPTAT at 27 °C over the mismatch samples (make mc at commit 83fdc51)
+.. table:: σ of IPTAT at 27 °C over the mismatch samples (make mc at commit b9e0ad6, the same figures as at 83fdc51)
 
    ===========  ========  ==========  ========  =====
    Copies       Mean, nA  σ, nA       σ/mean    Hand
@@ -235,64 +235,64 @@ Start-up
 
 core_startup runs core A with 5 pF on VREF and IPTAT into 1 V. In one control block it takes the operating point at the corner's supply, then a transient of 200 µs from zero with the supply ramped from 0 V in 10 µs. It prints the settling time to within 1 % of the operating point, weaker_collector_ua (the smaller of QN3's and QN4's collector currents, each summed over all of the device's instances), weaker_core_ua (the R3 current), vce_peak_v (every npn13G2 of the core, leakage units and bias cell included), the bias-cell and source currents at the operating point and at the end, and the drain currents of the start-up devices that reach X (MPJX), the PMOS diode (MNQ) and the bias cell's gate (MNST1), and of the clamp devices on the mirror input (MPCL) and X (NCX), at the operating point. The check voids a run whose operating point fails the source-current check or whose VREF does not end within 1 % of the operating point, and otherwise asks for settling within 200 µs, both currents at least 0.2 µA, a VCE peak of 1.2 V at most, both currents within 0.7 to 1.3 times the table of the hand analysis at the end, and 50 pA at most from any of those devices.
 
-.. table:: core_startup (make core in .ci/run on a clean clone at commit 83fdc51)
+.. table:: core_startup (make core in .ci/run on a clean clone at commit 22d146c)
 
    ===============================  ======  =========  ============  ==========  ===============  ======
    Corner                           Temp    Settle µs  Collector µA  VCE peak V  Leakage pA       Status
    ===============================  ======  =========  ============  ==========  ===============  ======
-   tt                               −40 °C  100.4      0.580         1.074       0.0003 (MPD)     met
-   tt                               27 °C   98.3       0.748         1.013       0.20 (MPD)       met
-   tt                               100 °C  118.5      0.927         0.919       11.0 (MPCL)      met
-   slow                             −40 °C  107.1      0.527         1.112       0.0001 (NCX)     met
-   slow                             27 °C   107.7      0.679         1.037       0.01 (MPCL)      met
-   slow                             100 °C  104.4      0.842         0.937       8.5 (MPCL)       met
-   fast                             −40 °C  98.3       0.645         1.024       1.7 (MPD)        met
-   fast                             27 °C   89.9       0.832         0.966       6.2 (MPD)        met
-   fast                             100 °C  109.3      1.033         0.888       28.8 (MPD)       met
-   slow_transistors_fast_passives   −40 °C  90.4       0.644         1.113       0.0002 (NCX)     met
-   slow_transistors_fast_passives   27 °C   90.5       0.830         1.039       0.02 (MPCL)      met
-   slow_transistors_fast_passives   100 °C  89.1       1.029         0.939       11.4 (MPCL)      met
-   fast_transistors_slow_passives   −40 °C  124.8      0.529         1.007       0.35 (MPD)       met
-   fast_transistors_slow_passives   27 °C   112.6      0.682         0.941       1.9 (MPD)        met
-   fast_transistors_slow_passives   100 °C  132.9      0.844         0.844       15.2 (MPD)       met
+   tt                               −40 °C  99.9       0.580         1.073       0.0003 (MPD)     met
+   tt                               27 °C   98.7       0.748         1.012       0.20 (MPD)       met
+   tt                               100 °C  118.3      0.927         0.918       6.2 (MPD)        met
+   slow                             −40 °C  107.3      0.527         1.111       0.0001 (NCX)     met
+   slow                             27 °C   107.4      0.679         1.036       0.008 (X)        met
+   slow                             100 °C  106.6      0.842         0.936       3.2 (X)          met
+   fast                             −40 °C  96.8       0.645         1.022       1.7 (MPD)        met
+   fast                             27 °C   91.3       0.832         0.965       6.2 (MPD)        met
+   fast                             100 °C  112.0      1.032         0.884       28.8 (MPD)       met
+   slow_transistors_fast_passives   −40 °C  90.3       0.644         1.112       0.0002 (NCX)     met
+   slow_transistors_fast_passives   27 °C   90.3       0.830         1.038       0.008 (X)        met
+   slow_transistors_fast_passives   100 °C  90.3       1.029         0.938       3.2 (X)          met
+   fast_transistors_slow_passives   −40 °C  122.0      0.529         1.006       0.35 (MPD)       met
+   fast_transistors_slow_passives   27 °C   114.5      0.682         0.940       1.9 (MPD)        met
+   fast_transistors_slow_passives   100 °C  134.9      0.845         0.843       15.2 (MPD)       met
    ===============================  ======  =========  ============  ==========  ===============  ======
 
 The core starts at every corner and temperature, and the bias-cell and source currents lie within 0.985 to 1.000 of the table at the operating point and at the end. The leakage column gives the largest current into a core node from the start-up legs and the mirror-input clamp (MPCL from the mirror input, NCX from X) and the device that carries it. At the operating point MPJ carries no current, so J sits just below VDD (0.5 mV at fast and 100 °C) and the copies MPJX and MPJY conduct only their off current. At fast and 100 °C the 28.8 pA into MPD is MPJY's off current repeated by MNQD and MNQ. A lone 2/2 µm PMOS at ff and 100 °C with the same terminal voltages (VSG 0.5 mV, drain at 0.151 V, second simulation in a scratch deck that is not part of the project, written up in commit cf5ef8c) conducts 28.0 pA. Before the resized folded stage (make core at commit d694c5d) the core settled in 87 to 134 µs with a VCE peak of 0.836 to 1.096 V.
 
 The VCE peak falls near the end of the supply ramp, when the sources already run and V2BG is still low, so that the common-gate devices carry the whole source current. Before the fixes of S1.6 it reached 1.43 V at slow and −40 °C. The bench sets the nodes of leg 2 (J at VDD, the gate of MNQ at 0) and the clamp's diode (at 0) as a nodeset for the operating point, because at slow_transistors_fast_passives and 27 °C the operating point found no solution without the first and ngspice fell back to a state with VDD at 0, and the offset study found none without the second.
 
-core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.15 pA at fast and 100 °C, the largest, make core in .ci/run on a clean clone at commit 83fdc51), against the 1 % of the check, so the start-up is what starts the cell.
+core_control runs the same ramp on core_a_nostart.sch, which leaves out both start-up legs, with no operating point. At the end of the 200 µs window the bias-cell current stays under 1e-6 of its table value at every corner and temperature (0.15 pA at fast and 100 °C, the largest, make core in .ci/run on a clean clone at commit 22d146c), against the 1 % of the check, so the start-up is what starts the cell.
 
 Start-up over mismatch and slow ramps
 -------------------------------------
 
 core_mc runs the start-up of core A at tt and 3.0 V with the kit's mismatch sections (mos_tt_mismatch, hbt_typ_mismatch, res_typ_mismatch, cap_typ_mismatch), in two series: the 10 µs ramp of core_startup with a 200 µs run, and a 1 ms ramp with a 1.2 ms run. Sample n of either series is drawn with ``.option seed=n``, so that both series see the same die. Each run takes its operating point first and is judged on the bias-cell and source currents at the end (0.7 to 1.3 times the table at tt), on VREF at the end within 1 % of its own operating point, and on every top-pair collector carrying 0.2 µA or more at the end. A run that prints no result fails. The deck runs with gear integration and tightened tolerances (``abstol=1e-14 reltol=1e-4``), because a time step too small near 8 µs, where the sources start, stopped 8 of the 240 runs with gear and the absolute tolerance alone. ``make core`` runs the first 4 samples of the 10 µs series and the first sample of the 1 ms series at 27 °C, and ``make mc`` runs 40 of each at −40, 27 and 100 °C.
 
-.. table:: core_mc, 40 samples a series (make mc at commit 83fdc51)
+.. table:: core_mc, 40 samples a series (make mc at commit b9e0ad6)
 
    ======  ======  ==========  ============  ====================  ==========  ==========  ==========
    Ramp    Temp    Not met     Collector µA  Source ratio          VREF mean   VREF σ      VCE peak V
    ======  ======  ==========  ============  ====================  ==========  ==========  ==========
-   10 µs   −40 °C  0 of 40     0.532         0.880 to 1.130        2.5010 V    22.3 mV     1.068
-   10 µs   27 °C   0 of 40     0.686         0.879 to 1.128        2.5019 V    28.9 mV     0.997
-   10 µs   100 °C  0 of 40     0.858         0.878 to 1.127        2.4983 V    35.3 mV     0.899
-   1 ms    −40 °C  0 of 40     0.533         0.880 to 1.130        2.5016 V    22.3 mV     1.018
-   1 ms    27 °C   0 of 40     0.687         0.879 to 1.128        2.5027 V    28.9 mV     0.998
-   1 ms    100 °C  0 of 40     0.859         0.878 to 1.127        2.4992 V    35.3 mV     0.947
+   10 µs   −40 °C  0 of 40     0.532         0.880 to 1.130        2.5009 V    22.3 mV     1.068
+   10 µs   27 °C   0 of 40     0.686         0.879 to 1.128        2.5018 V    28.9 mV     0.996
+   10 µs   100 °C  0 of 40     0.851         0.878 to 1.127        2.4978 V    36.3 mV     0.898
+   1 ms    −40 °C  0 of 40     0.532         0.880 to 1.130        2.5015 V    22.4 mV     1.013
+   1 ms    27 °C   0 of 40     0.686         0.879 to 1.128        2.5026 V    29.0 mV     0.997
+   1 ms    100 °C  0 of 40     0.852         0.878 to 1.127        2.4987 V    36.4 mV     0.943
    ======  ======  ==========  ============  ====================  ==========  ==========  ==========
 
-Every one of the 240 runs meets the check. The collector column is the least top-pair collector current of the series, and the source ratio the range of the bias-cell and source currents against the table. The VCE peak is printed and not judged here, because the locked row is judged on core_startup. Before the resized folded stage (make mc at commit cf5ef8c) every run met the check as well, with VCE peaks of 0.910 to 1.042 V. At commit 19d5de9, with the mirror-input clamp and no return from X, sample 5 found no operating point at 27 °C in either series, and QN3's VCE passed 1.2 V in 35 of 40 samples of the 1 ms ramp at −40 °C (S2.1). The clause on the trim range about 2.500 V waits for the trim study (own:bandgap:startup_trim_range).
+Every one of the 240 runs meets the check. Sample 22 at 100 °C found no operating point from the default start in either series and found it with gmin 1e-13, the first retry of the runner. The collector column is the least top-pair collector current of the series, and the source ratio the range of the bias-cell and source currents against the table. The VCE peak is printed and not judged here, because the locked row is judged on core_startup. Before the resized folded stage (make mc at commit cf5ef8c) every run met the check as well, with VCE peaks of 0.910 to 1.042 V. At commit 19d5de9, with the mirror-input clamp and no return from X, sample 5 found no operating point at 27 °C in either series, and QN3's VCE passed 1.2 V in 35 of 40 samples of the 1 ms ramp at −40 °C (S2.1). The clause on the trim range about 2.500 V waits for the trim study (own:bandgap:startup_trim_range).
 
-The spread of VREF comes mostly from the npn13G2 units. The kit's mismatch section gives every unit an area factor with σ = 10 %, so a 4-unit device varies by 5 % and a 20-unit device by 2.2 %. Carried through V2BG = VBE3 + VBE2 + 2·I·R3 with I set by the two ΔVBE over R1, and times VREF/V2BG = 1.205, this gives σ = 27.1 mV at 27 °C (hand), against 28.9 mV over the 40 samples, whose own uncertainty is about 11 %. The hand figure scales with absolute temperature to 21.0 mV at −40 °C and 33.7 mV at 100 °C, against 22.3 and 35.3 mV. The MOS part of the budget (2.5 mV at 27 °C) adds about 0.1 mV in quadrature.
+The spread of VREF comes mostly from the npn13G2 units. The kit's mismatch section gives every unit an area factor with σ = 10 %, so a 4-unit device varies by 5 % and a 20-unit device by 2.2 %. Carried through V2BG = VBE3 + VBE2 + 2·I·R3 with I set by the two ΔVBE over R1, and times VREF/V2BG = 1.205, this gives σ = 27.1 mV at 27 °C (hand), against 28.9 mV over the 40 samples, whose own uncertainty is about 11 %. The hand figure scales with absolute temperature to 21.0 mV at −40 °C and 33.7 mV at 100 °C, against 22.3 and 36.3 mV. The MOS part of the budget (2.5 mV at 27 °C) adds about 0.1 mV in quadrature.
 
 core_ramp runs the deck of core_mc once more with the 1 ms ramp and a 1.2 ms run, at fast and 100 °C on the nominal models and the corner's 3.6 V, because there the bias cell's zero state starts on leakage within milliseconds (R6.6). It is judged like a mismatch run, against the fast row of the table, and a run that prints no result fails. ``make core`` runs it.
 
-.. table:: core_ramp at fast and 100 °C (make core in .ci/run on a clean clone at commit 83fdc51)
+.. table:: core_ramp at fast and 100 °C (make core in .ci/run on a clean clone at commit 22d146c)
 
    ==========  ==========  ============  ===================  ===================  ==========  ======
    VREF op     VREF end    Collector µA  Bias cell, of table  Sources, of table    VCE peak V  Status
    ==========  ==========  ============  ===================  ===================  ==========  ======
-   2.48305 V   2.48305 V   1.032         0.998                0.993                0.877       met
+   2.48301 V   2.48301 V   1.032         0.998                0.993                0.873       met
    ==========  ==========  ============  ===================  ===================  ==========  ======
 
 VREF ends 17 mV under 2.5 V at this corner and temperature. The untrimmed spread over corners is the trim study's to take up (own:study:trim).
@@ -306,7 +306,7 @@ The 27 °C trim changes R3 at its grounded end, which moves VREF by an amount pr
 
 The σ of each unit's threshold comes from a Monte Carlo of the unit alone: 200 instances of every unit geometry in one deck under the kit's mismatch section (mos_tt_mismatch, seed 1), each drawing its own threshold, read as the model's vth. The hand value is the kit's own coefficient over the root of the gate area, 7 mV·µm for sg13_hv_nmos and 4.5 mV·µm for sg13_hv_pmos, read from the kit's mismatch file. The check asks for the two within 15 %, which at 200 samples (5 % uncertainty of the measured σ) is three standard errors and catches a factor of 2. The 0.3/200 µm keeper is 11 % over its hand value, because 3 nm of width on 0.3 µm moves its threshold as well.
 
-.. table:: threshold σ of one unit (make study at commit 83fdc51)
+.. table:: threshold σ of one unit (make study at commit 22d146c, the same figures as at 83fdc51)
 
    ======  ==========  =========  ==========  =======
    Kind    W/L µm      MC mV      Hand mV     Ratio
@@ -323,45 +323,45 @@ The σ of each unit's threshold comes from a Monte Carlo of the unit alone: 200 
 
 A device of n units has σ = σ(unit)/√n, because every unit is its own instance and its own draw. Each device's share of VREF at a temperature is its sensitivity (VREF's move per mV of gate offset) times that σ. The trim takes out the part that is PTAT through 27 °C, and what it leaves from −40 to 100 °C is the residual. The constant part is the constant of a least-squares fit of c + p·T/T0 through the three temperatures. The devices are independent, so a group's figures and the core's add in quadrature, and the trimmed TC of a group is the quadrature sum of its devices' residual peak to peak over 2.5 V and 140 °C.
 
-.. table:: budget of one core's folded stage at 1σ, tt and 3.0 V, before and after the change (make study at commits 46eb495 and 83fdc51)
+.. table:: budget of one core's folded stage at 1σ, tt and 3.0 V, before and after the change (make study at commits 46eb495 and 22d146c)
 
    ===================  ====================  ====================  ====================  ==============
    Group                σ of VREF at 27 °C,   Constant part, mV,    Trimmed TC at 1σ,     Trimmed TC at
                         mV, before / after    before / after        ppm/°C, before /      3σ, ppm/°C,
                                                                     after                 after
    ===================  ====================  ====================  ====================  ==============
-   PMOS sources         4.59 / 2.25           4.76 / 2.34           6.36 / 3.13           9.40
-   NMOS mirror          7.61 / 0.99           6.21 / 0.96           8.43 / 1.28           3.84
-   cascodes             0.15 / 0.013          0.11 / 0.019          0.18 / 0.025          0.076
-   common-gate devices  0.019 / 0.015         0.020 / 0.014         0.028 / 0.020         0.060
-   keepers              0.14 / 0.14           0.079 / 0.075         0.11 / 0.10           0.31
-   bias cell            0.003 / 0.0001        0.009 / 0.007         0.011 / 0.010         0.030
-   VCN feeds            0.0015 / 0.0001       0.004 / 0.0002        0.005 / 0.0004        0.001
-   core                 8.89 / 2.46           7.82 / 2.53           10.56 / 3.39          10.16
+   PMOS sources         4.59 / 2.24           4.76 / 2.31           6.36 / 3.10           9.29
+   NMOS mirror          7.61 / 1.26           6.21 / 1.21           8.43 / 1.62           4.86
+   cascodes             0.15 / 0.017          0.11 / 0.025          0.18 / 0.033          0.099
+   common-gate devices  0.019 / 0.013         0.020 / 0.037         0.028 / 0.15          0.44
+   keepers              0.14 / 0.14           0.079 / 0.076         0.11 / 0.10           0.31
+   bias cell            0.003 / 0.010         0.009 / 0.082         0.011 / 0.11          0.34
+   VCN feeds            0.0015 / 0.00003      0.004 / 0.0003        0.005 / 0.0004        0.001
+   core                 8.89 / 2.58           7.82 / 2.62           10.56 / 3.50          10.51
    ===================  ====================  ====================  ====================  ==============
 
-.. table:: VREF's move per mV of gate offset (make study at commits 46eb495 and 83fdc51)
+.. table:: VREF's move per mV of gate offset (make study at commits 46eb495 and 22d146c)
 
    ======  ======================  ==========================  ==========================
    Device  Units, before / after   Before, −40 / 27 / 100 °C   After, −40 / 27 / 100 °C
    ======  ======================  ==========================  ==========================
-   MPS3    6 × 2/20 / 12 × 2/40    −11.33 / −11.27 / −11.05    −11.24 / −11.24 / −10.88
-   MNM3    5 × 2/20 / 5 × 2/20     −10.47 / −11.11 / −11.24    −1.41 / −1.42 / −1.43
+   MPS3    6 × 2/20 / 12 × 2/40    −11.33 / −11.27 / −11.05    −11.25 / −11.21 / −11.00
+   MNM3    5 × 2/20 / 5 × 2/20     −10.47 / −11.11 / −11.24    −1.78 / −1.80 / −1.81
    ======  ======================  ==========================  ==========================
 
-Before the change the bench gives, for 2 mV on MPS3, −22.66, −22.54 and −22.10 mV, and for 2 mV on MNM3 −20.93, −22.22 and −22.47 mV, the figures of the review that found the fault (design review, MM1), from the project's own bench. The sources' sensitivity is unchanged, because they keep their W/L and current, and their σ halves with four times the gate area. The mirror's sensitivity falls 7.8 times.
+Before the change the bench gives, for 2 mV on MPS3, −22.66, −22.54 and −22.10 mV, and for 2 mV on MNM3 −20.93, −22.22 and −22.47 mV, the figures of the review that found the fault (design review, MM1), from the project's own bench. The sources' sensitivity is unchanged, because they keep their W/L and current, and their σ halves with four times the gate area. The mirror's sensitivity falls 6.2 times. The common-gate devices and the bias cell move VREF by 0.02 mV or less per mV, where the solver's tolerance (about 1 µV of VREF between starts) is a fair part of the figure, so their rows are upper estimates.
 
 Each sensitivity at 27 °C is compared with a hand calculation for one source and one mirror device. A current error ΔI at QN3's collector is taken up by V2BG through the core's transconductance. With both stacks at I = 0.75 µA, r = 2kT/(qI) for each pair of junctions, R1 = 113.6 kΩ and R3 = 554.6 kΩ, a change of V2BG splits the stack currents as dI3 = (1 + R1/r)·dI4, which gives d(I3 − I4)/dV2BG = (R1/r)/(r(1 + R1/r) + R3(2 + R1/r)) = 0.746 µS, and VREF moves by (1 + R4/R5)/0.746 µS = 1.615 mV per nA. The device's transconductance comes from the bench's operating point. A raised gate cuts a PMOS source's current and adds to an NMOS mirror device's, and both lower VREF. The mirror device's transconductance is cut by its degeneration as gm/(1 + (gm + gmb)·R), with R its rppd's voltage over its current. The check asks for the bench within 15 % of the hand value, which catches a factor of 2 and a swapped sense.
 
-.. table:: sensitivity at 27 °C, bench against hand (make study at commits 46eb495 and 83fdc51)
+.. table:: sensitivity at 27 °C, bench against hand (make study at commits 46eb495 and 22d146c)
 
    ======  ===================  =============  =============  =======
    Device  Commit               Bench mV/mV    Hand mV/mV     Error
    ======  ===================  =============  =============  =======
    MPS3    46eb495 (before)     −11.268        −10.961        +2.8 %
    MNM3    46eb495 (before)     −11.112        −10.659        +4.3 %
-   MPS3    83fdc51 (after)      −11.238        −10.905        +3.0 %
-   MNM3    83fdc51 (after)      −1.4206        −1.3957        +1.8 %
+   MPS3    22d146c (after)      −11.205        −10.905        +2.8 %
+   MNM3    22d146c (after)      −1.8008        −1.7682        +1.8 %
    ======  ===================  =============  =============  =======
 
 Levers

@@ -488,3 +488,14 @@ def test_trim_sample_without_result_from_any_start_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(mismatch, "corner_deck", lambda body, corner, temp, extra: body)
     with pytest.raises(AnalysisError, match="wrote no hot.txt"):
         mismatch.run_trim_sample("* bench\n.control\n.endc\n", {}, 3, str(tmp_path))
+
+
+def test_steps_trim_the_same_samples_at_each_step():
+    # core A 25 mV above nominal by a ptat error, which the nearest code at either step leaves within 2 mV
+    ptat = merge_sweeps(*sweeps(lambda temp: 2.5 + 0.025 * (temp + KELVIN) / 300.15, lambda temp: 2.3), "run")
+    found = {1: ptat, 2: None}
+    rows = mismatch.step_rows(found, 2.5, (5e-3, 8e-3))
+    assert [row["step_mv"] for row in rows] == [5.0, 8.0]
+    assert [row["share_code"] for row in rows] == [0.5, 0.5]
+    assert rows[0]["range_low_mv"] == pytest.approx(-14 - 37.5)
+    assert rows[1]["range_high_mv"] == pytest.approx(-14 + 60)
