@@ -102,7 +102,8 @@ def run_bench(deck, folder, names, optional=()):
     raise first
 
 
-def run_once(deck, folder, names, optional=()):
+def run_ngspice(deck, folder):
+    """The deck in batch mode in its own folder with one thread; the log is kept beside it."""
     if shutil.which("ngspice") is None:
         raise AnalysisError("missing tool: ngspice")
     os.makedirs(folder, exist_ok=True)
@@ -117,6 +118,11 @@ def run_once(deck, folder, names, optional=()):
         raise AnalysisError(f"{folder}: ngspice ran over {TIMEOUT} s") from None
     with open(os.path.join(folder, "bench.log"), "w") as stream:
         stream.write(done.stdout + done.stderr)
+    return done
+
+
+def run_once(deck, folder, names, optional=()):
+    done = run_ngspice(deck, folder)
     return parse_printed(done.stdout, names, os.path.join(folder, "bench.log"), optional)
 
 

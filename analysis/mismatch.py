@@ -2,15 +2,13 @@ import argparse
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .core_bench import RETRIES, TIMEOUT, corner_deck, pending_keys, read_design, run_bench, with_option
+from .core_bench import RETRIES, corner_deck, pending_keys, read_design, run_bench, run_ngspice, with_option
 from .hand import CORE_CURRENT, KELVIN, corners, thermal, write_csv
-from .ngspice import AnalysisError, kit_root, parse_table, spiceinit
+from .ngspice import AnalysisError, kit_root, parse_table
 
 STUDY_CORNER = "tt"
 STUDY_VDD = 3.0
@@ -175,20 +173,7 @@ def run_units(geometry, folder, samples):
 
 
 def run_deck(deck, folder):
-    if shutil.which("ngspice") is None:
-        raise AnalysisError("missing tool: ngspice")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as stream:
-        stream.write(spiceinit())
-    with open(os.path.join(folder, "bench.sp"), "w") as stream:
-        stream.write(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise AnalysisError(f"{folder}: ngspice ran over {TIMEOUT} s") from None
-    with open(os.path.join(folder, "bench.log"), "w") as stream:
-        stream.write(done.stdout + done.stderr)
+    done = run_ngspice(deck, folder)
     if done.returncode != 0:
         raise AnalysisError(f"{folder}: ngspice exited with {done.returncode}")
     return done.stdout

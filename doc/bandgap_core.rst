@@ -381,20 +381,36 @@ Trimmed TC over mismatch
 
 core_trim (benches/) runs core A and core B, each with its own divider, at tt and 3.0 V under every mismatch section of the kit, and sweeps both from 27 °C up to 100 °C and down to −40 °C in 1 °C steps. ``python -m analysis.mismatch trim`` runs it once without mismatch for the nominal VREF and then once a seed (``.option seed=n``, n from 1), each in its own folder with one thread. Each sample is trimmed twice on the larger of the two cores, with the same correction on both: by an ideal PTAT correction that puts it at 2.500 V at 27 °C, and by the nearest of 16 PTAT codes 8 mV apart at 27 °C, centred 14 mV above the nominal larger core (σ/√π of the design rules). The box TC is taken over −40 to 100 °C in 5 °C steps and at 27 °C, against 2.5 V. A sample without a result counts above the limit. The run fails when more than 1 % of samples exceed 25 ppm/°C with the codes, unless signoff/pending lists it. ``make mc`` runs 200 samples and ``make core`` the first 4. A first form swept each direction from a fresh operating point at 25 °C in 5 °C steps, and one sample of 200 found none.
 
-.. table:: trimmed TC of both single cores over 200 mismatch samples at tt and 3.0 V (trimmed-TC series of make mc, at commits 46eb495 and 83fdc51)
+.. table:: trimmed TC of both single cores over 200 mismatch samples at tt and 3.0 V (trimmed-TC series of make mc, at commits 46eb495 and 214849c)
 
    ================================  ===================  ===================
-   Figure                            Before (46eb495)     After (83fdc51)
+   Figure                            Before (46eb495)     After (214849c)
    ================================  ===================  ===================
-   above 25 ppm/°C, ideal trim       29 of 200 (14.5 %)   AFTER_IDEAL
-   above 25 ppm/°C, 16 codes         33 of 200 (16.5 %)   AFTER_CODES
-   worst TC, ideal / codes           43.7 / 44.5 ppm/°C   AFTER_WORST
-   99 % of samples within, codes     not printed          AFTER_P99
-   samples outside the codes         2                    AFTER_OUT
-   σ of VREF at 27 °C, core A / B    29.3 / 27.4 mV       AFTER_SIGMA
-   larger core, mean above nominal   +19.3 mV, σ 22.5 mV  AFTER_LARGER
+   above 25 ppm/°C, ideal trim       29 of 200 (14.5 %)   1 of 200 (0.5 %)
+   above 25 ppm/°C, 16 codes         33 of 200 (16.5 %)   9 of 200 (4.5 %)
+   worst TC, ideal / codes           43.7 / 44.5 ppm/°C   28.0 / 52.9 ppm/°C
+   99 % of samples within, codes     not printed          28.1 ppm/°C
+   samples outside the codes         2                    1
+   σ of VREF at 27 °C, core A / B    29.3 / 27.4 mV       27.7 / 28.7 mV
+   larger core, mean above nominal   +19.3 mV, σ 22.5 mV  +17.0 mV, σ 23.7 mV
    ================================  ===================  ===================
 
-AFTER_TEXT
+The larger of two equal normal spreads lies σ/√π above one core's mean and spreads by about 0.83σ. With σ = 28.2 mV, the mean of the two cores' figures, that gives +15.9 mV and 23.4 mV (hand), against +17.0 mV and 23.7 mV over the 200 samples.
+
+With the ideal trim the resized stage meets the target. With the 16 codes it does not: every one of the nine samples above 25 ppm/°C runs on core B, whose own curve peaks at 65 °C and leaves about 16 ppm/°C trimmed alone. Eight of them lie at 20.7 to 28.0 ppm/°C with the ideal trim and are pushed over by the residual of the code, up to ±4 mV at 27 °C and PTAT, and the ninth needs more correction than the codes reach. The series trims the same samples at other steps, always 16 codes centred 14 mV above the nominal larger core:
+
+.. table:: the same 200 samples trimmed by 16 codes at each step (trimmed-TC series of make mc at commit 214849c)
+
+   ======  ==================  ======================  ==============  ================
+   Step    Range at 27 °C, mV  Above 25 ppm/°C         Beyond codes    99 % within
+   ======  ==================  ======================  ==============  ================
+   4 mV    −43.1 to +16.9      18 of 200 (9.0 %)       35              41.5 ppm/°C
+   5 mV    −50.6 to +24.4      7 of 200 (3.5 %)        14              31.5 ppm/°C
+   6 mV    −58.1 to +31.9      7 of 200 (3.5 %)        7               29.0 ppm/°C
+   7 mV    −65.6 to +39.4      3 of 200 (1.5 %)        3               25.7 ppm/°C
+   8 mV    −73.1 to +46.9      9 of 200 (4.5 %)        1               28.1 ppm/°C
+   ======  ==================  ======================  ==============  ================
+
+At k = 4 a finer step loses the samples beyond the codes faster than it gains from the smaller residual, so no step reaches 1 % with 16 codes. What remains is the range of the codes, which the npn13G2 spread sets, and the trim study of release 2 step 6 sets k, the range and the step on it. The row own:bandgap:trimmed_tc_share stays listed with 4.5 %. Three forms of the stage were run over 200 samples: before the change 16.5 % (commit 46eb495), with 800 kΩ of degeneration and the clamp's return 7.0 %, the clamp's leakage when hot included (commit 83fdc51, S2.2), and with 600 kΩ 4.5 % (commit 214849c). A trial of the 800 kΩ stage before any clamp, not committed and drawing other dies, gave 0.5 % with the codes and none above 25 ppm/°C with the ideal trim, which shows how far 200 samples scatter at these shares.
 
 Not done in this step: trim, the two-core reference and any layout.

@@ -525,7 +525,7 @@ The changed plan of the core (the folded stage with twelve 2/40 µm source units
      - QN3 has no clamp, so its collector follows X whenever the tap lags X
      - With the collectors starved MPC3 pushes the whole folded current into X, MPC3 leaves saturation and QN3's collector follows X. A 10 µs ramp without start-up legs put QN3's VCE at 1.60 V at tt and 27 °C, 1.62 V at slow and −40 °C and 1.53 V at fast and 100 °C. The project's own runs showed the same at the 1 ms ramp with the legs in place (S2.1)
      - high
-     - NCD and NCX return the mirror-input clamp's current from X (S2.1). VCE peaks at 0.89 to 1.11 V in core_startup and at 1.00 V or less in the 1 ms series at −40 °C (doc/bandgap_core.rst)
+     - NCD and NCX return the mirror-input clamp's current from X (S2.1). VCE peaks at 0.84 to 1.11 V in core_startup (make core at commit 22d146c) and at 1.013 V at most in the 1 ms series at −40 °C (make mc at commit b9e0ad6)
      - core_startup and the start-up series of make mc
    * - R8.2
      - The 0.1 to 10 Hz noise is about 3.5 times the 12 µV rms stretch row, nearly all of it source flicker
@@ -567,7 +567,7 @@ The changed plan of the core (the folded stage with twelve 2/40 µm source units
      - The larger sources triple the load on the bias gate and slow start-up
      - About 7 pF on the bias gate against 2.3 pF before, about 7 µs more slewing after leg 1 releases (hand). Settling without leg 1 was 124 to 147 µs
      - low
-     - None needed: with the legs in place the core settles in 64 to 113 µs (doc/bandgap_core.rst)
+     - None needed: with the legs in place the core settles in 90 to 135 µs at every corner and temperature (make core at commit 22d146c)
      - core_startup
 
 The sixth reviewer also found the following to hold, on the plan's sizes. X stands 0.715 V or more above M3 (R7.5), MPC4 keeps 0.555 V beyond its saturation voltage, the mirror devices 0.144 V, and the sources 0.579 V across them at 3.0 V and 100 °C (R7.3). The normal VCE is 0.919 V at most, the mirror input sits within −0.12 to +0.04 V of QN4's emitter, and PCL leaks 3.4 pA at most. The sensitivities of the budget match the reviewer's runs (1 mV on MNM3 gives 1.41 mV at VREF, flat over temperature, and gmb/gm = 0.256 reproduces the attenuation of 7.7). The loop keeps 45.7 to 47.6° into 5 pF, and removing the degeneration moves it by only 1°. The resistor terms of the core and the degeneration are PTAT at VREF within 0.02 mV.

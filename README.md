@@ -68,4 +68,4 @@ NumPy and SciPy are used by the hand analysis (analysis/).
 | guard_p_npn_array_nx1, guard_p_rppd_odd, guard_p_mirror_n_w2_l20_1to2, guard_p_hv_pmos_w1_l0p4_ng4 | the named cell closed in a p+ substrate guard ring on VSS |
 | guard_n_npn_unit_nx1, guard_n_rppd_core, guard_n_mirror_n_w5_l20_2to2, guard_n_hv_pmos_w2_l20_ng1 | the named cell closed in an n-well guard ring with n+ tap on VDD |
 
-`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist, `make structure` fails on a missing or open ring or a missing dummy, and `make kitrules` prints the least margin of rules LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR. CI runs all four after the build. `make core` netlists both core schematics into build/netlist and runs the single-core benches core_tc, core_vce, core_loop, core_iptat, core_startup, core_control, the short form of core_mc and core_ramp (core_mc's 1 ms ramp at fast and 100 °C without mismatch) on them, then the mismatch study (core_offset and the threshold Monte Carlo of the unit devices), which must reproduce the committed budget tables, and the first 4 samples of the trimmed-TC series (core_trim) (doc/bandgap_core.rst). `make mc` runs core_mc's start-up over 40 mismatch samples with a 10 µs and a 1 ms ramp at −40, 27 and 100 °C (240 runs), core_iptat over 40 samples at tt and core_trim over 200 samples, `MC_JOBS` at a time (2 by default). `make study` reruns the mismatch study and rewrites its tables in analysis/tables, and `make analysis` reruns the hand analysis and rewrites analysis/tables and the core schematics. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, doc/rings.rst the guard rings, the structure check and the kit-rule script, and doc/centroid.rst the centroid script.
+`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist, `make structure` fails on a missing or open ring or a missing dummy, and `make kitrules` prints the least margin of rules LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR. CI runs all four after the build. `make core` netlists both core schematics into build/netlist and runs the single-core benches core_tc, core_vce, core_loop, core_iptat, core_startup, core_control, the short form of core_mc and core_ramp (core_mc's 1 ms ramp at fast and 100 °C without mismatch) on them, then the mismatch study (core_offset and the threshold Monte Carlo of the unit devices), which must reproduce the committed budget tables, and the first 4 samples of the trimmed-TC series (core_trim) (doc/bandgap_core.rst). `make mc` runs core_mc's start-up over 40 mismatch samples with a 10 µs and a 1 ms ramp at −40, 27 and 100 °C (240 runs), core_iptat over 40 samples at tt and core_trim over 200 samples (trimmed by an ideal PTAT correction and by 16 codes at 8 mV, with the shares at 4 to 8 mV printed beside), `MC_JOBS` at a time (2 by default). `make study` reruns the mismatch study and rewrites its tables in analysis/tables, and `make analysis` reruns the hand analysis and rewrites analysis/tables and the core schematics. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, doc/rings.rst the guard rings, the structure check and the kit-rule script, and doc/centroid.rst the centroid script.
