@@ -323,7 +323,7 @@ The σ of each unit's threshold comes from a Monte Carlo of the unit alone: 200 
 
 A device of n units has σ = σ(unit)/√n, because every unit is its own instance and its own draw. Each device's share of VREF at a temperature is its sensitivity (VREF's move per mV of gate offset) times that σ. The trim takes out the part that is PTAT through 27 °C, and what it leaves from −40 to 100 °C is the residual. The constant part is the constant of a least-squares fit of c + p·T/T0 through the three temperatures. The devices are independent, so a group's figures and the core's add in quadrature, and the trimmed TC of a group is the quadrature sum of its devices' residual peak to peak over 2.5 V and 140 °C.
 
-.. table:: budget of one core's folded stage at 1σ, tt and 3.0 V, before and after the change (make study at commits 46eb495 and deb4ae4)
+.. table:: budget of one core's folded stage at 1σ, tt and 3.0 V, before and after the change (make study at commits 46eb495 and e26cc03)
 
    ===================  ====================  ====================  ====================  ==============
    Group                σ of VREF at 27 °C,   Constant part, mV,    Trimmed TC at 1σ,     Trimmed TC at
@@ -349,7 +349,7 @@ A device of n units has σ = σ(unit)/√n, because every unit is its own instan
    MNM3    5 × 2/20 / 5 × 2/20     −10.47 / −11.11 / −11.24    −1.78 / −1.80 / −1.81
    ======  ======================  ==========================  ==========================
 
-Before the change the bench gives, for 2 mV on MPS3, −22.66, −22.54 and −22.10 mV, and for 2 mV on MNM3 −20.93, −22.22 and −22.47 mV, the figures of the review that found the fault (design review, MM1), from the project's own bench. The sources' sensitivity is unchanged, because they keep their W/L and current, and their σ halves with four times the gate area. The mirror's sensitivity falls 6.2 times. The common-gate devices and the bias cell move VREF by 0.02 mV or less per mV, where the solver's tolerance is a fair part of the figure, so their rows are upper estimates. The start matters at that level too: MNK3's run found no operating point from the base run's node voltages at first and found it with gmin 1e-13, and the keepers' trimmed TC at 1σ moved from 0.10 to 0.11 ppm/°C with it (make study at commits 22d146c and deb4ae4; the other rows agree to the digits shown).
+Before the change the bench gives, for 2 mV on MPS3, −22.66, −22.54 and −22.10 mV, and for 2 mV on MNM3 −20.93, −22.22 and −22.47 mV, the figures of the review that found the fault (design review, MM1), from the project's own bench. The sources' sensitivity is unchanged, because they keep their W/L and current, and their σ halves with four times the gate area. The mirror's sensitivity falls 6.2 times. The common-gate devices and the bias cell move VREF by 0.02 mV or less per mV, where the solver's tolerance is a fair part of the figure, so their rows are upper estimates. The start matters at that level too: MNK3's run found no operating point from the base run's node voltages at first and found it with gmin 1e-13, and the keepers' trimmed TC at 1σ moved from 0.10 to 0.11 ppm/°C with it (make study at commits 22d146c and e26cc03; the other rows agree to the digits shown).
 
 Each sensitivity at 27 °C is compared with a hand calculation for one source and one mirror device. A current error ΔI at QN3's collector is taken up by V2BG through the core's transconductance. With both stacks at I = 0.75 µA, r = 2kT/(qI) for each pair of junctions, R1 = 113.6 kΩ and R3 = 554.6 kΩ, a change of V2BG splits the stack currents as dI3 = (1 + R1/r)·dI4, which gives d(I3 − I4)/dV2BG = (R1/r)/(r(1 + R1/r) + R3(2 + R1/r)) = 0.746 µS, and VREF moves by (1 + R4/R5)/0.746 µS = 1.615 mV per nA. The device's transconductance comes from the bench's operating point. A raised gate cuts a PMOS source's current and adds to an NMOS mirror device's, and both lower VREF. The mirror device's transconductance is cut by its degeneration as gm/(1 + (gm + gmb)·R), with R its rppd's voltage over its current. The check asks for the bench within 15 % of the hand value, which catches a factor of 2 and a swapped sense.
 
