@@ -302,7 +302,7 @@ Mismatch of the folded stage
 
 The 27 °C trim changes R3 at its grounded end, which moves VREF by an amount proportional to absolute temperature, so it removes exactly the errors that are PTAT: the npn13G2 area draws and the ratio of R3 to R1A + R1B. A threshold offset ΔVT in the folded stage gives a current-ratio error ΔVT·gm/I, and gm/I falls with temperature in strong inversion as in weak inversion, so the error it leaves at VREF is nearly constant from −40 to 100 °C. A trim that zeroes a constant error e at 27 °C leaves e(1 − T/T0), 0.466 e peak to peak over the range, which is 1.33 ppm/°C per mV. The study measures each matched group's share of that error and sizes the folded stage on it.
 
-``make study`` runs it and rewrites analysis/tables/mismatch_units.csv and mismatch_budget.csv, and ``make core`` runs it again and fails when the fresh tables differ from the committed ones. core_offset.sch (benches/) holds core_a_offset.sch, which core.py types out with a voltage source of value off_DEVICE in series with the gate of every device of the study, so that every unit of that device sees the same offset. ``python -m analysis.mismatch study`` runs the bench once without offset and once with 2 mV on each device, at tt and 3.0 V, and reads VREF at −40, 27 and 100 °C. A run whose VREF moves by more than 50 mV has found another operating point and fails the study. Each offset run starts its operating point from the node voltages of the run without offset. In trial runs at 2.95, 3.05, 3.3 and 3.6 V about 3 % of the nominal core's operating points ended in NaN inside the npn13G2 model from the bench's own nodeset, whatever the tolerance, so a run that finds none is repeated from the bench's own nodeset, then with reltol 1e-4, then with itl1 400, and the study prints every run that needed another start. Each start is the same circuit, so the sensitivities differ between starts only by the solver's tolerance, about 1 µV of VREF.
+``make study`` runs it and rewrites analysis/tables/mismatch_units.csv and mismatch_budget.csv, and ``make core`` runs it again and fails when the fresh tables differ from the committed ones. core_offset.sch (benches/) holds core_a_offset.sch, which core.py types out with a voltage source of value off_DEVICE in series with the gate of every device of the study, so that every unit of that device sees the same offset. ``python -m analysis.mismatch study`` runs the bench once without offset and once with 2 mV on each device, at tt and 3.0 V, and reads VREF at −40, 27 and 100 °C. A run whose VREF moves by more than 50 mV has found another operating point and fails the study. Each offset run starts its operating point from the node voltages of the run without offset. In trial runs at 2.95, 3.05, 3.3 and 3.6 V about 3 % of the nominal core's operating points ended in NaN inside the npn13G2 model from the bench's own nodeset, whatever the tolerance, so a run that finds none is repeated from the bench's own nodeset, then with reltol 1e-4, then with itl1 400, and the study prints every run that needed another start. Each start is the same circuit, so the moves of VREF differ between starts only by the solver's tolerance, which reached about 9 µV for MNK3.
 
 The σ of each unit's threshold comes from a Monte Carlo of the unit alone: 200 instances of every unit geometry in one deck under the kit's mismatch section (mos_tt_mismatch, seed 1), each drawing its own threshold, read as the model's vth. The hand value is the kit's own coefficient over the root of the gate area, 7 mV·µm for sg13_hv_nmos and 4.5 mV·µm for sg13_hv_pmos, read from the kit's mismatch file. The check asks for the two within 15 %, which at 200 samples (5 % uncertainty of the measured σ) is three standard errors and catches a factor of 2. The 0.3/200 µm keeper is 11 % over its hand value, because 3 nm of width on 0.3 µm moves its threshold as well.
 
@@ -379,7 +379,7 @@ During the supply ramp the tap lags, so the collectors starve and the folded sta
 Trimmed TC over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-core_trim (benches/) runs core A and core B, each with its own divider, at tt and 3.0 V under every mismatch section of the kit, and sweeps both from 27 °C up to 100 °C and down to −40 °C in 1 °C steps. ``python -m analysis.mismatch trim`` runs it once without mismatch for the nominal VREF and then once a seed (``.option seed=n``, n from 1), each in its own folder with one thread. Each sample is trimmed twice on the larger of the two cores, with the same correction on both: by an ideal PTAT correction that puts it at 2.500 V at 27 °C, and by the nearest of 16 PTAT codes 8 mV apart at 27 °C, centred 14 mV above the nominal larger core (σ/√π of the design rules). The box TC is taken over −40 to 100 °C in 5 °C steps and at 27 °C, against 2.5 V. A sample without a result counts above the limit. The run fails when more than 1 % of samples exceed 25 ppm/°C with the codes, unless signoff/pending lists it. ``make mc`` runs 200 samples and ``make core`` the first 4. A first form swept each direction from a fresh operating point at 25 °C in 5 °C steps, and one sample of 200 found none.
+core_trim (benches/) runs core A and core B, each with its own divider, at tt and 3.0 V under every mismatch section of the kit, and sweeps both from 27 °C up to 100 °C and down to −40 °C in 1 °C steps. ``python -m analysis.mismatch trim`` runs it once without mismatch for the nominal VREF and then once a seed (``.option seed=n``, n from 1), each in its own folder with one thread. Each sample is trimmed twice on the larger of the two cores, with the same correction on both: by an ideal PTAT correction that puts it at 2.500 V at 27 °C, and by the nearest of 16 PTAT codes 8 mV apart at 27 °C, centred 14 mV above the nominal larger core (σ/√π of the design rules). The box TC is taken over −40 to 100 °C in 5 °C steps and at 27 °C, against 2.5 V. A sample without a result counts above the limit. The run fails when more than 1 % of samples exceed 25 ppm/°C with the codes, unless signoff/pending lists it. ``make mc`` runs 200 samples and ``make core`` the first 4. A first form swept each direction from a fresh operating point at 25 °C in 5 °C steps, and one sample of 200 found none (trial run of a stage that was not committed).
 
 .. table:: trimmed TC of both single cores over 200 mismatch samples at tt and 3.0 V (trimmed-TC series of make mc, at commits 46eb495 and 214849c)
 
