@@ -203,14 +203,15 @@ def with_control(deck, control):
     return "\n".join(lines[:-1] + control + [".end"]) + "\n"
 
 
-def run_tables(deck, folder, files, printed=()):
-    """One run that writes the given wrdata files; where it writes nothing usable, the runs of RETRIES."""
+def run_tables(deck, folder, files, printed=(), raws=()):
+    """One run that writes the given wrdata files, and raw files read as read_raw does; where it writes nothing
+    usable, the runs of RETRIES."""
     attempts = [(folder, deck)] + [(os.path.join(folder, f"retry_{index}"), with_option(deck, option))
                                    for index, option in enumerate(RETRIES, 1)]
     first = None
     for place, text in attempts:
         os.makedirs(place, exist_ok=True)
-        for name in files:
+        for name in list(files) + list(raws):
             if os.path.exists(os.path.join(place, name)):
                 os.remove(os.path.join(place, name))
         try:
@@ -219,12 +220,14 @@ def run_tables(deck, folder, files, printed=()):
                 raise AnalysisError(f"{place}: ngspice exited with {done.returncode}")
             values = parse_printed(done.stdout, printed, os.path.join(place, "bench.log")) if printed else {}
             tables = {}
-            for name, names in files.items():
+            for name in list(files) + list(raws):
                 path = os.path.join(place, name)
                 if not os.path.isfile(path):
                     raise AnalysisError(f"{place}: ngspice wrote no {name}")
                 with open(path) as stream:
-                    tables[name] = parse_table(stream.read(), names, path)
+                    content = stream.read()
+                tables[name] = parse_table(content, files[name], path) if name in files else \
+                    read_raw(content, path)
         except AnalysisError as error:
             if "ran over" in str(error) or "missing tool" in str(error):
                 raise
@@ -234,3 +237,45 @@ def run_tables(deck, folder, files, printed=()):
             print(f"{folder}: no result from the default start, found in {place}")
         return values, tables
     raise first
+
+
+def read_raw(text, source="raw file"):
+    """An ascii raw file of real vectors: the names in file order, which may repeat, and the values of each point."""
+    lines = text.splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise AnalysisError(f"{source}: no variable or point count") from None
+    if "real" not in header.get("Flags", "").split():
+        raise AnalysisError(f"{source}: flags {header.get('Flags')!r}, expected real")
+    names = []
+    for number in range(count):
+        words = lines[index + 1 + number].split() if index + 1 + number < len(lines) else []
+        if len(words) < 2 or words[0] != str(number):
+            raise AnalysisError(f"{source}: variable {number} is not listed")
+        names.append(words[1])
+    rest = lines[index + 1 + count:]
+    if not rest or rest[0].strip() != "Values:":
+        raise AnalysisError(f"{source}: no Values section after {count} variables")
+    words = " ".join(rest[1:]).split()
+    if len(words) != points * (count + 1):
+        raise AnalysisError(f"{source}: {len(words)} words for {points} points of {count} variables")
+    values = []
+    for point in range(points):
+        chunk = words[point * (count + 1):(point + 1) * (count + 1)]
+        if chunk[0] != str(point):
+            raise AnalysisError(f"{source}: point {point} is numbered {chunk[0]}")
+        try:
+            row = [float(word) for word in chunk[1:]]
+        except ValueError:
+            raise AnalysisError(f"{source}: point {point} holds a word that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise AnalysisError(f"{source}: point {point} holds a value that is not finite")
+        values.append(row)
+    return names, values

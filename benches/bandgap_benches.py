@@ -89,14 +89,10 @@ CODE_STEPS = 16
 NODESET = ".nodeset " + " ".join(f"v(x1.{core}.j)={{vdd}} v(x1.{core}.nq)=0 v(x1.{core}.cl)=0" for core in CORES)
 
 
-def tc():
-    return "\n".join([
-        "* 16 codes at 27 C, the code nearest 2.500 V, then -40 to 100 C with it; VREF into 5 pF, IPTAT into 1 V",
-        "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=0), NODESET,
-        ".csparam mc_limit={tc_mc_limit}",
-        ".control", "set num_threads=1",
-        "* the codes as one dc sweep of the code source, which keeps the mismatch draw and starts each code",
-        "* from the one before",
+def choose_code():
+    """The 16 codes as one dc sweep of the code source, which keeps the mismatch draw and starts each code from the
+    one before, then Vcode altered to the code nearest 2.500 V."""
+    return [
         f"dc vcode 0 15 {1 / CODE_STEPS}",
         "let vref_code = v(vref)",
         "let trim_code = 0",
@@ -110,7 +106,16 @@ def tc():
         "let vref_first_v = vref_code[0]",
         f"let vref_last_v = vref_code[{15 * CODE_STEPS}]",
         "print vref_first_v vref_last_v trim_code",
-        "alter vcode dc = $&trim_code",
+        "alter vcode dc = $&trim_code"]
+
+
+def tc():
+    return "\n".join([
+        "* 16 codes at 27 C, the code nearest 2.500 V, then -40 to 100 C with it; VREF into 5 pF, IPTAT into 1 V",
+        "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=0), NODESET,
+        ".csparam mc_limit={tc_mc_limit}",
+        ".control", "set num_threads=1",
+        *choose_code(),
         "op",
         "let vref_27_v = v(vref)",
         "print vref_27_v",
@@ -123,6 +128,88 @@ def tc():
         "let tc_ppm = 1e6 * (vref_high - vref_low) / ($vref_27 * 140)",
         "let tc_within_mc_limit = tc_ppm le mc_limit",
         "print tc_ppm tc_within_mc_limit",
+        ".endc"])
+
+
+# the run's temperature, read back in the control block
+THERMOMETER = "Btemp tnode 0 V=temper"
+
+
+def code_at_27():
+    """The code chosen at 27 C as in the tc bench, whatever the temperature of the run, which is then restored."""
+    return ["op", "let run_temp = v(tnode)", "set run_temp = $&run_temp", "option temp=27", *choose_code(),
+            "option temp=$run_temp"]
+
+
+# long-L sources on each core's bias line, by drain net; MPBL holds j at VDD and is printed, not judged
+LONG_SOURCES = (("mpb1", "g1"), ("mps3", "c3"), ("mps4", "c4"), ("mpv", "vcn"), ("mpk", "k"), ("mpsu2", "su2"))
+KEEPER = ("mpbl", "j")
+LINE_ENDS = (3.0, 3.6)
+
+
+def drains(core):
+    """(device, drain node) of each long-L PMOS of a core; MPI of core A drives the IPTAT port."""
+    found = [(name, net(core, node)) for name, node in LONG_SOURCES]
+    if core == "xa":
+        found.append(("mpi", "ipt"))
+    return found
+
+
+def line():
+    low, high = LINE_ENDS
+    lines = ["* code chosen at 27 C, then operating points at 3.0 and 3.6 V at the run's temperature with reltol 1e-5;",
+             "* voltage across each long-L source at 3.0 V; VREF into 5 pF, IPTAT into 1 V",
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET,
+             ".control", "set num_threads=1", *code_at_27(), "option reltol=1e-5",
+             f"dc vdd {low} {high} {high - low:.1f}",
+             "let vref_low_v = v(vref)[0]", "let vref_high_v = v(vref)[1]",
+             f"let line_signed_mv_per_v = 1e3 * (vref_high_v - vref_low_v) / {high - low:.1f}",
+             "let line_mv_per_v = abs(line_signed_mv_per_v)",
+             "let line_temp_c = v(tnode)[0]",
+             "print line_temp_c vref_low_v vref_high_v line_signed_mv_per_v line_mv_per_v"]
+    names = []
+    for core in CORES:
+        for name, node in drains(core) + [(KEEPER[0], net(core, KEEPER[1]))]:
+            names.append(f"source_{core[1]}_{name}_v")
+            lines.append(f"let {names[-1]} = v(vdd)[0] - v({node})[0]")
+    lines += ["print " + " ".join(names), ".endc"]
+    return "\n".join(lines)
+
+
+def psrr():
+    return "\n".join([
+        "* code chosen at 27 C, then .ac from 0.1 Hz to 1 MHz with 1 V on VDD, which the trim bits follow;",
+        "* VREF into 5 pF, IPTAT into 1 V",
+        "Vdd vdd 0 dc {vdd} ac 1", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET,
+        ".control", "set num_threads=1", *code_at_27(),
+        "ac dec 20 0.1 1meg",
+        "meas ac psrr_10hz_db find vdb(vref) at=10",
+        "meas ac psrr_0p1hz_db find vdb(vref) at=0.1",
+        "let psrr_db = vdb(vref)",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        "wrdata psrr_curve.txt psrr_db",
+        ".endc"])
+
+
+def noise():
+    return "\n".join([
+        "* code chosen at 27 C, then the output noise density from 0.1 Hz to 1 kHz, the noise integrated from 0.1 to",
+        "* 10 Hz, and every generator's share at 1 Hz; VREF into 5 pF, IPTAT into 1 V",
+        "Vdd vdd 0 dc {vdd} ac 1", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET,
+        ".control", "set num_threads=1", *code_at_27(),
+        "noise v(vref) vdd dec 10 0.1 1k",
+        "setplot noise1",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        "wrdata noise_spectrum.txt onoise_spectrum",
+        "noise v(vref) vdd dec 20 0.1 10",
+        "setplot noise4",
+        "let noise_uvrms = 1e6 * onoise_total",
+        "print noise_uvrms",
+        "* one point a decade from 1 Hz, with every generator",
+        "noise v(vref) vdd dec 1 1 10 1",
+        "setplot noise5",
+        "set filetype=ascii",
+        "write noise_1hz.raw",
         ".endc"])
 
 
@@ -322,7 +409,8 @@ def tap():
 
 
 BENCHES = {"bandgap_tc": tc, "bandgap_vce": vce, "bandgap_supply": supply, "bandgap_startup": startup,
-           "bandgap_control": control, "bandgap_loop": loop, "bandgap_tap": tap}
+           "bandgap_control": control, "bandgap_loop": loop, "bandgap_tap": tap, "bandgap_line": line,
+           "bandgap_psrr": psrr, "bandgap_noise": noise}
 
 
 BLOCK = ("bandgap.sym", ("vdd", "0", "vref", "ipt", "tr3,tr2,tr1,tr0"))

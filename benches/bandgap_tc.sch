@@ -27,8 +27,6 @@ Bt3 tr3 0 V=v(vdd)*((1-ramp(v(code)))*(floor(floor(v(code))/8)-2*floor(floor(v(c
 .csparam mc_limit=\{tc_mc_limit\}
 .control
 set num_threads=1
-* the codes as one dc sweep of the code source, which keeps the mismatch draw and starts each code
-* from the one before
 dc vcode 0 15 0.0625
 let vref_code = v(vref)
 let trim_code = 0

@@ -123,9 +123,16 @@ Every bench is an xschem testbench (benches/bandgap_*.sch, typed out by benches/
    switch_unit      one switch unit alone (section Trim)
    loop             both cores, loops broken by analysis.handover (section Compensation)
    tap              one operating point of both cores, taps, output and R3 currents and VCE of every npn13G2
+   line             the code chosen at 27 °C as in tc, then ``dc`` of VDD from 3.0 to 3.6 V in one step at the
+                    run's temperature with reltol 1e-5. Prints line_mv_per_v from the two end points and the
+                    voltage across every long-L source at 3.0 V
+   psrr             the code chosen at 27 °C, then ``ac dec 20 0.1 1meg`` with 1 V on VDD, which the trim bits
+                    follow. Prints psrr_10hz_db and psrr_0p1hz_db and writes the curve
+   noise            the code chosen at 27 °C, then ``noise`` at VREF with VDD as input: the density from 0.1 Hz
+                    to 1 kHz, the integral from 0.1 to 10 Hz (noise_uvrms) and every generator at 1 Hz
    ===============  =============================================================================================
 
-tc, vce, supply and startup are the [[bench]] entries of signoff/bandgap.toml, which runs each at every corner of the specification and at the temperatures and supplies that the rows ask for. ``make block`` runs the project's own checks on startup, control, switch, loop and tap at every corner and at −40, 27 and 100 °C.
+tc, vce, supply, startup, line, psrr and noise are the [[bench]] entries of signoff/bandgap.toml, which runs each at every corner of the specification and at the temperatures and supplies that the rows ask for. line, psrr and noise choose the code at 27 °C whatever the run's temperature: a B-source holds the circuit temperature (temper), the bench reads it from a first operating point, sets 27 °C for the code sweep and then returns to it, and line prints the temperature of its supply sweep so that the runner can check the return. ``make block`` runs the project's own checks on startup, control, switch, loop and tap at every corner and at −40, 27 and 100 °C, on line at every corner at 100 °C and at tt and 27 °C, and on psrr and noise at tt and 27 °C.
 
 Results on the schematic
 ------------------------

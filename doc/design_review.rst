@@ -29,7 +29,7 @@ The first review of the plan found nine faults. The plan carries every fix. The 
      - The core's transconductance is 0.82 µS, so 1 nA of folded-stage error moves VREF by 1.46 mV. A plain NMOS mirror gives 15 nA/V, about 8 mV/V and −42 dB against 2 mV/V and −55 dB
      - high
      - Output gate referred to VDD, cascoded mirror, V2BG-to-X gain times divider ratio of at least 1000 at ff and 100 °C, start-up leak of 50 pA or less
-     - line and psrr benches, not written (bandgap:spec:line_regulation, bandgap:spec:psrr_10hz). core_loop measures the gain budget on one core (make core)
+     - the line and psrr benches of signoff/bandgap.toml at every corner, line at −40, 27 and 100 °C, on the schematic until the layout exists (bandgap:spec:line_regulation, bandgap:spec:psrr_10hz). core_loop measures the gain budget on one core (make core)
    * - DR3
      - npn mismatch is larger than a 4-bit trim at fixed steps can cover
      - One 3 × 3 array per pair gives σ ≈ 50 mV of VREF per core. A range of ±130 mV over 16 codes gives 15 to 17 mV steps and up to 8.7 mV of trimmed error
@@ -442,7 +442,7 @@ The rules that answered R6.1 to R6.6 and S1.1 to S1.7 went, with the specificati
      - With both common-gate gates on QN4's emitter the collectors sit highest when hot: 2.47 V at ss, 3.0 V, 100 °C with the reviewer's sizes, which leaves 0.53 V across a 2/20 µm source that needs 0.73 V for 98 % of its current at 1.5 µA (run), and with 1 to 1.5 % source mismatch the line error reaches 1.8 to 2.7 mV/V against 2 mV/V (hand)
      - medium
      - A rule of 0.45 V or more across the sources at 3.0 V and 100 °C. The core's sources are six 2/20 µm units a side, and they keep 0.60 V at slow and 0.57 V at slow_transistors_fast_passives, 100 °C (core's operating point)
-     - a headroom print in the line bench, not written (own:bandgap:source_headroom)
+     - the line bench prints the voltage across every long-L source at 3.0 V, and analysis.rejection in make block fails a run at 100 °C with less than 0.45 V (tests/test_rejection.py)
    * - R7.4
      - The parts added since the third review use up most of the supply margin
      - Cascode feeds (six units in the reviewer's count), bleeders and start-up copies bring the reviewer's estimate to 10.6 to 11.6 µA against 12 µA (hand). The core draws 6.11 µA at tt, 3.3 V and 27 °C with its own divider and IPTAT (operating point), so two cores sharing one divider and one IPTAT come to about 10.5 µA (hand)
@@ -531,8 +531,8 @@ The changed plan of the core (the folded stage with twelve 2/40 µm source units
      - The 0.1 to 10 Hz noise is about 3.5 times the 12 µV rms stretch row, nearly all of it source flicker
      - Closed loop at tt, 3.3 V and 27 °C: 41.5 µV rms, of which MPS3 and MPS4 give 28.6 µV each and MNM3 and MNM4 4.8 µV each. The degeneration rppd adds under 1.4 µV. With the old six 2/20 µm sources the total was 82 µV
      - medium
-     - None yet. The source sensitivity (11 mV per mV) sets it, and about twelve times the present source gate area would be needed by area alone (hand). The noise bench of release 2 step 5 measures it on the block
-     - own:bandgap:noise
+     - None yet. The source sensitivity (11 mV per mV) sets it, and about twelve times the present source gate area would be needed by area alone (hand). The noise bench measures it on the block, and analysis.noise in make block lists the largest contributors at 1 Hz
+     - the noise bench of signoff/bandgap.toml (stretch row) and analysis.noise in make block, still missed (own:bandgap:noise)
    * - R8.3
      - X sits close to the saturation edge of MPC3 when cold
      - X is 0.5 µA through 2 MΩ plus MNCS's VGS, 1.85 to 2.09 V, and at −40 °C it stands only 68 to 90 mV under the edge where MPC3 leaves saturation at every corner. The output also has little spare current (VREF falls 15 mV with 500 nA of DC load at slow and −40 °C)

@@ -5,7 +5,7 @@ import subprocess
 
 from conftest import ROOT
 
-VALUE = re.compile(r"^(\w+) = (\S+)$")
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 def netlist(work, bench):
