@@ -12,7 +12,8 @@ NOTE = "written by python -m analysis.rejection, do not edit"
 # R7.3: across every long-L source at 3.0 V and 100 C
 HEADROOM_LIMIT = 0.45
 HEADROOM_TEMP = 100
-# long-L sources on the bias line of each core; MPBL is a keeper that holds j at VDD, printed only
+# long-L sources on the bias line of each core; MPBL, the bleeder of leg 2's diode, sits in triode at VDD and is
+# printed only
 JUDGED = {"a": ("mpb1", "mps3", "mps4", "mpv", "mpk", "mpsu2", "mpi"),
           "b": ("mpb1", "mps3", "mps4", "mpv", "mpk", "mpsu2")}
 KEEPER = "mpbl"

@@ -141,7 +141,7 @@ def code_at_27():
             "option temp=$run_temp"]
 
 
-# long-L sources on each core's bias line, by drain net; MPBL holds j at VDD and is printed, not judged
+# long-L sources on each core's bias line, by drain net; MPBL, the bleeder of leg 2's diode, is printed, not judged
 LONG_SOURCES = (("mpb1", "g1"), ("mps3", "c3"), ("mps4", "c4"), ("mpv", "vcn"), ("mpk", "k"), ("mpsu2", "su2"))
 KEEPER = ("mpbl", "j")
 LINE_ENDS = (3.0, 3.6)

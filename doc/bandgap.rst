@@ -177,6 +177,100 @@ At tt, 3.3 V and 27 °C the block draws 10.44 µA, 1.56 µA under the 12 µA row
 
 The two output devices carry 1.001 µA, of which the divider takes 2.4986 V over 2500.0 kΩ, 0.999 µA (hand), and the bases of the top pairs the rest.
 
+Line regulation and PSRR
+------------------------
+
+The output device's gate is referred to VDD through the PMOS diode, so a supply step reaches VREF only through what the folded stage and the bias cell let through, divided by the loop gain. Every row of line regulation and PSRR is met on the schematic with a wide margin.
+
+.. table:: line regulation and PSRR on the schematic (signoff run signoff/bandgap.toml in .ci/run at commit 97fefae)
+
+   ==============================  ==========  ==========  ==========  ============
+   Corner                          Line,       Line,       Line,       PSRR, 10 Hz
+                                   −40 °C      27 °C       100 °C      (dB)
+                                   (mV/V)      (mV/V)      (mV/V)
+   ==============================  ==========  ==========  ==========  ============
+   tt                              0.0109      0.0260      0.0471      −89.95
+   slow                            0.0150      0.0362      0.0676      −85.61
+   fast                            0.0102      0.0223      0.0344      −90.62
+   slow_transistors_fast_passives  0.0206      0.0495      0.0925      −83.52
+   fast_transistors_slow_passives  0.0042      0.0093      0.0085      −88.44
+   ==============================  ==========  ==========  ==========  ============
+
+Limits: at most 2 mV/V between 3.0 and 3.6 V, and at most −55 dB at 10 Hz. VREF falls as the supply rises in all 15 line runs (line_signed_mv_per_v in the runs' logs). The slope is largest at slow_transistors_fast_passives, where the sources keep the least voltage across them, and it is largest when hot at every corner except fast_transistors_slow_passives.
+
+The line bench also prints the voltage across every long-L PMOS source of both cores at 3.0 V: MPB1, MPS3, MPS4, MPV, MPK and MPSU2 of each core and MPI of core A. ``python -m analysis.rejection`` runs it at every corner at 100 °C, where the common-gate gates on QN4's emitter put the collectors highest, and fails a run in which any of them keeps less than 0.45 V (rule R7.3). MPBL is printed and not judged. It is the bleeder of leg 2's PMOS diode, which takes the pull-down's leakage and holds the diode's node j at VDD, so it stands in triode with well under 1 mV across it at the operating point.
+
+.. table:: least voltage across a long-L source, 3.0 V and 100 °C (make block in .ci/run at commit 97fefae)
+
+   ==============================  ===========  ==========  ======
+   Corner                          Least (V)    Device      Status
+   ==============================  ===========  ==========  ======
+   tt                              0.631        B MPS3      met
+   slow                            0.599        B MPS3      met
+   fast                            0.667        B MPS3      met
+   slow_transistors_fast_passives  0.576        B MPS3      met
+   fast_transistors_slow_passives  0.681        B MPS3      met
+   ==============================  ===========  ==========  ======
+
+The same runner takes the PSRR curve at tt and 27 °C.
+
+.. table:: PSRR at tt and 27 °C (make block in .ci/run at commit 97fefae)
+
+   ==========  ==========
+   Frequency   PSRR (dB)
+   ==========  ==========
+   0.1 Hz      −91.82
+   1 Hz        −91.80
+   10 Hz       −89.95
+   100 Hz      −74.47
+   1 kHz       −54.52
+   10 kHz      −32.24
+   100 kHz     −37.45
+   1 MHz       −37.83
+   ==========  ==========
+
+PSRR first rises above −55 dB at 947 Hz, as the loop gain falls towards its crossing near 10 kHz, and stays between −32 and −38 dB from 10 kHz to 1 MHz.
+
+The runner compares PSRR at 0.1 Hz with the line slope by a second simulation. At tt and 27 °C the psrr bench gives −91.821 dB at 0.1 Hz, and the line bench gives 0.025974 mV/V between 3.0 and 3.6 V, which is −91.709 dB, 0.11 dB apart. The check fails when the two differ by more than 1 dB. tests/test_rejection.py runs both benches and the noise bench on a stand-in block whose VREF follows VDD by 1 mV/V through 1 MΩ: the line bench gives 1.000 mV/V, the psrr bench −60.00 dB at 0.1 and 10 Hz and −63.01 dB at the 31.8 kHz corner of 1 MΩ and 5 pF, and the noise bench the 4kTR of 1 MΩ over 9.9 Hz, 0.405 µV rms.
+
+Noise
+-----
+
+The output noise from 0.1 to 10 Hz is the flicker noise of the folded stage's sources, and it misses the 12 µV rms stretch row by about 3.5 times at every corner.
+
+.. table:: output noise, 0.1 to 10 Hz (signoff run signoff/bandgap.toml in .ci/run at commit 97fefae)
+
+   ==============================  ===========
+   Corner                          µV rms
+   ==============================  ===========
+   tt                              41.77
+   slow                            42.70
+   fast                            40.54
+   slow_transistors_fast_passives  39.67
+   fast_transistors_slow_passives  42.90
+   ==============================  ===========
+
+``python -m analysis.noise`` runs the noise bench at tt and 27 °C, reads every generator at 1 Hz, adds the generators of each device and the devices of each matched group, and lists the five largest. It fails when the devices do not add up to the total density within 1 %.
+
+.. table:: largest noise contributors at 1 Hz, tt and 27 °C (make block in .ci/run at commit 97fefae)
+
+   ====  ===========================  =====  ===============  ==============
+   Rank  Group                        Units  Density          Share of power
+                                             (nV/√Hz)
+   ====  ===========================  =====  ===============  ==============
+   1     core B, MPS3                 12     13 355           46.9 %
+   2     core B, MPS4                 12     13 355           46.9 %
+   3     core B, MNM3                 5      2 845            2.1 %
+   4     core B, MNM4                 5      2 845            2.1 %
+   5     core B, QN3                  4      1 332            0.5 %
+   ====  ===========================  =====  ===============  ==============
+
+At 27 °C core B holds VREF, and its two source groups give 94 % of the noise power. Core A's groups are not among the five largest, although core A still sources a fifth of VREF's current, because its X sits where its mirror's cascode has left saturation and its loop has little gain (section Findings). Below the handover temperature core A holds VREF, and its sources can be expected to take the place of core B's. The bench runs at 27 °C only and does not show that.
+
+The runner compares the integrated figure with a hand estimate. The density at 1 Hz, less the white floor, is taken as flicker noise and integrated as 1/f over the band, S(1 Hz)·ln 100, and the floor, the least density from 10 Hz to 1 kHz, is integrated over 9.9 Hz. At tt the density is 19.50 µV/√Hz at 1 Hz and the floor 0.912 µV/√Hz at 1 kHz, which gives 41.90 µV rms against 41.77 µV rms from the noise analysis, a ratio of 0.997. The check asks for the two to agree within 10 %. The density falls 3.7 times a decade, a power slope of about 1/f^1.14, and the 1/f estimate still agrees closely because the band is centred on 1 Hz in log frequency.
+
+Flicker noise of the sources falls with their gate area. The 12 µV rms row needs about 12 times less noise power, so about 12 times the present gate area of MPS3 and MPS4 at the same W/L (design review R8.2). Each core's sources hold 24 units of 2/40 µm, 1920 µm² of gate, and twelve times that in both cores adds about 42 000 µm² of gate alone against the 75 000 µm² area row (hand). The row is a stretch row and stays listed with its figure (own:bandgap:noise).
+
 Start-up and control run
 ------------------------
 

@@ -34,7 +34,7 @@ The rules below come from the second review of the plan (doc/design_review.rst, 
 
 **Start-up fault.** The fault that disables core B's start-up has four entries. The plan's entry must fail spec:weaker_core_collector, because a dead core B leaves its top-pair collectors without current. The entry against spec:weaker_core, which a dead core B is expected to pass with 0.88 to 1.26 µA of base current in its R3, is kept as a listed miss. The others must fail spec:vref_trimmed (R4.4 expected a dead core B to lift VREF by about 0.4 V; the start-up bench with core B's start-up disabled ends VREF 0.41 V lower to 0.16 V higher than its operating point, doc/bandgap.rst) and the start-up bench's source-current check, whose entry (bandgap_startup_b_disabled_source) runs on the schematic now.
 
-**Node X and the NMOS mirror.** In the core that holds VREF, X must sit 0.2 V or more above the source node of the mirror's output cascode at every corner and temperature, or the cascode leaves saturation and the gain from V2BG to X falls far below the budget (R6.5). The core that loses the max selection is not judged on this rule (R7.5). Its X stops at 0.82 to 0.90 V, where the cascode leaves saturation, and MNCS still conducts there, so the losing core keeps driving part of VREF over most of the range (R9.2). The core uses a wide-swing cascode, its gates on three long unit diodes (0.5/20 µm) fed from the bias cell, and the loop bench fails a run in which X stands less than 0.2 V above the cascode's source node. X also sits only 68 to 90 mV under the edge where the common-gate device on QN3 leaves saturation at −40 °C (R8.3). A bound of X at least 0.25 V under QN3's collector in the core that holds VREF is proposed, and it is settled with the two-core loop, because the level of X follows the compensation. The long-L sources must keep 0.45 V or more across them at 3.0 V and 100 °C, where the common-gate gates on QN4's emitter put the collectors highest, because the line regulation of a mismatched pair of sources grows fast below it (R7.3).
+**Node X and the NMOS mirror.** In the core that holds VREF, X must sit 0.2 V or more above the source node of the mirror's output cascode at every corner and temperature, or the cascode leaves saturation and the gain from V2BG to X falls far below the budget (R6.5). The core that loses the max selection is not judged on this rule (R7.5). Its X stops at 0.82 to 0.90 V, where the cascode leaves saturation, and MNCS still conducts there, so the losing core keeps driving part of VREF over most of the range (R9.2). The core uses a wide-swing cascode, its gates on three long unit diodes (0.5/20 µm) fed from the bias cell, and the loop bench fails a run in which X stands less than 0.2 V above the cascode's source node. X also sits only 68 to 90 mV under the edge where the common-gate device on QN3 leaves saturation at −40 °C (R8.3). A bound of X at least 0.25 V under QN3's collector in the core that holds VREF is proposed, and it is settled with the two-core loop, because the level of X follows the compensation. The long-L sources must keep 0.45 V or more across them at 3.0 V and 100 °C, where the common-gate gates on QN4's emitter put the collectors highest, because the line regulation of a mismatched pair of sources grows fast below it (R7.3). The line bench prints the voltage across each of them at 3.0 V, and `make block` fails a run at 100 °C in which one keeps less.
 
 **Cascode bias.** The gate line of the mirror's cascodes and keepers (VCN) is fed by three unit copies of the bias mirror into three unit diodes, so that it follows the sources during the supply ramp. Fed by one unit it lagged by about 2 µs, and the mirror's input rose until QN4 saw 1.37 V (S1.6). The diodes' sources sit on an rppd equal to the mirror's degeneration (node VCR), so that the diodes see the cascodes' body bias and the cascodes keep the mirror devices out of triode.
 
