@@ -16,9 +16,9 @@ HEADROOM_TEMP = 100
 # printed only
 JUDGED = {"a": ("mpb1", "mps3", "mps4", "mpv", "mpk", "mpsu2", "mpi"),
           "b": ("mpb1", "mps3", "mps4", "mpv", "mpk", "mpsu2")}
-KEEPER = "mpbl"
+BLEEDER = "mpbl"
 LINE_NAMES = ("line_temp_c", "vref_low_v", "vref_high_v", "line_signed_mv_per_v", "line_mv_per_v", "trim_code") + \
-    tuple(f"source_{core}_{name}_v" for core, names in JUDGED.items() for name in names + (KEEPER,))
+    tuple(f"source_{core}_{name}_v" for core, names in JUDGED.items() for name in names + (BLEEDER,))
 PSRR_NAMES = ("psrr_10hz_db", "psrr_0p1hz_db", "trim_code")
 CURVE_FILE = "psrr_curve.txt"
 CURVE_NAMES = ("frequency", "psrr_db")
@@ -26,8 +26,8 @@ CURVE_POINTS = (0.1, 1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6)
 PSRR_BOUND = -55.0
 # PSRR at 0.1 Hz against the end-point slope of the line bench, both at tt and 27 C
 AGREEMENT_DB = 1.0
-HEADROOM_COLUMNS = ("corner", "temp", "trim_code", "line_mv_per_v", "least_v", "least_device", "keeper_a_v",
-                    "keeper_b_v", "status")
+HEADROOM_COLUMNS = ("corner", "temp", "trim_code", "line_mv_per_v", "least_v", "least_device", "bleeder_a_v",
+                    "bleeder_b_v", "status")
 
 
 def headroom_row(corner, temp, values):
@@ -39,7 +39,7 @@ def headroom_row(corner, temp, values):
     least = min(judged, key=judged.get)
     return {"corner": corner, "temp": temp, "trim_code": values["trim_code"],
             "line_mv_per_v": values["line_mv_per_v"], "least_v": judged[least], "least_device": least,
-            "keeper_a_v": values[f"source_a_{KEEPER}_v"], "keeper_b_v": values[f"source_b_{KEEPER}_v"],
+            "bleeder_a_v": values[f"source_a_{BLEEDER}_v"], "bleeder_b_v": values[f"source_b_{BLEEDER}_v"],
             "status": "met" if judged[least] >= HEADROOM_LIMIT else "miss"}
 
 

@@ -143,7 +143,7 @@ def code_at_27():
 
 # long-L sources on each core's bias line, by drain net; MPBL, the bleeder of leg 2's diode, is printed, not judged
 LONG_SOURCES = (("mpb1", "g1"), ("mps3", "c3"), ("mps4", "c4"), ("mpv", "vcn"), ("mpk", "k"), ("mpsu2", "su2"))
-KEEPER = ("mpbl", "j")
+BLEEDER = ("mpbl", "j")
 LINE_ENDS = (3.0, 3.6)
 
 
@@ -169,7 +169,7 @@ def line():
              "print line_temp_c vref_low_v vref_high_v line_signed_mv_per_v line_mv_per_v"]
     names = []
     for core in CORES:
-        for name, node in drains(core) + [(KEEPER[0], net(core, KEEPER[1]))]:
+        for name, node in drains(core) + [(BLEEDER[0], net(core, BLEEDER[1]))]:
             names.append(f"source_{core[1]}_{name}_v")
             lines.append(f"let {names[-1]} = v(vdd)[0] - v({node})[0]")
     lines += ["print " + " ".join(names), ".endc"]

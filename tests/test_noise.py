@@ -3,6 +3,7 @@ import math
 import pytest
 
 from analysis import noise
+from analysis import ngspice
 from analysis.ngspice import AnalysisError, read_raw
 from analysis.noise import compare, contributors, device_totals, estimate, group
 
@@ -157,3 +158,40 @@ def test_garbled_raw_file_fails(old, new, message):
 def test_missing_deck_fails(tmp_path, capsys):
     assert noise.main(["--deck", str(tmp_path / "none.spice")]) == 1
     assert "none.spice" in capsys.readouterr().err
+
+
+NOISY = """* one resistor into 5 pF, two levels down as in the block
+V1 in 0 dc 0 ac 1
+x1 in out block
+C1 out 0 5p
+.subckt block a b
+xs a b noisy
+.ends block
+.subckt noisy a b
+R1 a b 1meg
+.ends noisy
+.control
+set num_threads=1
+noise v(out) v1 dec 1 1 10 1
+setplot noise1
+set filetype=ascii
+{write}
+echo noise_done = 1
+.endc
+.end
+"""
+
+
+def test_raw_file_of_a_run(tmp_path):
+    _, tables = ngspice.run_tables(NOISY.format(write="write noise_1hz.raw"), str(tmp_path), {}, ("noise_done",),
+                                   (noise.RAW_FILE,))
+    names, points = tables[noise.RAW_FILE]
+    ranked, total = contributors(names, points[0])
+    assert ranked == [("xs", 1, pytest.approx(total ** 2))]
+    # 4kTR of 1 Mohm at 27 C
+    assert total == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 * 1e6), rel=0.005)
+
+
+def test_run_without_its_raw_file_fails(tmp_path):
+    with pytest.raises(AnalysisError, match="wrote no noise_1hz.raw"):
+        ngspice.run_tables(NOISY.format(write=""), str(tmp_path), {}, ("noise_done",), (noise.RAW_FILE,))

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from analysis import noise, rejection
-from analysis.ngspice import AnalysisError, parse_table, read_raw
+from analysis.ngspice import AnalysisError, parse_printed, parse_table, read_raw
 from analysis.rejection import agreement, first_rise, headroom_row, interpolate
 
 import standin
@@ -19,8 +19,8 @@ def line_values(**changes):
     values = {"line_temp_c": 100.0, "vref_low_v": 2.5, "vref_high_v": 2.5, "line_signed_mv_per_v": -0.05,
               "line_mv_per_v": 0.05, "trim_code": 6.0}
     for core, names in rejection.JUDGED.items():
-        for name in names + (rejection.KEEPER,):
-            values[f"source_{core}_{name}_v"] = 0.0 if name == rejection.KEEPER else 1.0
+        for name in names + (rejection.BLEEDER,):
+            values[f"source_{core}_{name}_v"] = 0.0 if name == rejection.BLEEDER else 1.0
     values.update(changes)
     return values
 
@@ -54,9 +54,9 @@ def test_headroom_least_in_either_order(first, second, device):
     assert row["least_v"] == 0.5 and row["least_device"] == device
 
 
-def test_keeper_is_printed_not_judged():
+def test_bleeder_is_printed_not_judged():
     row = headroom_row("tt", 100, line_values())
-    assert row["status"] == "met" and row["keeper_a_v"] == 0.0
+    assert row["status"] == "met" and row["bleeder_a_v"] == 0.0
 
 
 def test_headroom_without_a_source_fails():
@@ -164,3 +164,15 @@ def test_noise_bench_against_the_stand_in(decks, tmp_path):
     names, points = read_raw((tmp_path / "noise_1hz.raw").read_text())
     ranked, total = noise.contributors(names, points[0])
     assert ranked[0][:2] == ("xs", 1) and total == pytest.approx(hand / math.sqrt(9.9), rel=0.005)
+
+
+def test_line_output_without_a_source_fails():
+    printed = "\n".join(f"{name} = 1.0" for name in rejection.LINE_NAMES if name != "source_b_mps3_v")
+    with pytest.raises(AnalysisError, match="no value printed for source_b_mps3_v"):
+        parse_printed(printed, rejection.LINE_NAMES, "log")
+
+
+@pytest.mark.parametrize("word", ["nan", "1.0.0"])
+def test_garbled_psrr_output_fails(word):
+    with pytest.raises(AnalysisError):
+        parse_printed(f"psrr_10hz_db = -90\npsrr_0p1hz_db = {word}\ntrim_code = 6\n", rejection.PSRR_NAMES, "log")
