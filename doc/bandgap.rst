@@ -229,14 +229,14 @@ The same runner takes the PSRR curve at tt and 27 °C.
    1 MHz       −37.83
    ==========  ==========
 
-PSRR first rises above −55 dB at 947 Hz, as the loop gain falls towards its crossing near 10 kHz, and stays between −32 and −38 dB from 10 kHz to 1 MHz.
+PSRR first rises above −55 dB at 947 Hz, as the loop gain falls towards its crossing (10 to 13 kHz at the handover temperature, section Compensation), and stays between −32 and −38 dB from 10 kHz to 1 MHz.
 
 The runner compares PSRR at 0.1 Hz with the line slope by a second simulation. At tt and 27 °C the psrr bench gives −91.821 dB at 0.1 Hz, and the line bench gives 0.025974 mV/V between 3.0 and 3.6 V, which is −91.709 dB, 0.11 dB apart. The check fails when the two differ by more than 1 dB. tests/test_rejection.py runs both benches and the noise bench on a stand-in block whose VREF follows VDD by 1 mV/V through 1 MΩ: the line bench gives 1.000 mV/V, the psrr bench −60.00 dB at 0.1 and 10 Hz and −63.01 dB at the 31.8 kHz corner of 1 MΩ and 5 pF, and the noise bench the 4kTR of 1 MΩ over 9.9 Hz, 0.405 µV rms.
 
 Noise
 -----
 
-The output noise from 0.1 to 10 Hz is the flicker noise of the folded stage's sources, and it misses the 12 µV rms stretch row by about 3.5 times at every corner.
+The output noise from 0.1 to 10 Hz is the flicker noise of the folded stage's sources, and it misses the 12 µV rms stretch row by 3.3 to 3.6 times.
 
 .. table:: output noise, 0.1 to 10 Hz (signoff run signoff/bandgap.toml in .ci/run at commit 97fefae)
 
@@ -265,9 +265,9 @@ The output noise from 0.1 to 10 Hz is the flicker noise of the folded stage's so
    5     core B, QN3                  4      1 332            0.5 %
    ====  ===========================  =====  ===============  ==============
 
-At 27 °C core B holds VREF, and its two source groups give 94 % of the noise power. Core A's groups are not among the five largest, although core A still sources a fifth of VREF's current, because its X sits where its mirror's cascode has left saturation and its loop has little gain (section Findings). Below the handover temperature core A holds VREF, and its sources can be expected to take the place of core B's. The bench runs at 27 °C only and does not show that.
+At 27 °C core B holds VREF, and its two source groups give 94 % of the noise power. Core A's groups are not among the five largest, although core A still sources a fifth of VREF's current. Its X stands where its mirror's output cascode has left saturation (section Findings), so its folded stage has little gain to VREF. That is taken as the reason and was not run apart. Below the handover temperature core A holds VREF, and its sources can be expected to take the place of core B's. The bench runs at 27 °C only and does not show that.
 
-The runner compares the integrated figure with a hand estimate. The density at 1 Hz, less the white floor, is taken as flicker noise and integrated as 1/f over the band, S(1 Hz)·ln 100, and the floor, the least density from 10 Hz to 1 kHz, is integrated over 9.9 Hz. At tt the density is 19.50 µV/√Hz at 1 Hz and the floor 0.912 µV/√Hz at 1 kHz, which gives 41.90 µV rms against 41.77 µV rms from the noise analysis, a ratio of 0.997. The check asks for the two to agree within 10 %. The density falls 3.7 times a decade, a power slope of about 1/f^1.14, and the 1/f estimate still agrees closely because the band is centred on 1 Hz in log frequency.
+The runner compares the integrated figure with a hand estimate. The density at 1 Hz, less the white floor, is taken as flicker noise and integrated as 1/f over the band, S(1 Hz)·ln 100, and the floor, the least density from 10 Hz to 1 kHz, is integrated over 9.9 Hz. At tt the density is 19.50 µV/√Hz at 1 Hz and the floor 0.912 µV/√Hz at 1 kHz, which gives 41.90 µV rms against 41.77 µV rms from the noise analysis, a ratio of 0.997. The check asks for the two to agree within 10 %. The flicker density of the models need not fall exactly as 1/f, but over two decades centred on 1 Hz in log frequency a small departure changes the integral little.
 
 Flicker noise of the sources falls with their gate area. The 12 µV rms row needs about 12 times less noise power, so about 12 times the present gate area of MPS3 and MPS4 at the same W/L (design review R8.2). Each core's sources hold 24 units of 2/40 µm, 1920 µm² of gate, and twelve times that in both cores adds about 42 000 µm² of gate alone against the 75 000 µm² area row (hand). The row is a stretch row and stays listed with its figure (own:bandgap:noise).
 
