@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .hand import CORE_CURRENT, KELVIN, thermal
 from .ngspice import (RETRIES, AnalysisError, corner_deck, kit_root, parse_table, run_bench, run_ngspice,
                       with_option)
-from .records import corners, pending_keys, read_design, write_csv
+from .records import corners, pending_keys, read_design, show, write_csv
 
 STUDY_CORNER = "tt"
 STUDY_VDD = 3.0
@@ -546,12 +546,6 @@ def verdict(kind, failed, pending):
     if PENDING[kind] in pending:
         return 0, f"open, listed as {PENDING[kind]}"
     return 1, "missed and not listed in signoff/pending"
-
-
-def show(rows, columns):
-    for row in rows:
-        print("  ".join(f"{row[column]:.6g}" if isinstance(row[column], float) else str(row[column])
-                        for column in columns))
 
 
 UNIT_COLUMNS = ("kind", "w_um", "l_um", "samples", "sigma_mc_mv", "sigma_hand_mv", "ratio", "status")

@@ -96,13 +96,12 @@ def margin(first_body, body, corner, folder):
     devices = handover.output_devices(first_body)
     broken = handover.break_loops(first_body)
     files = {handover.ac_file(load, core): handover.AC_NAMES for load in handover.LOADS for core in handover.CORES}
-    values, tables = run_tables(corner_deck(with_control(broken, handover.ac_control(devices)),
-                                                     corner, TEMP), os.path.join(folder, "bandgap_loop"),
-                                         files, handover.OP_NAMES)
+    values, tables = run_tables(corner_deck(with_control(broken, handover.ac_control(devices)), corner, TEMP),
+                                os.path.join(folder, "bandgap_loop"), files, handover.OP_NAMES)
     first = handover.loop_row(corner, math.nan, TEMP, 5, values, tables[handover.ac_file(5, "a")],
                               tables[handover.ac_file(5, "b")])
     _, probed = run_tables(corner_deck(with_control(probe_deck(body), probe_control()), corner, TEMP),
-                                    os.path.join(folder, "probe"), {PROBE_FILE: PROBE_NAMES})
+                           os.path.join(folder, "probe"), {PROBE_FILE: PROBE_NAMES})
     table = probed[PROBE_FILE]
     found = handover.margin(table["frequency"], [complex(real, imag) for real, imag in zip(table["t_re"],
                                                                                           table["t_im"])])

@@ -147,6 +147,11 @@ BLEEDER = ("mpbl", "j")
 LINE_ENDS = (3.0, 3.6)
 
 
+def small_signal(supply):
+    """Supply, loads, thermometer and the code source of the line, psrr and noise benches."""
+    return [f"Vdd vdd 0 {supply}", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET]
+
+
 def drains(core):
     """(device, drain node) of each long-L PMOS of a core; MPI of core A drives the IPTAT port."""
     found = [(name, net(core, node)) for name, node in LONG_SOURCES]
@@ -159,8 +164,7 @@ def line():
     low, high = LINE_ENDS
     lines = ["* code chosen at 27 C, then operating points at 3.0 and 3.6 V at the run's temperature with reltol 1e-5;",
              "* voltage across each long-L source at 3.0 V; VREF into 5 pF, IPTAT into 1 V",
-             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET,
-             ".control", "set num_threads=1", *code_at_27(), "option reltol=1e-5",
+             *small_signal("{vdd}"), ".control", "set num_threads=1", *code_at_27(), "option reltol=1e-5",
              f"dc vdd {low} {high} {high - low:.1f}",
              "let vref_low_v = v(vref)[0]", "let vref_high_v = v(vref)[1]",
              f"let line_signed_mv_per_v = 1e3 * (vref_high_v - vref_low_v) / {high - low:.1f}",
@@ -180,8 +184,7 @@ def psrr():
     return "\n".join([
         "* code chosen at 27 C, then .ac from 0.1 Hz to 1 MHz with 1 V on VDD, which the trim bits follow;",
         "* VREF into 5 pF, IPTAT into 1 V",
-        "Vdd vdd 0 dc {vdd} ac 1", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET,
-        ".control", "set num_threads=1", *code_at_27(),
+        *small_signal("dc {vdd} ac 1"), ".control", "set num_threads=1", *code_at_27(),
         "ac dec 20 0.1 1meg",
         "meas ac psrr_10hz_db find vdb(vref) at=10",
         "meas ac psrr_0p1hz_db find vdb(vref) at=0.1",
@@ -195,8 +198,7 @@ def noise():
     return "\n".join([
         "* code chosen at 27 C, then the output noise density from 0.1 Hz to 1 kHz, the noise integrated from 0.1 to",
         "* 10 Hz, and every generator's share at 1 Hz; VREF into 5 pF, IPTAT into 1 V",
-        "Vdd vdd 0 dc {vdd} ac 1", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET,
-        ".control", "set num_threads=1", *code_at_27(),
+        *small_signal("dc {vdd} ac 1"), ".control", "set num_threads=1", *code_at_27(),
         "noise v(vref) vdd dec 10 0.1 1k",
         "setplot noise1",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=9",

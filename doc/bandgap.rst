@@ -231,7 +231,7 @@ The same runner takes the PSRR curve at tt and 27 °C.
 
 PSRR first rises above −55 dB at 947 Hz, as the loop gain falls towards its crossing (10 to 13 kHz at the handover temperature, section Compensation), and stays between −32 and −38 dB from 10 kHz to 1 MHz.
 
-The runner compares PSRR at 0.1 Hz with the line slope by a second simulation. At tt and 27 °C the psrr bench gives −91.821 dB at 0.1 Hz, and the line bench gives 0.025974 mV/V between 3.0 and 3.6 V, which is −91.709 dB, 0.11 dB apart. The check fails when the two differ by more than 1 dB. tests/test_rejection.py runs both benches and the noise bench on a stand-in block whose VREF follows VDD by 1 mV/V through 1 MΩ: the line bench gives 1.000 mV/V, the psrr bench −60.00 dB at 0.1 and 10 Hz and −63.01 dB at the 31.8 kHz corner of 1 MΩ and 5 pF, and the noise bench the 4kTR of 1 MΩ over 9.9 Hz, 0.405 µV rms.
+The runner compares PSRR at 0.1 Hz with the line slope by a second simulation. At tt and 27 °C the psrr bench gives −91.821 dB at 0.1 Hz, and the line bench gives 0.025974 mV/V between 3.0 and 3.6 V, which is −91.709 dB, 0.11 dB apart. The check fails when the two differ by more than 1 dB. tests/test_rejection.py (make test) runs both benches and the noise bench on a stand-in block whose VREF follows VDD by 1 mV/V through 1 MΩ: the line bench gives 1.000 mV/V, the psrr bench −60.00 dB at 0.1 and 10 Hz and −63.01 dB at the 31.8 kHz corner of 1 MΩ and 5 pF, and the noise bench the 4kTR of 1 MΩ over 9.9 Hz, 0.405 µV rms.
 
 Noise
 -----

@@ -84,6 +84,13 @@ def test_estimate_of_one_over_f_and_white():
     assert value == pytest.approx(math.sqrt(1e-10 * math.log(100) + 1e-12 * 9.9), rel=0.002)
 
 
+@pytest.mark.parametrize("low_end", [True, False])
+def test_floor_is_the_least_in_either_order(low_end):
+    frequencies = [0.1, 1.0, 10.0, 100.0, 1e3]
+    densities = [1e-5, 2e-6, 1e-6, 1.5e-6, 2e-6] if low_end else [1e-5, 2e-6, 2e-6, 1.5e-6, 1e-6]
+    assert estimate(frequencies, densities)[1] == 1e-6
+
+
 def test_estimate_of_white_alone():
     value, floor, _ = estimate(*spectrum(flicker=0.0))
     assert value == pytest.approx(math.sqrt(1e-12 * 9.9)) and floor == pytest.approx(1e-6)
