@@ -12,7 +12,7 @@ VENV = $(BUILD)/venv
 PYTHON = $(VENV)/bin/python
 BENCHES = npn_dvbe rppd_ratio mirror core_tc core_vce core_loop core_iptat core_startup core_control core_mc core_offset \
   core_trim bandgap_tc bandgap_vce bandgap_supply bandgap_startup bandgap_switch \
-  bandgap_loop bandgap_tap bandgap_line bandgap_psrr bandgap_noise
+  bandgap_loop bandgap_tap bandgap_line bandgap_psrr bandgap_noise bandgap_exit
 # xschem keeps only the last --tcl, so each rule gives its settings in one
 XSCHEM = xschem --rcfile benches/xschemrc -n -s -q -x
 
@@ -77,19 +77,22 @@ core: $(PYTHON) $(patsubst %,$(BUILD)/bench/core_%.spice,$(sort $(patsubst ramp,
 	  --samples 4 --jobs 2
 
 # own checks of the two-core block on the schematic: start-up source currents and the control run at every corner
-# and -40, 27 and 100 C, the trim switches' on-resistance with a lone unit as the second simulation, the loop where
-# both cores drive VREF, each core's tap forced 200 mV high, the long-L sources' headroom at 3.0 V and 100 C with
-# PSRR at 0.1 Hz against the line slope, and the noise contributors against a hand estimate
+# and -40, 27 and 100 C, the trim and balance switches' on-resistance and leakage with lone switches as the second
+# simulation, the exit from each test mode, the loop where both cores drive VREF, each core's tap forced 200 mV
+# high, the long-L sources' headroom at 3.0 V and 100 C with PSRR at 0.1 Hz against the line slope, and the noise
+# contributors against a hand estimate
 BLOCK_JOBS = 2
 
 block: $(PYTHON) cores $(patsubst %,$(BUILD)/bench/%.spice,bandgap_startup bandgap_switch switch_unit bandgap_loop \
-  bandgap_tap bandgap_line bandgap_psrr bandgap_noise)
+  bandgap_tap bandgap_line bandgap_psrr bandgap_noise bandgap_exit)
 	$(PYTHON) -m analysis.block_bench startup --deck $(BUILD)/bench/bandgap_startup.spice --run $(BUILD)/block \
 	  --out $(BUILD)/tables --jobs $(BLOCK_JOBS)
 	$(PYTHON) -m analysis.block_bench control --deck $(BUILD)/bench/bandgap_control.spice --run $(BUILD)/block \
 	  --out $(BUILD)/tables --jobs $(BLOCK_JOBS)
-	$(PYTHON) -m analysis.block_bench switch --deck $(BUILD)/bench/bandgap_switch.spice \
+	$(PYTHON) -m analysis.switches --deck $(BUILD)/bench/bandgap_switch.spice \
 	  --unit $(BUILD)/bench/switch_unit.spice --run $(BUILD)/block --out $(BUILD)/tables --jobs $(BLOCK_JOBS)
+	$(PYTHON) -m analysis.exit_transient --deck $(BUILD)/bench/bandgap_exit.spice --run $(BUILD)/block \
+	  --out $(BUILD)/tables --jobs $(BLOCK_JOBS)
 	$(PYTHON) -m analysis.handover --deck $(BUILD)/bench/bandgap_loop.spice --run $(BUILD)/block --out $(BUILD)/tables \
 	  --jobs $(BLOCK_JOBS)
 	$(PYTHON) -m analysis.tap_forcing --deck $(BUILD)/bench/bandgap_tap.spice --run $(BUILD)/block \

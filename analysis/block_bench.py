@@ -11,19 +11,12 @@ TEMPS = (-40, 27, 100)
 SOURCE_BAND = (0.7, 1.3)
 FINAL_BAND = 0.01
 CONTROL_LIMIT = 0.01
-RON_LIMIT = 0.01
-# a lone unit against the switch of bit 3, which is one unit, at tt and 27 C
-UNIT_TOLERANCE = 0.1
-BITS = 4
-SWITCH_TEMPS = (-40, 100)
-PENDING = {"startup": "own:bandgap:block_startup", "control": "own:bandgap:block_control_run",
-           "switch": "own:bandgap:trim_switch_ron"}
+PENDING = {"startup": "own:bandgap:block_startup", "control": "own:bandgap:block_control_run"}
 NOTE = "written by python -m analysis.block_bench, do not edit"
 
 STARTUP_NAMES = ("vref_op", "vref_end") + tuple(
     f"{quantity}_{core}_na" for core in CORES for quantity in ("bias_op", "source_op", "bias_end", "source_end"))
 STARTUP_FIGURES = ("settle_us", "weaker_core_ua", "weaker_collector_ua")
-SWITCH_NAMES = ("current_a",) + tuple(f"v{bit}_{state}" for bit in range(BITS) for state in ("off", "on"))
 
 
 def in_band(ratio):
@@ -75,46 +68,10 @@ def control_row(corner, temp, values, table):
             "status": "met" if shares[larger] < CONTROL_LIMIT else "miss"}
 
 
-def switch_row(corner, temp, values):
-    """Each switch's on-resistance against the group of segments it shorts, from the group's voltage at one current
-    with every switch off and with every switch on."""
-    current = values["current_a"]
-    if not current > 0:
-        raise AnalysisError(f"{corner} at {temp} C: trim current is {current} A")
-    row = {"corner": corner, "temp": temp}
-    for bit in range(BITS):
-        off, on = values[f"v{bit}_off"], values[f"v{bit}_on"]
-        if not off > on > 0:
-            raise AnalysisError(f"{corner} at {temp} C: bit {bit} reads {off} V off and {on} V on")
-        segment, parallel = off / current, on / current
-        ron = 1 / (1 / parallel - 1 / segment)
-        row[f"ron{bit}_ohm"] = ron
-        row[f"share{bit}"] = ron / segment
-    worst = max(range(BITS), key=lambda bit: row[f"share{bit}"])
-    row["worst_share"], row["worst_bit"] = row[f"share{worst}"], worst
-    row["status"] = "met" if row["worst_share"] < RON_LIMIT else "miss"
-    return row
-
-
-def unit_check(rows, unit_ohm):
-    """Bit 3's switch, one unit, at tt and 27 C against a lone unit swept on its own: (bench, lone, ratio)."""
-    found = [row for row in rows if row["corner"] == "tt" and row["temp"] == 27]
-    if not found:
-        raise AnalysisError("no switch row at tt and 27 C")
-    bench = found[0]["ron3_ohm"]
-    if not unit_ohm > 0:
-        raise AnalysisError(f"lone unit reads {unit_ohm} ohm")
-    ratio = bench / unit_ohm
-    if abs(ratio - 1) > UNIT_TOLERANCE:
-        raise AnalysisError(f"bit 3 switch {bench:.1f} ohm against {unit_ohm:.1f} ohm for a lone unit")
-    return bench, unit_ohm, ratio
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m analysis.block_bench")
     parser.add_argument("kind", choices=tuple(PENDING))
     parser.add_argument("--deck", required=True)
-    parser.add_argument("--unit", help="deck of the lone switch unit (switch)")
     parser.add_argument("--limits", default="signoff/bandgap.limits.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--bias", default="analysis/tables/bias_currents.csv")
@@ -126,38 +83,19 @@ def main(argv=None):
         with open(args.deck) as stream:
             body = stream.read()
         found = corners(args.limits)
-        runs = [(corner, temp) for corner in found
-                for temp in (sorted(set(SWITCH_TEMPS + (27,))) if args.kind == "switch" else TEMPS)]
+        runs = [(corner, temp) for corner in found for temp in TEMPS]
 
         def one(run):
             corner, temp = run
             folder = os.path.join(args.run, args.kind, f"{corner['name']}_{temp}")
             deck = corner_deck(body, corner, temp)
-            if args.kind == "switch":
-                return run_bench(deck, folder, SWITCH_NAMES)
             if args.kind == "startup":
                 return run_bench(deck, folder, STARTUP_NAMES, STARTUP_FIGURES)
             return run_bench(deck, folder, ("bias_end_a_na", "bias_end_b_na"))
 
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(one, runs))
-        if args.kind == "switch":
-            if not args.unit:
-                raise AnalysisError("switch needs --unit")
-            with open(args.unit) as stream:
-                unit_body = stream.read()
-            rows = [switch_row(corner["name"], temp, values) for (corner, temp), values in zip(runs, results)]
-            typical = [corner for corner in found if corner["name"] == "tt"]
-            if not typical:
-                raise AnalysisError(f"{args.limits}: no corner named tt")
-            lone = run_bench(corner_deck(unit_body, typical[0], 27), os.path.join(args.run, "switch", "unit"),
-                             ("ron_unit_ohm",))
-            bench, unit_ohm, ratio = unit_check(rows, lone["ron_unit_ohm"])
-            print(f"second simulation, bit 3 at tt and 27 C: {bench:.2f} ohm in the cell, {unit_ohm:.2f} ohm for a "
-                  f"lone unit (ratio {ratio:.4f})")
-            columns = ("corner", "temp") + tuple(f"ron{bit}_ohm" for bit in range(BITS)) + tuple(
-                f"share{bit}" for bit in range(BITS)) + ("worst_share", "worst_bit", "status")
-        elif args.kind == "startup":
+        if args.kind == "startup":
             table = read_bias(args.bias)
             rows = [startup_row(corner["name"], temp, values, table) for (corner, temp), values in zip(runs, results)]
             columns = ("corner", "temp", "vref_op", "vref_end") + STARTUP_FIGURES + (

@@ -12,6 +12,16 @@ STEP_MV = 8.0
 CENTRE_MV = -14.0
 STEP_LIMIT_MV = 8.0
 BITS = 4
+# balance of core B against core A: 7 bits of its own rppd unit at the grounded end of R23, centred on code 64;
+# a fixed unit above the groups fills the array to 8 rows of 16
+BALANCE_BITS = 7
+BALANCE_CENTRE = 64
+BALANCE_FIXED = 1
+BALANCE_STEP_LIMIT_MV = 1.5
+BALANCE_W, BALANCE_L = 2.0e-6, 6.2e-6
+UNIT_W, UNIT_L = 0.5e-6, 86e-6
+# the kit's rppd at 27 C: heads of 70e-6 ohm m over the width, 260 ohm a square on the width grown by 12 nm
+HEAD, SHEET, GROWTH = 70e-6, 260.0, 12e-9
 GENERATED = "written by python -m analysis.codes from analysis/tables/design.csv, do not edit"
 
 
@@ -27,20 +37,48 @@ def slope(design, core):
     return 2 * current * (1 + ratio)
 
 
+def rppd_value(width, length):
+    return HEAD / width + SHEET * length / (width + GROWTH)
+
+
+def balance_unit(design):
+    """The balance unit at 27 C in kOhm, scaled by the kit's expression from the rppd unit that the hand analysis
+    measured."""
+    try:
+        measured = design["rppd unit at 27 C"]
+    except KeyError as error:
+        raise AnalysisError(f"design table has no {error.args[0]}") from None
+    if not measured > 0:
+        raise AnalysisError(f"rppd unit is {measured} kOhm")
+    return measured * rppd_value(BALANCE_W, BALANCE_L) / rppd_value(UNIT_W, UNIT_L)
+
+
+def balance_kept(code):
+    """Balance units left in R23 at a code: the groups of the low bits and the fixed unit."""
+    return (2 ** BALANCE_BITS - 1 - code) + BALANCE_FIXED
+
+
 def place(design):
-    """The segment unit and each core's R3 above the segments; the unit is set on core A's slope and shared."""
+    """The segment unit and each core's R3 above the segments; the unit is set on core A's slope and shared.
+    Core B's R23 also carries the balance groups, which stand at the centre code in the nominal design."""
     slope_a, slope_b = slope(design, "A"), slope(design, "B")
     unit = STEP_MV / slope_a
     top = CENTRE_MV + STEP_MV * (CODES - 1) / 2
     segments = unit * (CODES - 1)
-    placed = {"segment unit": unit, "shift at code 0": top}
+    balance = balance_unit(design)
+    placed = {"segment unit": unit, "shift at code 0": top, "balance unit": balance,
+              "balance units at the centre code": balance_kept(BALANCE_CENTRE)}
     for core, name, gradient in (("A", "R3", slope_a), ("B", "R23", slope_b)):
         try:
             nominal = design[f"core {core} R3"]
         except KeyError as error:
             raise AnalysisError(f"design table has no {error.args[0]}") from None
-        placed[f"core {core} {name} above the segments"] = nominal + top / gradient - segments
+        above = nominal + top / gradient - segments
+        if core == "B":
+            above -= balance * balance_kept(BALANCE_CENTRE)
+        placed[f"core {core} {name} above the segments"] = above
         placed[f"core {core} slope"] = gradient
+    placed["balance step"] = balance * slope_b
     return placed
 
 
@@ -54,6 +92,8 @@ def code_rows(design):
         row = {"code": code, "bits": format(code, f"0{BITS}b")}
         for core, name in (("A", "R3"), ("B", "R23")):
             resistance = placed[f"core {core} {name} above the segments"] + kept * unit
+            if core == "B":
+                resistance += placed["balance unit"] * balance_kept(BALANCE_CENTRE)
             shift = (resistance - design[f"core {core} R3"]) * placed[f"core {core} slope"]
             row[f"{name.lower()}_kohm"] = resistance
             row[f"shift_{core.lower()}_mv"] = shift
@@ -78,6 +118,34 @@ def check_steps(rows, limit=STEP_LIMIT_MV):
     return max(row[f"step_{core}_mv"] for row in rows for core in ("a", "b"))
 
 
+def balance_rows(design):
+    """Core B's move at each balance code with TRIM fixed; a high bit shorts its group, so core B falls a step
+    a code."""
+    placed = place(design)
+    rows = []
+    for code in range(2 ** BALANCE_BITS):
+        kept = balance_kept(code)
+        rows.append({"code": code, "bits": format(code, f"0{BALANCE_BITS}b"),
+                     "balance_kohm": kept * placed["balance unit"],
+                     "shift_b_mv": (kept - balance_kept(BALANCE_CENTRE)) * placed["balance step"]})
+    for previous, row in zip([None] + rows, rows):
+        row["step_mv"] = 0.0 if previous is None else previous["shift_b_mv"] - row["shift_b_mv"]
+    return rows
+
+
+def check_balance(rows, limit=BALANCE_STEP_LIMIT_MV):
+    """Every balance step falls, and none is above the limit."""
+    if len(rows) != 2 ** BALANCE_BITS:
+        raise AnalysisError(f"{len(rows)} balance codes, expected {2 ** BALANCE_BITS}")
+    for row in rows[1:]:
+        step = row["step_mv"]
+        if not step > 0:
+            raise AnalysisError(f"balance code {row['code']}: core B moves by {-step:+.4f} mV, not down")
+        if round(step, 9) > limit:
+            raise AnalysisError(f"balance code {row['code']}: step {step:.4f} mV over {limit} mV")
+    return max(row["step_mv"] for row in rows[1:])
+
+
 def read_codes(path):
     """The committed code table, as code_rows gives it."""
     try:
@@ -98,6 +166,9 @@ def read_codes(path):
 
 
 COLUMNS = ("code", "bits", "r3_kohm", "r23_kohm", "shift_a_mv", "shift_b_mv", "step_a_mv", "step_b_mv")
+BALANCE_COLUMNS = ("code", "bits", "balance_kohm", "shift_b_mv", "step_mv")
+UNITS = {"segment unit": "kohm", "balance unit": "kohm", "shift at code 0": "mV", "balance step": "mV",
+         "balance units at the centre code": "units"}
 
 
 def main(argv=None):
@@ -109,20 +180,25 @@ def main(argv=None):
         design = read_design(args.design)
         rows = code_rows(design)
         largest = check_steps(rows)
+        balance = balance_rows(design)
+        largest_balance = check_balance(balance)
         placed = place(design)
     except (AnalysisError, OSError) as error:
         print(f"codes: {error}", file=sys.stderr)
         return 1
     os.makedirs(args.out, exist_ok=True)
     write_csv(os.path.join(args.out, "trim_codes.csv"), rows, COLUMNS, GENERATED)
+    write_csv(os.path.join(args.out, "balance_codes.csv"), balance, BALANCE_COLUMNS, GENERATED)
     write_csv(os.path.join(args.out, "trim_segments.csv"),
-              [{"quantity": key, "value": value, "unit": "kohm" if "slope" not in key and "shift" not in key else
-                ("mV/kohm" if "slope" in key else "mV")} for key, value in placed.items()],
+              [{"quantity": key, "value": value,
+                "unit": UNITS.get(key, "mV/kohm" if "slope" in key else "kohm")} for key, value in placed.items()],
               ("quantity", "value", "unit"), GENERATED)
     for row in rows:
         print("  ".join(f"{row[column]:.6g}" if isinstance(row[column], float) else str(row[column])
                         for column in COLUMNS))
     print(f"codes: largest step {largest:.4f} mV, limit {STEP_LIMIT_MV} mV")
+    print(f"codes: balance step {largest_balance:.4f} mV, limit {BALANCE_STEP_LIMIT_MV} mV, from "
+          f"{balance[0]['shift_b_mv']:+.2f} to {balance[-1]['shift_b_mv']:+.2f} mV")
     return 0
 
 

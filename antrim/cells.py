@@ -10,6 +10,17 @@ DIVIDER_PATTERN = ("CCCACCCCCACCCCCCACCC",
                    "CCACCCACCbbCCACCCACC",
                    "CCCACCCCCCACCCCCACCC")
 ODD_PATTERN = "ABABA"
+# balance trim, B2 to B6 point-symmetric about the centre and B0, B1, BF in the middle four slots
+BAL_PATTERN = ("DGGGGGGGGGEEEFFF",
+               "DGGGGGGGEEEFFFFF",
+               "DGGGGGGGGGEFFFFF",
+               "GGGGGGGHBDECCFFF",
+               "FFFCCEDBAGGGGGGG",
+               "FFFFFEGGGGGGGGGD",
+               "FFFFFEEEGGGGGGGD",
+               "FFFEEEGGGGGGGGGD")
+BAL_GROUPS = [("B0", 2, "N0", "N1"), ("B1", 4, "N1", "N2"), ("B2", 8, "N2", "N3"), ("B3", 16, "N3", "N4"),
+              ("B4", 32, "N4", "N5"), ("B5", 64, "N5", "N6"), ("B6", 128, "N6", "N7"), ("BF", 2, "N7", "TOP")]
 
 # mirror patterns, top row first: A an input unit, B an output unit
 MIRROR_ONE_ROW = "BAB"
@@ -29,6 +40,7 @@ def catalogue():
         RppdArray("rppd_divider", [("RT", 20, "TOP", "TAPB"), ("RM", 1, "TAPB", "TAPA"), ("RB", 96, "TAPA", "BOT")],
                   DIVIDER_PATTERN, w=0.5, l=86),
         RppdArray("rppd_odd", [("RA", 6), ("RB", 4)], ODD_PATTERN, w=1.0, l=20),
+        RppdArray("rppd_bal", BAL_GROUPS, BAL_PATTERN, w=2.0, l=6.2),
         MosDevice("nmos", 2, 20),
         MosDevice("nmos", 1, 0.45, fingers=4),
         MosDevice("pmos", 2, 20),

@@ -6,7 +6,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "blocks", "bandgap"))
 
-from block import SWITCH_L, SWITCH_W  # noqa: E402
+from core import SEGMENTS, read_design  # noqa: E402
+from block import BALANCE_BITS, BALANCE_SWITCH_FINGERS, BALANCE_SWITCH_L, BALANCE_SWITCH_W, SWITCH_L, SWITCH_W  # noqa: E402,E501
 NOTE = "written by benches/bandgap_benches.py"
 
 CORES = ("xa", "xb")
@@ -17,8 +18,11 @@ OUTPUT_UNITS = 6
 # nets of the block that a core's ports reach
 V2BG = {"xa": "x1.v2bg_a", "xb": "x1.v2bg_b"}
 R3T = {"xa": "x1.r3t_a", "xb": "x1.r3t_b"}
-# the tc bench's middle code, taken where a bench needs one code only
+# the tc bench's middle code, taken where a bench needs one code only, and the balance code of the nominal design
 MIDDLE_CODE = 7
+BALANCE_CENTRE = 64
+BALANCE_LAST = 2 ** BALANCE_BITS - 1
+BALANCE_STEP_MV = read_design(SEGMENTS)["balance step"]
 
 
 def net(core, name):
@@ -82,6 +86,23 @@ Bt3 tr3 0 V=v(vdd)*((1-ramp(v(code)))*(floor(floor(v(code))/8)-2*floor(floor(v(c
 # the ramp between codes, as a function of the B-sources
 RAMP = ".func ramp(c) {max(0, min(1, 2*(c-floor(c))-0.5))}"
 
+# balance code on BAL[6:0], each bit at the supply node or VSS; the code only ever steps, so it needs no ramp
+BALANCE = "* balance code on BAL[6:0] at the supply node or VSS\nVbal bal 0 {code}\n" + "\n".join(
+    f"Bb{bit} bl{bit} 0 V=v(vdd)*(floor((v(bal)+0.25)/{2 ** bit})-2*floor((v(bal)+0.25)/{2 ** (bit + 1)}))"
+    for bit in range(BALANCE_BITS))
+
+# test inputs OFFA and OFFB at the supply node while their state source stands at 1
+TEST_INPUTS = """* test inputs, low in use
+Vsa sa 0 {offa}
+Vsb sb 0 {offb}
+Boffa offa 0 V=v(vdd)*v(sa)
+Boffb offb 0 V=v(vdd)*v(sb)"""
+
+
+def inputs(code, balance=BALANCE_CENTRE, offa="0", offb="0"):
+    """Trim code, balance code and test inputs of the block, all driven from the supply node."""
+    return [RAMP, TRIM.format(code=code), BALANCE.format(code=balance), TEST_INPUTS.format(offa=offa, offb=offb)]
+
 # points of the code sweep between whole codes
 CODE_STEPS = 16
 
@@ -106,17 +127,136 @@ def choose_code():
         "let vref_first_v = vref_code[0]",
         f"let vref_last_v = vref_code[{15 * CODE_STEPS}]",
         "print vref_first_v vref_last_v trim_code",
-        "alter vcode dc = $&trim_code"]
+        'set trim_code = "$&trim_code"',
+        "alter vcode dc = $trim_code"]
+
+
+# a reading of VREF outside this band is garbled
+READING_BAND = (0.5, 3.6)
+
+
+def reading(code):
+    """VREF at a balance code from an operating point of its own; a reading that is missing or off the band marks
+    the search broken."""
+    return [f"alter vbal dc = {code}", "destroy all", "op", "let reading = v(vref)", "set readable = 0",
+            f"if reading gt {READING_BAND[0]} and reading lt {READING_BAND[1]}", "  set readable = 1", "end",
+            "if $readable eq 0", "  set broken = 1", "  let reading = 0", "end", 'set reading = "$&reading"']
+
+
+def pick(code, reading):
+    return [f"set bal_code = {code}", f"set vref_b = {reading}"]
+
+
+def nearer(first, first_reading, second, second_reading):
+    """The code whose reading is nearer core A's, the first on a tie."""
+    return [*pick(first, first_reading),
+            f"if abs({second_reading} - $vref_a) lt abs({first_reading} - $vref_a)", *("  " + line for line in pick(
+                second, second_reading)), "end"]
+
+
+def indent(lines, depth=1):
+    return ["  " * depth + line for line in lines]
+
+
+def choose_codes():
+    """Both codes at the run's temperature: with OFFB high, the trim code nearest 2.500 V on core A alone; with
+    OFFA high, the balance code that puts core B nearest core A's reading. Core B falls as the balance code rises.
+    The reading at the centre code and the designed step give an estimate, which one reading beside it confirms when
+    the two bracket core A; otherwise a bisection finds the least code at or below core A, and that code or the one
+    before is the nearer. A search with a reading missing or garbled prints no code and ends the run."""
+    step = BALANCE_STEP_MV * 1e-3
+    return [
+        "alter vsb dc = 1",
+        *choose_code(),
+        "destroy all", "op",
+        "let vref_a_v = v(vref)",
+        'set vref_a = "$&vref_a_v"',
+        "alter vsb dc = 0", "alter vsa dc = 1",
+        "set broken = 0", "set found = 0", "set low = 0", f"set high = {BALANCE_LAST}",
+        *reading(BALANCE_CENTRE),
+        f"let estimate = floor({BALANCE_CENTRE} + ($reading - $vref_a) / {step:.6g} + 0.5)",
+        "let estimate = estimate * (estimate gt 0)",
+        f"let estimate = estimate + ({BALANCE_LAST} - estimate) * (estimate gt {BALANCE_LAST})",
+        'set estimate = "$&estimate"',
+        *reading("$estimate"),
+        "set at_estimate = $reading",
+        "if $at_estimate le $vref_a",
+        "  if $estimate eq 0",
+        "    set found = 1",
+        *indent(pick(0, "$at_estimate"), 2),
+        "  else",
+        "    let before = $estimate - 1",
+        '    set before = "$&before"',
+        *indent(reading("$before"), 2),
+        "    if $reading gt $vref_a",
+        "      set found = 1",
+        *indent(nearer("$estimate", "$at_estimate", "$before", "$reading"), 3),
+        "    else",
+        "      set high = $before",
+        "    end",
+        "  end",
+        "else",
+        f"  if $estimate eq {BALANCE_LAST}",
+        "    set found = 1",
+        *indent(pick(BALANCE_LAST, "$at_estimate"), 2),
+        "  else",
+        "    let after = $estimate + 1",
+        '    set after = "$&after"',
+        *indent(reading("$after"), 2),
+        f"    if $reading le $vref_a or $after eq {BALANCE_LAST}",
+        "      set found = 1",
+        *indent(nearer("$after", "$reading", "$estimate", "$at_estimate"), 3),
+        "    else",
+        "      let next = $after + 1",
+        '      set low = "$&next"',
+        "    end",
+        "  end",
+        "end",
+        "if $found eq 0",
+        "  while $low < $high",
+        "    let middle = floor(($low + $high) / 2)",
+        '    set middle = "$&middle"',
+        *indent(reading("$middle"), 2),
+        "    if $reading le $vref_a",
+        "      set high = $middle",
+        "    else",
+        "      let next = $middle + 1",
+        '      set low = "$&next"',
+        "    end",
+        "  end",
+        *indent(reading("$low")),
+        "  set at_low = $reading",
+        *indent(pick("$low", "$at_low")),
+        "  if $low gt 0",
+        "    let before = $low - 1",
+        '    set before = "$&before"',
+        *indent(reading("$before"), 2),
+        *indent(nearer("$low", "$at_low", "$before", "$reading"), 2),
+        "  end",
+        "end",
+        "if $broken eq 1",
+        "  echo void: a reading of the balance search is missing or garbled",
+        "  quit",
+        "end",
+        "echo trim_code = $trim_code",
+        "echo bal_code = $bal_code",
+        "echo vref_a_v = $vref_a",
+        "echo vref_b_v = $vref_b",
+        "let residual = 1e3 * ($vref_b - $vref_a)",
+        'echo bal_residual_mv = "$&residual"',
+        "alter vbal dc = $bal_code",
+        "alter vsa dc = 0"]
 
 
 def tc():
     return "\n".join([
-        "* 16 codes at 27 C, the code nearest 2.500 V, then -40 to 100 C with it; VREF into 5 pF, IPTAT into 1 V",
-        "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=0), NODESET,
+        "* both codes at 27 C, each core read alone, then -40 to 100 C with them and both test inputs low; VREF into",
+        "* 5 pF, IPTAT into 1 V",
+        "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", *inputs(0), NODESET,
         ".csparam mc_limit={tc_mc_limit}",
         ".control", "set num_threads=1",
-        *choose_code(),
-        "op",
+        *choose_codes(),
+        "destroy all", "op",
         "let vref_27_v = v(vref)",
         "print vref_27_v",
         "set vref_27 = $&vref_27_v",
@@ -136,8 +276,8 @@ THERMOMETER = "Btemp tnode 0 V=temper"
 
 
 def code_at_27():
-    """The code chosen at 27 C as in the tc bench, whatever the temperature of the run, which is then restored."""
-    return ["op", "let run_temp = v(tnode)", "set run_temp = $&run_temp", "option temp=27", *choose_code(),
+    """Both codes chosen at 27 C as in the tc bench, whatever the temperature of the run, which is then restored."""
+    return ["op", "let run_temp = v(tnode)", "set run_temp = $&run_temp", "option temp=27", *choose_codes(),
             "option temp=$run_temp"]
 
 
@@ -149,7 +289,7 @@ LINE_ENDS = (3.0, 3.6)
 
 def small_signal(supply):
     """Supply, loads, thermometer and the code source of the line, psrr and noise benches."""
-    return [f"Vdd vdd 0 {supply}", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, RAMP, TRIM.format(code=0), NODESET]
+    return [f"Vdd vdd 0 {supply}", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER, *inputs(0), NODESET]
 
 
 def drains(core):
@@ -215,9 +355,45 @@ def noise():
         ".endc"])
 
 
+# temperatures of the exit runs, by tag; the test input drops at EXIT_DROP and VREF is judged from EXIT_JUDGED on
+EXIT_TEMPS = (("cold", -40), ("room", 27), ("hot", 100))
+EXIT_DROP, EXIT_FALL, EXIT_JUDGED, EXIT_END = 10e-6, 0.1e-6, 210e-6, 410e-6
+HIGH_THEN_LOW = f"[ 0 1 {EXIT_DROP:g} 1 {EXIT_DROP + EXIT_FALL:g} 0 ]"
+LOW = "[ 0 0 1 0 ]"
+
+
+def exit_transient():
+    lines = ["* both codes at 27 C, then at -40, 27 and 100 C an operating point with both test inputs low, and a",
+             f"* transient from OFFA high that drops it at {EXIT_DROP * 1e6:g} us, then the same for OFFB; VREF into "
+             "5 pF, IPTAT into 1 V",
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p",
+             *inputs(0, offa=f"dc 0 pwl(0 0 1 0)", offb=f"dc 0 pwl(0 0 1 0)"), NODESET,
+             ".control", "set num_threads=1", "option temp=27", *choose_codes()]
+    terms = [(f"vce_{core[1]}{label}", difference(top, bottom)) for core in CORES
+             for label, top, bottom in vce_terms(core)]
+    for tag, temp in EXIT_TEMPS:
+        lines += [f"option temp={temp}", "destroy all", "op", "let final = v(vref)", 'set final = "$&final"',
+                  f"let {tag}_final_v = v(vref)", f"print {tag}_final_v"]
+        for case, test, other in (("a", "vsa", "vsb"), ("b", "vsb", "vsa")):
+            name = f"{case}_{tag}"
+            lines += [f"alter @{test}[pwl] = {HIGH_THEN_LOW}", f"alter @{other}[pwl] = {LOW}", "destroy all",
+                      f"tran 0.1u {EXIT_END:g}",
+                      "let error = abs(v(vref) / $final - 1)",
+                      f"let {name}_start_v = v(vref)[0]",
+                      f"let {name}_late_error_pct = 100 * vecmax(error * (time ge {EXIT_JUDGED:g}))",
+                      f"let {name}_peak_error_pct = 100 * vecmax(error)",
+                      f"let {name}_settle_us = 1e6 * vecmax((error gt 0.01) * (time - {EXIT_DROP:g}))"]
+            lines += [f"let {label} = vecmax({expression})" for label, expression in terms]
+            lines += greatest(f"{name}_vce_peak_v", [label for label, _ in terms])
+            lines += [f"print {name}_start_v {name}_late_error_pct {name}_peak_error_pct {name}_settle_us "
+                      f"{name}_vce_peak_v"]
+        lines += [f"alter @vsa[pwl] = {LOW}", f"alter @vsb[pwl] = {LOW}"]
+    return "\n".join(lines + [".endc"])
+
+
 def vce():
     lines = ["* VCE of every npn13G2 of both cores and bias cells, at the first and the last code",
-             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=0), NODESET,
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", *inputs(0), NODESET,
              ".control", "set num_threads=1", "dc vcode 0 15 15"]
     terms = []
     for core in CORES:
@@ -247,7 +423,7 @@ def branch(core, devices):
 
 def supply():
     lines = ["* supply current with IPTAT into 1 V, VREF into 5 pF, middle code",
-             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=MIDDLE_CODE), NODESET]
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", *inputs(MIDDLE_CODE), NODESET]
     saved, printed = [], []
     for core in CORES:
         for name, devices in BRANCHES:
@@ -294,7 +470,7 @@ def saves():
 def startup():
     lines = ["* supply ramp of 10 us from 0 V after the operating point, both cores, middle code, 5 pF on VREF",
              "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "Vipt ipt 0 1", "Cl vref 0 5p",
-             RAMP, TRIM.format(code=MIDDLE_CODE), NODESET, ".control", "set num_threads=1", saves(), "op",
+             *inputs(MIDDLE_CODE), NODESET, ".control", "set num_threads=1", saves(), "op",
              "let vref_op = v(vref)", "set vref_at_op = $&vref_op"]
     for core in CORES:
         c = core[1]
@@ -332,7 +508,7 @@ def startup():
 def control():
     lines = ["* both cores without start-up, supply ramp of 10 us from the zero state, no operating point",
              "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})", "Vipt ipt 0 1", "Cl vref 0 5p",
-             RAMP, TRIM.format(code=MIDDLE_CODE), ".control", "set num_threads=1",
+             *inputs(MIDDLE_CODE), ".control", "set num_threads=1",
              "save all " + " ".join(f"{bias(core)}" for core in CORES), "tran 0.1u 200u uic"]
     for core in CORES:
         c = core[1]
@@ -342,32 +518,92 @@ def control():
     return "\n".join(lines)
 
 
-def switch():
-    lines = ["* trim cell alone: segments with every switch off, then on, at the R3 current of the core",
-             ".param itrim=1.5u", "Itop 0 top {itrim}", ".csparam itrim_a={itrim}",
-             "* every gate at VDD or VSS from one sweep source", "Vstate state 0 0",
-             *[f"Bg{bit} b{bit} 0 V=vdd*v(state)" for bit in range(4)],
-             ".control", "set num_threads=1", "dc vstate 0 1 1"]
+# nodes of the trim groups of each core and of the balance groups, from the bottom up
+TRIM_NODES = {core: (bottom, f"x1.{cell}.t0", f"x1.{cell}.t1", f"x1.{cell}.t2", R3T[core])
+              for core, cell, bottom in (("xa", "xta", None), ("xb", "xtb", "x1.balt"))}
+BALANCE_NODES = (None,) + tuple(f"x1.xbal.n{bit + 1}" for bit in range(BALANCE_BITS))
+TRIM_UNITS = (8, 4, 2, 1)
+
+
+def r3_current(core):
+    return f"-({emitter(core, 'n2', UNITS)} + {emitter(core, 'n1', RATIO * UNITS)})"
+
+
+def groups(prefix, nodes, state):
     names = []
-    for bit, (upper, lower) in enumerate((("x1.t0", None), ("x1.t1", "x1.t0"), ("x1.t2", "x1.t1"),
-                                          ("top", "x1.t2"))):
-        lines.append(f"let group{bit} = {difference(upper, lower)}")
-        for index, state in enumerate(("off", "on")):
-            lines.append(f"let v{bit}_{state} = group{bit}[{index}]")
-            names.append(f"v{bit}_{state}")
-    lines += ["let current_a = itrim_a", "print current_a " + " ".join(names), ".endc"]
+    lines = []
+    for bit, (bottom, top) in enumerate(zip(nodes, nodes[1:])):
+        names.append(f"{prefix}{bit}_{state}")
+        lines.append(f"let {names[-1]} = {difference(top, bottom)}")
+    return lines + ["print " + " ".join(names)]
+
+
+def switch_leakage():
+    """Drain current of every switch, each trim bit's units summed; every switch is off in the run that prints it."""
+    lines, names = [], []
+    for cell in ("xta", "xtb"):
+        for bit, units in enumerate(TRIM_UNITS):
+            parts = [f"{device(cell, 'n', f'msw{bit}_{index}' if units > 1 else f'msw{bit}')}[ids]"
+                     for index in range(1, units + 1)]
+            names.append(f"leak_{cell[2]}{bit}_pa")
+            lines.append(f"let {names[-1]} = 1e12 * abs({' + '.join(parts)})")
+    for bit in range(BALANCE_BITS):
+        names.append(f"leak_bal{bit}_pa")
+        lines.append(f"let {names[-1]} = 1e12 * abs({device('xbal', 'n', f'msb{bit}')}[ids])")
+    for core in CORES:
+        names.append(f"leak_off{core[1]}_pa")
+        lines.append(f"let {names[-1]} = 1e12 * abs({device(core, 'n', 'mnoff')}[ids])")
+    return lines + ["print " + " ".join(names)]
+
+
+def switch():
+    lines = ["* every trim and balance switch off and then on, with each core alone; then, in use with every switch off,",
+             "* the leakage of each switch; VREF into 5 pF, IPTAT into 1 V",
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", *inputs(0, 0), NODESET]
+    saved = []
+    for core in CORES:
+        saved += [f"{device(core, 'q', f'qn2_{index}')}[ie]" for index in range(1, UNITS + 1)]
+        saved += [f"{device(core, 'q', f'qn1_{index}')}[ie]" for index in range(1, RATIO * UNITS + 1)]
+        saved.append(f"{device(core, 'n', 'mnoff')}[ids]")
+    for cell in ("xta", "xtb"):
+        for bit, units in enumerate(TRIM_UNITS):
+            saved += [f"{device(cell, 'n', f'msw{bit}_{index}' if units > 1 else f'msw{bit}')}[ids]"
+                      for index in range(1, units + 1)]
+    saved += [f"{device('xbal', 'n', f'msb{bit}')}[ids]" for bit in range(BALANCE_BITS)]
+    lines += [".control", "set num_threads=1", "save all " + " ".join(saved)]
+    # (test input high, codes, core read, state)
+    for offa, offb, trim, bal, core, state in ((0, 1, 0, 0, "xa", "off"), (0, 1, 15, BALANCE_LAST, "xa", "on"),
+                                               (1, 0, 15, BALANCE_LAST, "xb", "on"), (1, 0, 0, 0, "xb", "off")):
+        c = core[1]
+        lines += [f"alter vsa dc = {offa}", f"alter vsb dc = {offb}", f"alter vcode dc = {trim}",
+                  f"alter vbal dc = {bal}", "destroy all", "op",
+                  f"let r3_{c}_{state}_ua = 1e6 * ({r3_current(core)})", f"print r3_{c}_{state}_ua"]
+        lines += groups(f"trim_{c}", TRIM_NODES[core], state)
+        if core == "xb":
+            lines += groups("bal", BALANCE_NODES, state)
+        if core == "xb" and state == "on":
+            lines += [f"let gain_b = v(vref) / v({V2BG['xb']})",
+                      "let bal_error_mv = 1e3 * gain_b * (" + " + ".join(
+                          f"bal{bit}_on" for bit in range(BALANCE_BITS)) + ")",
+                      "print gain_b bal_error_mv"]
+    lines += ["alter vsa dc = 0", "alter vsb dc = 0", "alter vcode dc = 0", "alter vbal dc = 0", "destroy all", "op",
+              *switch_leakage(), ".endc"]
     return "\n".join(lines)
 
 
 def unit():
     return "\n".join([
-        "* one trim switch unit on, drain swept a few mV above its source at VSS",
-        "Vd d 0 0",
+        "* one trim switch unit and one balance switch on, each drain swept a few mV above its source at VSS",
+        "Vd d 0 0", "Vdb db 0 0",
         ".control", "set num_threads=1",
         "dc vd 0 0.004 0.001",
         "let current = -i(vd)",
         "let ron_unit_ohm = (v(d)[4] - v(d)[0]) / (current[4] - current[0])",
-        "print ron_unit_ohm", ".endc"])
+        "print ron_unit_ohm",
+        "dc vdb 0 0.004 0.001",
+        "let current = -i(vdb)",
+        "let ron_balance_ohm = (v(db)[4] - v(db)[0]) / (current[4] - current[0])",
+        "print ron_balance_ohm", ".endc"])
 
 
 def output(core):
@@ -378,13 +614,13 @@ def loop():
     return "\n".join([
         "* both cores on one VREF, loops broken by the runner at each core's common-source gate; VREF into 5 pF, which",
         "* the runner switches to 0, IPTAT into 1 V, code 7",
-        "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=MIDDLE_CODE), NODESET])
+        "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", *inputs(MIDDLE_CODE), NODESET])
 
 
 def tap():
     lines = ["* one operating point of both cores: taps, output and R3 currents, VCE of every npn13G2; VREF into 5 pF,",
              "* IPTAT into 1 V, code 7. python -m analysis.tap_forcing forces one core's tap in a copy of this deck",
-             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", RAMP, TRIM.format(code=MIDDLE_CODE), NODESET,
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", *inputs(MIDDLE_CODE), NODESET,
              ".control", "set num_threads=1"]
     names = []
     for core in CORES:
@@ -412,11 +648,11 @@ def tap():
 
 BENCHES = {"bandgap_tc": tc, "bandgap_vce": vce, "bandgap_supply": supply, "bandgap_startup": startup,
            "bandgap_control": control, "bandgap_loop": loop, "bandgap_tap": tap, "bandgap_line": line,
-           "bandgap_psrr": psrr, "bandgap_noise": noise}
+           "bandgap_psrr": psrr, "bandgap_noise": noise, "bandgap_exit": exit_transient}
 
 
-BLOCK = ("bandgap.sym", ("vdd", "0", "vref", "ipt", "tr3,tr2,tr1,tr0"))
-TRIM_CELL = ("trim.sym", ("top", "0", "b3", "b2", "b1", "b0"))
+BLOCK = ("bandgap.sym", ("vdd", "0", "vref", "ipt", "tr3,tr2,tr1,tr0",
+                        ",".join(f"bl{bit}" for bit in reversed(range(BALANCE_BITS))), "offa", "offb"))
 SWITCH_UNIT = ("sg13g2_pr/sg13_hv_nmos.sym", None)
 
 
@@ -426,12 +662,15 @@ def schematic(text, cell=BLOCK):
     symbol_name, labels = cell
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", f'K {{note="{NOTE}"}}', "V {}", "S {}", "E {}"]
     if labels is None:
-        # one unit of the trim switch, as the trim cell draws it
+        # one unit of the trim switch and one balance switch, as the trim and balance cells draw them
         lines.append(f"C {{{symbol_name}}} 0 0 0 0 {{name=M1 w={SWITCH_W}u l={SWITCH_L}u ng=1 m=1 "
-                     "model=sg13_hv_nmos spiceprefix=X}}")
+                     "model=sg13_hv_nmos spiceprefix=X}")
+        lines.append(f"C {{{symbol_name}}} 200 0 0 0 {{name=M2 w={BALANCE_SWITCH_W}u l={BALANCE_SWITCH_L}u "
+                     f"ng={BALANCE_SWITCH_FINGERS} m=1 model=sg13_hv_nmos spiceprefix=X}}")
         # the gate source is drawn, because xschem exits 10 on a gate net that only the code block drives
         lines.append("C {vsource.sym} -200 30 0 0 {name=Vg value=\\{vdd\\}}")
-        pins = (("d", 20, -30), ("g", -20, 0), ("0", 20, 30), ("0", 20, 0), ("g", -200, 0), ("0", -200, 60))
+        pins = (("d", 20, -30), ("g", -20, 0), ("0", 20, 30), ("0", 20, 0), ("db", 220, -30), ("g", 180, 0),
+                ("0", 220, 30), ("0", 220, 0), ("g", -200, 0), ("0", -200, 60))
         lines += [f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={label}}}"
                   for index, (label, x, y) in enumerate(pins, 1)]
     else:
@@ -447,7 +686,7 @@ def main():
         with open(os.path.join(HERE, f"{name}.sch"), "w") as stream:
             stream.write(schematic(bench()))
     with open(os.path.join(HERE, "bandgap_switch.sch"), "w") as stream:
-        stream.write(schematic(switch(), TRIM_CELL))
+        stream.write(schematic(switch()))
     with open(os.path.join(HERE, "switch_unit.sch"), "w") as stream:
         stream.write(schematic(unit(), SWITCH_UNIT))
 

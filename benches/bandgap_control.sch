@@ -10,6 +10,9 @@ C {lab_pin.sym} -80 0 0 0 {name=l2 sig_type=std_logic lab=0}
 C {lab_pin.sym} -80 20 0 0 {name=l3 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -80 40 0 0 {name=l4 sig_type=std_logic lab=ipt}
 C {lab_pin.sym} -80 60 0 0 {name=l5 sig_type=std_logic lab=tr3,tr2,tr1,tr0}
+C {lab_pin.sym} -80 80 0 0 {name=l6 sig_type=std_logic lab=bl6,bl5,bl4,bl3,bl2,bl1,bl0}
+C {lab_pin.sym} -80 100 0 0 {name=l7 sig_type=std_logic lab=offa}
+C {lab_pin.sym} -80 120 0 0 {name=l8 sig_type=std_logic lab=offb}
 C {code_shown.sym} -600 200 0 0 {name=control only_toplevel=false value="* both cores without start-up, supply ramp of 10 us from the zero state, no operating point
 Vdd vdd 0 dc \{vdd\} pwl(0 0 10u \{vdd\})
 Vipt ipt 0 1
@@ -23,6 +26,20 @@ Bt0 tr0 0 V=v(vdd)*((1-ramp(v(code)))*(floor(v(code))-2*floor(floor(v(code))/2))
 Bt1 tr1 0 V=v(vdd)*((1-ramp(v(code)))*(floor(floor(v(code))/2)-2*floor(floor(v(code))/4))+ramp(v(code))*(floor((floor(v(code))+1)/2)-2*floor((floor(v(code))+1)/4)))
 Bt2 tr2 0 V=v(vdd)*((1-ramp(v(code)))*(floor(floor(v(code))/4)-2*floor(floor(v(code))/8))+ramp(v(code))*(floor((floor(v(code))+1)/4)-2*floor((floor(v(code))+1)/8)))
 Bt3 tr3 0 V=v(vdd)*((1-ramp(v(code)))*(floor(floor(v(code))/8)-2*floor(floor(v(code))/16))+ramp(v(code))*(floor((floor(v(code))+1)/8)-2*floor((floor(v(code))+1)/16)))
+* balance code on BAL[6:0] at the supply node or VSS
+Vbal bal 0 64
+Bb0 bl0 0 V=v(vdd)*(floor((v(bal)+0.25)/1)-2*floor((v(bal)+0.25)/2))
+Bb1 bl1 0 V=v(vdd)*(floor((v(bal)+0.25)/2)-2*floor((v(bal)+0.25)/4))
+Bb2 bl2 0 V=v(vdd)*(floor((v(bal)+0.25)/4)-2*floor((v(bal)+0.25)/8))
+Bb3 bl3 0 V=v(vdd)*(floor((v(bal)+0.25)/8)-2*floor((v(bal)+0.25)/16))
+Bb4 bl4 0 V=v(vdd)*(floor((v(bal)+0.25)/16)-2*floor((v(bal)+0.25)/32))
+Bb5 bl5 0 V=v(vdd)*(floor((v(bal)+0.25)/32)-2*floor((v(bal)+0.25)/64))
+Bb6 bl6 0 V=v(vdd)*(floor((v(bal)+0.25)/64)-2*floor((v(bal)+0.25)/128))
+* test inputs, low in use
+Vsa sa 0 0
+Vsb sb 0 0
+Boffa offa 0 V=v(vdd)*v(sa)
+Boffb offb 0 V=v(vdd)*v(sb)
 .control
 set num_threads=1
 save all @n.x1.xa.xmpb2.nsg13_hv_pmos[ids] @n.x1.xb.xmpb2.nsg13_hv_pmos[ids]

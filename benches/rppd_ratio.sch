@@ -56,6 +56,20 @@ C {gnd.sym} 2000 330 0 0 {name=l7b lab=0}
 C {isource.sym} 1800 200 0 0 {name=I7 value=50u}
 C {lab_pin.sym} 1800 170 0 0 {name=l7c sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 230 0 0 {name=l7d sig_type=std_logic lab=u2r}
+C {rppd_bal.sym} 2500 0 0 0 {name=x8 cell=rppd_bal}
+C {gnd.sym} 2440 -90 0 0 {name=l8a lab=0}
+C {lab_pin.sym} 2440 -70 0 0 {name=l8b sig_type=std_logic lab=bal1}
+C {lab_pin.sym} 2440 -50 0 0 {name=l8c sig_type=std_logic lab=bal2}
+C {lab_pin.sym} 2440 -30 0 0 {name=l8d sig_type=std_logic lab=bal3}
+C {lab_pin.sym} 2440 -10 0 0 {name=l8e sig_type=std_logic lab=bal4}
+C {lab_pin.sym} 2440 10 0 0 {name=l8f sig_type=std_logic lab=bal5}
+C {lab_pin.sym} 2440 30 0 0 {name=l8g sig_type=std_logic lab=bal6}
+C {lab_pin.sym} 2440 50 0 0 {name=l8h sig_type=std_logic lab=bal7}
+C {lab_pin.sym} 2440 70 0 0 {name=l8i sig_type=std_logic lab=baltop}
+C {gnd.sym} 2440 90 0 0 {name=l8j lab=0}
+C {isource.sym} 2300 -100 0 0 {name=I8 value=10u}
+C {lab_pin.sym} 2300 -130 0 0 {name=l8k sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2300 -70 0 0 {name=l8l sig_type=std_logic lab=baltop}
 C {vsource.sym} -500 -100 0 0 {name=Vdd value=\{vdd\}}
 C {lab_pin.sym} -500 -130 0 0 {name=lvdd sig_type=std_logic lab=vdd}
 C {gnd.sym} -500 -70 0 0 {name=lvss lab=0}
@@ -91,5 +105,66 @@ let r_kit_w0p5_l86_kohm = v(u1r) / 10e-6 / 1000
 let r_unit_w1_l20_kohm = v(u2) / 50e-6 / 1000
 let r_kit_w1_l20_kohm = v(u2r) / 50e-6 / 1000
 print r_unit_w0p5_l86_kohm r_kit_w0p5_l86_kohm r_unit_w1_l20_kohm r_kit_w1_l20_kohm
+let bal_r0_ohm = v(bal1) / 10e-6
+let bal_r1_ohm = (v(bal2) - v(bal1)) / 10e-6
+let bal_r2_ohm = (v(bal3) - v(bal2)) / 10e-6
+let bal_r3_ohm = (v(bal4) - v(bal3)) / 10e-6
+let bal_r4_ohm = (v(bal5) - v(bal4)) / 10e-6
+let bal_r5_ohm = (v(bal6) - v(bal5)) / 10e-6
+let bal_r6_ohm = (v(bal7) - v(bal6)) / 10e-6
+print bal_r0_ohm bal_r1_ohm bal_r2_ohm bal_r3_ohm bal_r4_ohm bal_r5_ohm bal_r6_ohm
+let bal_mean_step_ohm = (bal_r0_ohm + bal_r1_ohm + bal_r2_ohm + bal_r3_ohm + bal_r4_ohm + bal_r5_ohm + bal_r6_ohm) / 127
+let bal_step0_ohm = bal_r0_ohm
+let below = bal_r0_ohm
+let bal_step1_ohm = bal_r1_ohm - below
+let below = below + bal_r1_ohm
+let bal_step2_ohm = bal_r2_ohm - below
+let below = below + bal_r2_ohm
+let bal_step3_ohm = bal_r3_ohm - below
+let below = below + bal_r3_ohm
+let bal_step4_ohm = bal_r4_ohm - below
+let below = below + bal_r4_ohm
+let bal_step5_ohm = bal_r5_ohm - below
+let below = below + bal_r5_ohm
+let bal_step6_ohm = bal_r6_ohm - below
+print bal_step0_ohm bal_step1_ohm bal_step2_ohm bal_step3_ohm bal_step4_ohm bal_step5_ohm bal_step6_ohm bal_mean_step_ohm
+let worst = abs(bal_step0_ohm / bal_mean_step_ohm - 1)
+let next = abs(bal_step1_ohm / bal_mean_step_ohm - 1)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_step2_ohm / bal_mean_step_ohm - 1)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_step3_ohm / bal_mean_step_ohm - 1)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_step4_ohm / bal_mean_step_ohm - 1)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_step5_ohm / bal_mean_step_ohm - 1)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_step6_ohm / bal_mean_step_ohm - 1)
+let worst = (worst + next + abs(worst - next)) / 2
+let bal_dnl_lsb = worst
+print bal_dnl_lsb
+let bal_error_b0_pct = 100 * (bal_r0_ohm / bal_mean_step_ohm - 1)
+let bal_error_b1_pct = 100 * (bal_r1_ohm / (2 * bal_mean_step_ohm) - 1)
+let bal_error_b2_pct = 100 * (bal_r2_ohm / (4 * bal_mean_step_ohm) - 1)
+let bal_error_b3_pct = 100 * (bal_r3_ohm / (8 * bal_mean_step_ohm) - 1)
+let bal_error_b4_pct = 100 * (bal_r4_ohm / (16 * bal_mean_step_ohm) - 1)
+let bal_error_b5_pct = 100 * (bal_r5_ohm / (32 * bal_mean_step_ohm) - 1)
+let bal_error_b6_pct = 100 * (bal_r6_ohm / (64 * bal_mean_step_ohm) - 1)
+print bal_error_b0_pct bal_error_b1_pct bal_error_b2_pct bal_error_b3_pct bal_error_b4_pct bal_error_b5_pct bal_error_b6_pct
+let worst = abs(bal_error_b0_pct)
+let next = abs(bal_error_b1_pct)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_error_b2_pct)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_error_b3_pct)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_error_b4_pct)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_error_b5_pct)
+let worst = (worst + next + abs(worst - next)) / 2
+let next = abs(bal_error_b6_pct)
+let worst = (worst + next + abs(worst - next)) / 2
+let bal_ratio_error_pct = worst
+print bal_ratio_error_pct
 .endc
 "}

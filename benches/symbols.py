@@ -5,6 +5,7 @@ CELLS = {
     "rppd_core.sym": ("rppd_core", ["P", "E", "G", "VSS"]),
     "rppd_divider.sym": ("rppd_divider", ["TOP", "TAPB", "TAPA", "BOT", "VSS"]),
     "rppd_two.sym": ("rppd_odd", ["RA_A", "RA_B", "RB_A", "RB_B", "VSS"]),
+    "rppd_bal.sym": ("rppd_bal", ["N0", "N1", "N2", "N3", "N4", "N5", "N6", "N7", "TOP", "VSS"]),
     "mirror_cell.sym": ("mirror_n_w2_l20_1to2", ["IN", "OUT", "S"]),
     "mirror_cell_well.sym": ("mirror_p_w2p5_l20_ng2_2to2_well", ["IN", "OUT", "S", "WELL"]),
 }

@@ -121,3 +121,89 @@ The bench ``rppd_ratio`` (benches/rppd_ratio.sch) drives each array in one opera
 The row rppd_array_ratio is met at the three corners. The largest error is the divider's half unit, whose 0.5 units of resistance are compared with wiring that is shared with the 48 units of RB. At tt the kit value agrees with 260 Ω · l / (w + 0.012 µm) + 70 Ω·µm / w, which gives 43.812 kΩ and 5.2083 kΩ, and the extracted unit cells add 12 Ω and 1.1 Ω of heads and wiring.
 
 The measurement itself is tested in ``tests/test_rppd_ratio.py``, which netlists the bench and runs it on stand-in cells of plain resistors (tests/cases/rppd_ratio_standin.spice): zero error with exact values, the divider's half unit 0.51 % and 0.49 % off on either side of the row's limit, the worst of the three divider pairs in each position, the sign of every pair, and no ``ratio_error_pct`` at all when a cell is missing.
+
+Balance trim array
+------------------
+
+rppd_bal is the resistor of the 7-bit balance trim BAL of core B, which sits at the grounded end of R23. Seven binary-weighted groups B0 to B6 of 1 to 64 units and one fixed unit BF are in series, from N0 at the bottom to TOP, and the block shorts each group with a switch of its own. BF fills the array to 128 units in 8 rows of 16. The unit is w = 2 µm and l = 6.2 µm, 836.19 Ω at tt and 27 °C by the formula of the kit given above.
+
+The pattern below is given top row first, with one dummy at each end of every row (not shown). The letters A to G are B0 to B6 and H is BF.
+
+.. code-block:: text
+
+   DGGGGGGGGGEEEFFF
+   DGGGGGGGEEEFFFFF
+   DGGGGGGGGGEFFFFF
+   GGGGGGGHBDECCFFF
+   FFFCCEDBAGGGGGGG
+   FFFFFEGGGGGGGGGD
+   FFFFFEEEGGGGGGGD
+   FFFEEEGGGGGGGGGD
+
+B2 to B6 are placed point-symmetric about the centre of the array, so their centroids coincide with it. B1 takes the two diagonal slots of the middle four, and B0 and BF take the other two. Every group but B2 has an odd number of units in each row it uses, so its chain passes from row to row in the channel between them. B2 has two units in each of the middle rows, because an odd count there would leave those rows with an odd total, and so it needs one riser of its own. ``make centroid`` prints the centroids in the table below, and the worst pair is B0-BF with 11.6591 µm.
+
+.. table:: rppd_bal centroids from ``make centroid``, µm
+
+   ========  =======  =======  ======================
+   Group     x        y        Offset from B1 to B6
+   ========  =======  =======  ======================
+   B0        21.7000  39.7900  5.8296
+   B1 to B6  20.5500  45.5050  0.0000
+   BF        19.4000  51.2200  5.8296
+   ========  =======  =======  ======================
+
+.. table:: rppd_bal ports
+
+   =====  ======  =============================================
+   Port   Layer   Description
+   =====  ======  =============================================
+   N0     Metal3  bottom end of the string, at B0
+   N1     Metal3  between B0 and B1
+   N2     Metal3  between B1 and B2
+   N3     Metal3  between B2 and B3
+   N4     Metal3  between B3 and B4
+   N5     Metal3  between B4 and B5
+   N6     Metal3  between B5 and B6
+   N7     Metal3  between B6 and BF
+   TOP    Metal3  top end of the string, at BF
+   VSS    Metal1  substrate ring and dummies
+   =====  ======  =============================================
+
+The GDS that ``make layouts`` writes is 56.90 × 95.21 µm, and ``signoff run signoff/primitives.toml`` (signoff 1.6c) gives an area of 5417.2 µm² with drc, lvs (144 devices and 10 ports) and pex passed.
+
+Code steps
+~~~~~~~~~~
+
+The bench ``rppd_ratio`` forces 10 µA into TOP with N0 grounded and takes the resistance R0 to R6 of each group from its tap voltages. Going from a code that ends in j ones to the next code shorts group j and opens the groups below it, which lowers the resistance by the code step
+
+.. code-block:: text
+
+   s_j = R_j - (R_0 + ... + R_(j-1)),   j = 0 ... 6
+
+The mean step is (R0 + ... + R6) / 127, and ``bal_dnl_lsb`` is the largest magnitude of s_j / mean - 1 over the seven steps. The row bal_array_steps of signoff/primitives.toml requires it to be at most 0.5 at tt, slow and fast, so that every step is positive and within half a step of the mean. A step of zero or less gives 1 or more, so the same figure also covers monotonicity. The bench also prints ``bal_error_b<n>_pct``, the deviation of group n from 2^n mean steps, and ``bal_ratio_error_pct``, the largest of them in magnitude.
+
+.. table:: rppd_bal code steps on the extracted netlist, Ω, from ``signoff run signoff/primitives.toml``
+
+   ======  ======  ======  ======  ======  ======  ======  ======  ======  =============
+   Corner  s0      s1      s2      s3      s4      s5      s6      Mean    bal_dnl_lsb
+   ======  ======  ======  ======  ======  ======  ======  ======  ======  =============
+   tt      900.34  879.45  884.72  807.89  757.25  735.14  704.33  878.63  0.198
+   slow    980.46  959.57  964.84  888.01  837.37  815.26  784.47  958.75  0.182
+   fast    820.22  799.33  804.60  727.77  677.13  655.01  624.19  798.51  0.218
+   ======  ======  ======  ======  ======  ======  ======  ======  ======  =============
+
+.. table:: rppd_bal group deviation from 2^n mean steps in the same run, %
+
+   ======  ======  ======  ======  ======  ======  ======  ======  ===================
+   Corner  B0      B1      B2      B3      B4      B5      B6      bal_ratio_error_pct
+   ======  ======  ======  ======  ======  ======  ======  ======  ===================
+   tt      +2.471  +1.282  +1.432  +0.339  −0.022  −0.100  −0.155  2.471
+   slow    +2.264  +1.175  +1.312  +0.310  −0.020  −0.092  −0.142  2.264
+   fast    +2.719  +1.410  +1.575  +0.373  −0.024  −0.110  −0.171  2.719
+   ======  ======  ======  ======  ======  ======  ======  ======  ===================
+
+The row bal_array_steps is met at the three corners, and the worst step is s6, 19.8 % below the mean at tt. At tt the mean step is 42.4 Ω above the kit's unit, because every joint between two units in series runs through single via cuts and a Metal2 track. B0, B1 and B3 come out 22 to 24 Ω above 2^n mean steps, and B2, which also carries its inner riser, 50 Ω. The excess is the wiring between the ports and their risers on the right of the rows, which every group carries whatever its size. Each such excess is subtracted again in every higher step, so the steps fall from s0 to s6. The wire resistance does not change with the corner, so the steps of the three corners differ only by the change of the unit.
+
+Because B0 to B2 deviate by more than 1 %, well above the 0.5 % of the locked row rppd_array_ratio, ``bal_ratio_error_pct`` is printed but is not taken into ``ratio_error_pct``. That row therefore judges rppd_core, rppd_divider and rppd_odd only.
+
+The figures are tested in ``tests/test_rppd_ratio.py`` on stand-in cells with a scale per group: zero with equal units, B6 raised so that the figure is just under and just over 0.5 (0.493 and 0.506), the worst of a bent low step and a bent high step in both orders, a step of zero and a negative step (1 or more), the group deviation, and no figure at all when rppd_bal is missing.

@@ -1,7 +1,7 @@
 import pytest
 
 from analysis import block_bench, records
-from analysis.block_bench import control_row, startup_row, switch_row, unit_check
+from analysis.block_bench import control_row, startup_row
 from analysis.ngspice import AnalysisError
 
 TABLE = {("tt", 27): (250.0, 1500.0)}
@@ -66,69 +66,11 @@ def test_control_run_takes_the_larger_core(a, b, share, core, status):
     assert (row["share_of_table"], row["core"], row["status"]) == (pytest.approx(share), core, status)
 
 
-def switch_values(shares=(0.004, 0.004, 0.004, 0.004), current=1.5e-6):
-    """Group voltages for segments of 4.4 kohm times 1, 2, 4 and 8, each with a switch of the given share."""
-    values = {"current_a": current}
-    for bit, share in enumerate(shares):
-        segment = 4400.0 * 2 ** bit
-        ron = share * segment
-        values[f"v{bit}_off"] = segment * current
-        values[f"v{bit}_on"] = current / (1 / ron + 1 / segment)
-    return values
-
-
-def test_switch_on_resistance_is_recovered():
-    row = switch_row("tt", 27, switch_values((0.004, 0.005, 0.006, 0.007)))
-    assert row["ron0_ohm"] == pytest.approx(0.004 * 4400)
-    assert row["ron3_ohm"] == pytest.approx(0.007 * 35200)
-    assert (row["worst_bit"], row["status"]) == (3, "met")
-
-
-@pytest.mark.parametrize("bit", [0, 3])
-def test_switch_either_side_of_one_percent(bit):
-    shares = [0.002] * 4
-    shares[bit] = 0.0099
-    assert switch_row("tt", 27, switch_values(shares))["status"] == "met"
-    shares[bit] = 0.0101
-    row = switch_row("tt", 27, switch_values(shares))
-    assert (row["status"], row["worst_bit"]) == ("miss", bit)
-
-
-@pytest.mark.parametrize("shares, worst", [((0.003, 0.002, 0.002, 0.002), 0), ((0.002, 0.002, 0.002, 0.003), 3)])
-def test_switch_worst_in_either_order(shares, worst):
-    assert switch_row("tt", 27, switch_values(shares))["worst_bit"] == worst
-
-
-@pytest.mark.parametrize("changes, message", [
-    ({"current_a": 0.0}, "trim current is 0.0"), ({"v2_on": 1.0}, "bit 2 reads"), ({"v1_on": -1e-6}, "bit 1 reads")])
-def test_switch_garbled_readings_fail(changes, message):
-    values = switch_values()
-    values.update(changes)
-    with pytest.raises(AnalysisError, match=message):
-        switch_row("tt", 27, values)
-
-
-@pytest.mark.parametrize("unit, passes", [(100 / 1.099, True), (100 / 0.901, True), (100 / 1.101, False),
-                                          (100 / 0.899, False), (0.0, False)])
-def test_unit_check_either_side_of_ten_percent(unit, passes):
-    rows = [{"corner": "tt", "temp": 27, "ron3_ohm": 100.0}]
-    if passes:
-        assert unit_check(rows, unit)[2] == pytest.approx(100 / unit)
-    else:
-        with pytest.raises(AnalysisError):
-            unit_check(rows, unit)
-
-
-def test_unit_check_needs_the_typical_row():
-    with pytest.raises(AnalysisError, match="no switch row at tt and 27 C"):
-        unit_check([{"corner": "fast", "temp": 27, "ron3_ohm": 100.0}], 100.0)
-
-
 def test_verdict_lists_or_fails():
     rows = [{"status": "miss"}]
-    key = block_bench.PENDING["switch"]
+    key = block_bench.PENDING["control"]
     assert records.verdict(key, rows, set())[0] == 1
-    assert records.verdict(key, rows, {"own:bandgap:trim_switch_ron"})[0] == 0
+    assert records.verdict(key, rows, {"own:bandgap:block_control_run"})[0] == 0
     assert records.verdict(key, [{"status": "met"}], set()) == (0, "met")
 
 
@@ -142,9 +84,9 @@ def test_command_fails_on_garbled_output(tmp_path, monkeypatch, capsys):
     deck.write_text("* bench\n.control\nop\n.endc\n")
 
     def garbled(deck_text, folder, names, optional=()):
-        raise AnalysisError(f"{folder}: current_a = many is not a number")
+        raise AnalysisError(f"{folder}: bias_end_a_na = many is not a number")
 
     monkeypatch.setattr(block_bench, "run_bench", garbled)
-    assert block_bench.main(["switch", "--deck", str(deck), "--unit", str(deck), "--run", str(tmp_path / "run"),
+    assert block_bench.main(["control", "--deck", str(deck), "--run", str(tmp_path / "run"),
                              "--out", str(tmp_path / "out")]) == 1
     assert "is not a number" in capsys.readouterr().err

@@ -73,3 +73,62 @@ def test_design_without_a_core_fails(tmp_path):
     path = tmp_path / "design.csv"
     path.write_text("quantity,value,unit\nstack current at 27 C,0.75,uA\ncore A R4/R5,0.2,\n")
     assert codes.main(["--design", str(path), "--out", str(tmp_path / "out")]) == 1
+
+
+def balance_with(step=1.4, at=70):
+    rows = [{"code": code, "step_mv": 0.0 if code == 0 else 1.4} for code in range(128)]
+    rows[at]["step_mv"] = step
+    return rows
+
+
+@pytest.mark.parametrize("at", [1, 127])
+def test_balance_step_either_side_of_its_limit(at):
+    assert codes.check_balance(balance_with(1.5, at)) == 1.5
+    with pytest.raises(AnalysisError, match=f"balance code {at}: step 1.5010 mV over 1.5 mV"):
+        codes.check_balance(balance_with(1.501, at))
+
+
+@pytest.mark.parametrize("step", [0.0, -0.1])
+def test_balance_code_that_does_not_fall_fails(step):
+    with pytest.raises(AnalysisError, match="not down"):
+        codes.check_balance(balance_with(step))
+
+
+def test_wrong_number_of_balance_codes_fails():
+    with pytest.raises(AnalysisError, match="127 balance codes, expected 128"):
+        codes.check_balance(balance_with()[:127])
+
+
+def test_balance_unit_against_the_kit():
+    # 2/6.2 um rppd of the kit at tt and 27 C, 836.19 ohm in an ngspice operating point
+    design = read_design(os.path.join(TABLES, "design.csv"))
+    assert codes.balance_unit(design) == pytest.approx(0.83619, rel=2e-4)
+    assert codes.balance_unit(dict(design, **{"rppd unit at 27 C": 2 * 43.812})) == pytest.approx(2 * 0.83619,
+                                                                                                 rel=2e-4)
+
+
+def test_balance_keeps_core_b_nominal_at_the_centre_code():
+    design = read_design(os.path.join(TABLES, "design.csv"))
+    placed = codes.place(design)
+    rows = codes.balance_rows(design)
+    assert rows[codes.BALANCE_CENTRE]["shift_b_mv"] == 0
+    assert rows[0]["shift_b_mv"] == pytest.approx(64 * placed["balance step"])
+    assert rows[-1]["shift_b_mv"] == pytest.approx(-63 * placed["balance step"])
+    trim = codes.code_rows(design)
+    kept = codes.CODES - 1
+    r23 = placed["core B R23 above the segments"] + kept * placed["segment unit"] + 64 * placed["balance unit"]
+    assert trim[0]["r23_kohm"] == pytest.approx(r23)
+    assert codes.check_balance(rows) == pytest.approx(placed["balance step"])
+
+
+def test_committed_balance_table_is_the_generated_one():
+    fresh = codes.balance_rows(read_design(os.path.join(TABLES, "design.csv")))
+    with open(os.path.join(TABLES, "balance_codes.csv")) as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    assert lines[0].strip() == ",".join(codes.BALANCE_COLUMNS)
+    assert len(lines) == 129
+    for line, row in zip(lines[1:], fresh):
+        words = line.strip().split(",")
+        assert int(words[0]) == row["code"] and words[1] == row["bits"]
+        for word, key in zip(words[2:], codes.BALANCE_COLUMNS[2:]):
+            assert float(word) == pytest.approx(row[key], rel=1e-5, abs=1e-4)

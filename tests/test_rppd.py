@@ -185,3 +185,15 @@ def test_catalogue_cells_of_the_issue():
     assert len(divider.ports) == 4
     odd = cells["rppd_odd"]
     assert sum(resistor["halves"] for resistor in odd.resistors) // 2 % 2 == 1
+
+
+def test_balance_trim_cell():
+    array = {cell.name: cell for cell in catalogue()}["rppd_bal"]
+    ports = [f"N{n}" for n in range(8)] + ["TOP"]
+    assert array.ports == ports
+    assert (len(array.rows), len(array.rows[0])) == (8, 16)
+    assert sum(array.expected().values()) == 128
+    assert [net for net in array.riser_x if net not in ports] == ["B2_N2"]
+    netlist = array.subckt().text()
+    for n, (first, second) in enumerate(zip(ports, ports[1:])):
+        assert resistance(netlist, first, second) == (2 ** n if n < 7 else 1), (first, second)

@@ -5,23 +5,31 @@ from core import DESIGN, SEGMENTS, Schematic, fets, read_design, resistor, rppd_
 HERE = os.path.dirname(os.path.abspath(__file__))
 NOTE = "written by blocks/bandgap/block.py from analysis/tables/design.csv and trim_segments.csv"
 
-PORTS = ("VDD", "VSS", "VREF", "IPTAT", "TRIM[3:0]")
-TRIM_PORTS = ("TOP", "VSS", "B3", "B2", "B1", "B0")
+PORTS = ("VDD", "VSS", "VREF", "IPTAT", "TRIM[3:0]", "BAL[6:0]", "OFFA", "OFFB")
+TRIM_PORTS = ("TOP", "BOT", "VSS", "B3", "B2", "B1", "B0")
+BALANCE_BITS = 7
+BALANCE_PORTS = ("TOP", "VSS") + tuple(f"B{bit}" for bit in reversed(range(BALANCE_BITS)))
 
 # segments a bit shorts, and the switch units in parallel for it; bit 0 sits at VSS
 SEGMENTS_PER_BIT = (1, 2, 4, 8)
 SWITCH_UNITS = (8, 4, 2, 1)
 SWITCH_W, SWITCH_L = 10, 0.45
 
+# balance groups of 1 to 64 units of the balance array's own rppd unit, and one fixed unit above them; every
+# group's switch is one device of 32 fingers, sized on the 0.2 mV budget of all seven together
+BALANCE_UNIT_W, BALANCE_UNIT_L = 2e-6, 6.2e-6
+BALANCE_FIXED = 1
+BALANCE_SWITCH_W, BALANCE_SWITCH_L, BALANCE_SWITCH_FINGERS = 320, 0.6, 32
+
 
 def trim(design):
-    """15 equal rppd segments from VSS up to TOP, grouped 1, 2, 4 and 8; a high bit shorts its group."""
+    """15 equal rppd segments from BOT up to TOP, grouped 1, 2, 4 and 8; a high bit shorts its group."""
     schematic = Schematic(NOTE)
     for index, port in enumerate(TRIM_PORTS):
         schematic.port(port, index)
     unit = design["rppd unit at 27 C"] * 1e3
     segment = design["segment unit"] * 1e3
-    bottom = "VSS"
+    bottom = "BOT"
     for bit, (count, units) in enumerate(zip(SEGMENTS_PER_BIT, SWITCH_UNITS)):
         top = "TOP" if bit == len(SEGMENTS_PER_BIT) - 1 else f"t{bit}"
         node = bottom
@@ -32,6 +40,32 @@ def trim(design):
         prefix = f"SW{bit}_" if units > 1 else f"SW{bit}"
         fets(schematic, "nmos", prefix, units, top, f"B{bit}", bottom, "VSS", SWITCH_W, SWITCH_L)
         bottom = top
+    return schematic.text()
+
+
+def balance():
+    """Groups of 1, 2, 4 .. 64 balance units from VSS up, and the fixed unit to TOP; a high bit shorts its group."""
+    schematic = Schematic(NOTE)
+    for index, port in enumerate(BALANCE_PORTS):
+        schematic.port(port, index)
+    properties = {"w": BALANCE_UNIT_W, "l": BALANCE_UNIT_L, "model": "rppd", "body": "VSS", "spiceprefix": "X",
+                  "b": 0, "m": 1}
+    bottom = "VSS"
+    for bit in range(BALANCE_BITS):
+        top = f"n{bit + 1}"
+        node = bottom
+        for index in range(2 ** bit):
+            upper = top if index == 2 ** bit - 1 else f"n{bit + 1}_{index + 1}"
+            schematic.place("rppd", f"RB{bit}_{index + 1}", {"P": upper, "M": node}, properties)
+            node = upper
+        schematic.place("nmos", f"MSB{bit}", {"D": top, "G": f"B{bit}", "S": bottom, "B": "VSS"},
+                        {"w": f"{BALANCE_SWITCH_W}u", "l": f"{BALANCE_SWITCH_L}u", "ng": BALANCE_SWITCH_FINGERS,
+                         "m": 1, "model": "sg13_hv_nmos", "spiceprefix": "X"})
+        bottom = top
+    for index in range(BALANCE_FIXED):
+        upper = "TOP" if index == BALANCE_FIXED - 1 else f"f{index + 1}"
+        schematic.place("rppd", f"RBF{index + 1}", {"P": upper, "M": bottom}, properties)
+        bottom = upper
     return schematic.text()
 
 
@@ -82,14 +116,16 @@ def bandgap(design):
     middle = design["core A R4"] - design["core B R4"]
     lower = design["core A R5"]
 
-    core_a = pins(1000, 0, ("VDD", "VSS", "VREF", "IPTAT", "V2BG", "R3T"))
-    core_b = pins(1000, 400, ("VDD", "VSS", "VREF", "V2BG", "R3T"))
+    core_a = pins(1000, 0, ("VDD", "VSS", "VREF", "IPTAT", "V2BG", "R3T", "OFF"))
+    core_b = pins(1000, 400, ("VDD", "VSS", "VREF", "V2BG", "R3T", "OFF"))
     trim_a = pins(1000, 200, TRIM_PORTS)
     trim_b = pins(1000, 600, TRIM_PORTS)
+    bal = pins(1000, 800, BALANCE_PORTS)
     drawing.instance("core_a_tap.sym", 1000, 0, {"name": "xa"})
     drawing.instance("core_b_tap.sym", 1000, 400, {"name": "xb"})
     drawing.instance("trim.sym", 1000, 200, {"name": "xta"})
     drawing.instance("trim.sym", 1000, 600, {"name": "xtb"})
+    drawing.instance("balance.sym", 1000, 800, {"name": "xbal"})
 
     # shared divider, core B's tap above core A's
     r24_top, r24_bottom = rppd(drawing, "R24", upper * 1e3, 600, 100, unit)
@@ -118,9 +154,12 @@ def bandgap(design):
     drawing.wire("R3T_B", core_b["R3T"], (880, 460), (880, 580), trim_b["TOP"])
     drawing.label("R3T_A", 880, 180)
     drawing.label("R3T_B", 880, 580)
+    drawing.label("VSS", *trim_a["BOT"])
+    drawing.label("BALT", *trim_b["BOT"])
+    drawing.label("BALT", *bal["TOP"])
 
     # supplies, iptat and trim bits
-    for cell in (core_a, core_b, trim_a, trim_b):
+    for cell in (core_a, core_b, trim_a, trim_b, bal):
         drawing.label("VSS", *cell["VSS"])
     for cell in (core_a, core_b):
         drawing.label("VDD", *cell["VDD"])
@@ -128,8 +167,12 @@ def bandgap(design):
     for cell in (trim_a, trim_b):
         for bit in range(4):
             drawing.label(f"TRIM[{bit}]", *cell[f"B{bit}"])
+    for bit in range(BALANCE_BITS):
+        drawing.label(f"BAL[{bit}]", *bal[f"B{bit}"])
+    drawing.label("OFFA", *core_a["OFF"])
+    drawing.label("OFFB", *core_b["OFF"])
 
-    for index, port in enumerate(("VDD", "VSS", "IPTAT", "TRIM[3:0]")):
+    for index, port in enumerate(("VDD", "VSS", "IPTAT", "TRIM[3:0]", "BAL[6:0]", "OFFA", "OFFB")):
         drawing.port(port, 200, 100 * index)
     return drawing.text()
 
@@ -141,6 +184,10 @@ def main():
         stream.write(trim(design))
     with open(os.path.join(HERE, "trim.sym"), "w") as stream:
         stream.write(symbol("trim", TRIM_PORTS, NOTE))
+    with open(os.path.join(HERE, "balance.sch"), "w") as stream:
+        stream.write(balance())
+    with open(os.path.join(HERE, "balance.sym"), "w") as stream:
+        stream.write(symbol("balance", BALANCE_PORTS, NOTE))
     with open(os.path.join(HERE, "bandgap.sch"), "w") as stream:
         stream.write(bandgap(design))
     with open(os.path.join(HERE, "bandgap.sym"), "w") as stream:

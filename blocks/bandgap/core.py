@@ -22,8 +22,9 @@ LOOP_PORTS = ("X", "XG")
 CX_ALONE = "85e-6"
 CX_BLOCK = "120e-6"
 
-# a core of the two-core block: fed from the shared divider's tap, R3's grounded end to the trim segments
-TAP_PORTS = ("VDD", "VSS", "VREF", "V2BG", "R3T")
+# a core of the two-core block: fed from the shared divider's tap, R3's grounded end to the trim segments, and a
+# test input that holds X at ground, so that the core's output device is off
+TAP_PORTS = ("VDD", "VSS", "VREF", "V2BG", "R3T", "OFF")
 # the block's control run drops the start-up legs through xschem's spice_ignore (benches/xschemrc)
 STARTUP_SWITCH = "tcleval($startup_removed)"
 
@@ -225,6 +226,11 @@ def core(name, design, loop=False, startup=True, offsets=False, tap=False, iptat
     # holds QN4's emitter down while the common-gate gates couple up at the ramp (S1.6)
     schematic.place("cap", "CE4", {"c0": "e4", "c1": "VSS"},
                     {"model": "cap_cmim", "w": "12e-6", "l": "12e-6", "m": 1, "spiceprefix": "X"})
+
+    # test input: X at ground turns off the common-source device, the pmos diode and the output device, the state of
+    # a core that loses the max selection; long and narrow, so that it leaks under 1 pA into X at ff and 100 C
+    if tap:
+        device("nmos", "NOFF", 1, node_x, "OFF", "VSS", "VSS", 0.3, 2)
 
     # iptat, a copy of the bias cell's branch current
     if iptat:

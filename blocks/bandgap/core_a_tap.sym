@@ -4,9 +4,9 @@ note="written by blocks/bandgap/core.py from analysis/tables/design.csv and trim
 format="@name @pinlist @symname"
 template="name=x1"}
 L 4 -60 -50 60 -50 {}
-L 4 60 -50 60 110 {}
-L 4 60 110 -60 110 {}
-L 4 -60 110 -60 -50 {}
+L 4 60 -50 60 130 {}
+L 4 60 130 -60 130 {}
+L 4 -60 130 -60 -50 {}
 L 4 -80 -20 -60 -20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=VDD dir=inout}
 T {VDD} -55 -26 0 0 0.15 0.15 {}
@@ -25,5 +25,8 @@ T {V2BG} -55 54 0 0 0.15 0.15 {}
 L 4 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=R3T dir=inout}
 T {R3T} -55 74 0 0 0.15 0.15 {}
-T {@symname} -55 115 0 0 0.2 0.2 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=OFF dir=inout}
+T {OFF} -55 94 0 0 0.15 0.15 {}
+T {@symname} -55 135 0 0 0.2 0.2 {}
 T {@name} -55 -70 0 0 0.2 0.2 {}

@@ -4,9 +4,9 @@ note="written by blocks/bandgap/core.py from analysis/tables/design.csv and trim
 format="@name @pinlist @symname"
 template="name=x1"}
 L 4 -60 -50 60 -50 {}
-L 4 60 -50 60 90 {}
-L 4 60 90 -60 90 {}
-L 4 -60 90 -60 -50 {}
+L 4 60 -50 60 110 {}
+L 4 60 110 -60 110 {}
+L 4 -60 110 -60 -50 {}
 L 4 -80 -20 -60 -20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=VDD dir=inout}
 T {VDD} -55 -26 0 0 0.15 0.15 {}
@@ -22,5 +22,8 @@ T {V2BG} -55 34 0 0 0.15 0.15 {}
 L 4 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=R3T dir=inout}
 T {R3T} -55 54 0 0 0.15 0.15 {}
-T {@symname} -55 95 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=OFF dir=inout}
+T {OFF} -55 74 0 0 0.15 0.15 {}
+T {@symname} -55 115 0 0 0.2 0.2 {}
 T {@name} -55 -70 0 0 0.2 0.2 {}

@@ -5,53 +5,54 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=TOP}
-C {iopin.sym} -400 100 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 200 0 0 {name=p3 lab=B3}
-C {iopin.sym} -400 300 0 0 {name=p4 lab=B2}
-C {iopin.sym} -400 400 0 0 {name=p5 lab=B1}
-C {iopin.sym} -400 500 0 0 {name=p6 lab=B0}
+C {iopin.sym} -400 100 0 0 {name=p2 lab=BOT}
+C {iopin.sym} -400 200 0 0 {name=p3 lab=VSS}
+C {iopin.sym} -400 300 0 0 {name=p4 lab=B3}
+C {iopin.sym} -400 400 0 0 {name=p5 lab=B2}
+C {iopin.sym} -400 500 0 0 {name=p6 lab=B1}
+C {iopin.sym} -400 600 0 0 {name=p7 lab=B0}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS0_1 w=5e-07 l=8.44578e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=t0}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=BOT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MSW0_1 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 220 30 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 30 0 0 {name=l5 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSW0_2 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MSW0_3 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 620 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 30 0 0 {name=l13 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 620 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MSW0_4 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l15 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 780 0 0 0 {name=l16 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 820 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MSW0_5 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l19 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 980 0 0 0 {name=l20 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1020 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MSW0_6 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l23 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 1180 0 0 0 {name=l24 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MSW0_7 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l27 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 1380 0 0 0 {name=l28 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 1420 30 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 30 0 0 {name=l29 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1420 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MSW0_8 w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l31 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 1580 0 0 0 {name=l32 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 1620 30 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 30 0 0 {name=l33 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1620 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RS1_1 w=5e-07 l=8.44578e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l35 sig_type=std_logic lab=t1_1}

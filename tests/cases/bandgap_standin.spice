@@ -2,7 +2,8 @@
 * nodes sit a fixed drop under VDD; the test rewrites the .param line, so every scale sits on it
 .param vdd=3.3 slope=1m drop_b=0.02
 
-.subckt bandgap VDD VSS VREF IPTAT TRIM[3] TRIM[2] TRIM[1] TRIM[0]
+.subckt bandgap VDD VSS VREF IPTAT TRIM[3] TRIM[2] TRIM[1] TRIM[0] BAL[6] BAL[5] BAL[4] BAL[3] BAL[2] BAL[1]
++ BAL[0] OFFA OFFB
 BREF vin VSS V=2.5+slope*(v(VDD,VSS)-3.3)
 xs vin VREF noisy
 xa VDD VSS core drop=0

@@ -58,6 +58,7 @@ NumPy and SciPy are used by the hand analysis (analysis/).
 | rppd_core | R1 of 2.5 units and R3 of 11 units interdigitated in one row, end dummies |
 | rppd_divider | RT 10, RM 0.5 and RB 48 units in three rows, two taps, about 2.56 MΩ |
 | rppd_odd | RA 3 and RB 2 units of w = 1 µm, l = 20 µm in one row |
+| rppd_bal | balance trim of core B, groups B0 to B6 of 1 to 64 units and a fixed unit BF in series (w = 2 µm, l = 6.2 µm) in 8 rows of 16, a port at every group end |
 | hv_nmos_w2_l20_ng1, hv_pmos_w2_l20_ng1 | one sg13_hv_nmos or sg13_hv_pmos, W = 2 µm, L = 20 µm, in its own substrate or n-well tie ring |
 | hv_nmos_w1_l0p45_ng4, hv_pmos_w1_l0p4_ng4 | the same at the kit's least L, four fingers of 1 µm |
 | mirror_n_w2_l20_1to2 | NMOS mirror of 2/20 units at 1:2, BAB in one row, end dummies |
