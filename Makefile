@@ -149,9 +149,10 @@ signoff: all
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# second simulations of two figures of the core page and of the block's loop margin, each beside the bench that
-# gave the figure first; the probe runs on bandgap_loop's deck with the block closed
-SECOND_BENCHES = core_gain_dc pmos_leak switch_unit
+# second simulations of two figures of the core page, of the block's loop margin and of the exit from a test mode,
+# each beside the bench that gave the figure first; the probe runs on bandgap_loop's deck with the block closed, and
+# the exit check reads make block's table
+SECOND_BENCHES = core_gain_dc pmos_leak switch_unit bandgap_exit_check
 
 .PHONY: second
 
@@ -163,6 +164,8 @@ second: $(PYTHON) $(SECOND_BENCHES:%=$(BUILD)/bench/%.spice) $(BUILD)/bench/core
 	  --run $(BUILD)/second --out $(BUILD)/tables
 	$(PYTHON) -m analysis.second margin --deck $(BUILD)/bench/bandgap_loop.spice \
 	  --first $(BUILD)/bench/bandgap_loop.spice --run $(BUILD)/second --out $(BUILD)/tables
+	$(PYTHON) -m analysis.second exit --deck $(BUILD)/bench/bandgap_exit_check.spice \
+	  --first $(BUILD)/tables/block_exit.csv --run $(BUILD)/second --out $(BUILD)/tables
 
 clean:
 	rm -rf $(BUILD)

@@ -12,11 +12,11 @@ CORNER = "fast"
 TEMP = 100
 # each catches a factor of 2 either way. 20 % holds the scatter of a derivative over 1 uV steps, and 10 % the copy
 # of MPJY's current through MNQD and MNQ, whose drains sit at other voltages; 5 % of the margin is about 2.5 degrees
-TOLERANCE = {"gain": 0.2, "leak": 0.1, "margin": 0.05}
+TOLERANCE = {"gain": 0.2, "leak": 0.1, "margin": 0.05, "exit": 0.1}
 FIRST = {"gain": "build/bench/core_loop.spice", "leak": "build/bench/core_startup.spice",
-         "margin": "build/bench/bandgap_loop.spice"}
+         "margin": "build/bench/bandgap_loop.spice", "exit": "build/tables/block_exit.csv"}
 QUANTITY = {"gain": "gain from V2BG to X", "leak": "MPJY off current, pA",
-            "margin": "two-core phase margin into 5 pF, degrees"}
+            "margin": "two-core phase margin into 5 pF, degrees", "exit": "exit from OFFA"}
 COLUMNS = ("quantity", "first", "second", "ratio", "tolerance", "status")
 # MPJY's gate and drain at the start-up bench's operating point
 TERMINALS = ("let mpjy_vsg = v(vdd) - v(x1.j)", "let mpjy_drain = v(x1.nq)", "print mpjy_vsg mpjy_drain")
@@ -112,9 +112,47 @@ def margin(first_body, body, corner, folder):
     return compare("margin", first["phase_margin"], found[1])
 
 
+EXIT_FIGURES = ("settle_us", "late_error_pct", "vce_peak_v")
+EXIT_DROP_US = 10.0
+EXIT_VCE = ("an3", "an2", "an4", "an1", "al3", "ab1", "ab5", "bn3", "bn2", "bn4", "bn1", "bl3", "bb1", "bb5")
+
+
+def exit_first(text, corner, temp):
+    """The exit bench's row for OFFA at the corner and temperature, from its table."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise AnalysisError("exit table: empty")
+    header = lines[0].split(",")
+    for line in lines[1:]:
+        row = dict(zip(header, line.split(",")))
+        if (row.get("corner"), row.get("temp"), row.get("input")) == (corner, str(temp), "OFFA"):
+            try:
+                return {name: float(row[name]) for name in EXIT_FIGURES}
+            except (KeyError, ValueError):
+                raise AnalysisError(f"exit table: {line!r} is not a row of figures") from None
+    raise AnalysisError(f"exit table: no row for OFFA at {corner} and {temp} C")
+
+
+def exit_second(first_text, body, corner, folder):
+    """Settling, late error and VCE peak of the exit from OFFA, the bench's vector figures against measure
+    statements in a run of its own; each must agree within 10 %."""
+    first = exit_first(first_text, corner["name"], TEMP)
+    second = run_bench(corner_deck(body, corner, TEMP), os.path.join(folder, "exit_check"),
+                       ("final_v", "settle_at", "late_error") + tuple(f"vce_{name}_max" for name in EXIT_VCE))
+    measured = {"settle_us": 1e6 * second["settle_at"] - EXIT_DROP_US, "late_error_pct": 100 * second["late_error"],
+                "vce_peak_v": max(second[f"vce_{name}_max"] for name in EXIT_VCE)}
+    rows = []
+    for name in EXIT_FIGURES:
+        row = compare("exit", first[name], measured[name])
+        row["quantity"] = f"exit from OFFA, {name}"
+        print(f"{name}: {first[name]:.6g} from the exit bench, {measured[name]:.6g} by measure")
+        rows.append(row)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m analysis.second")
-    parser.add_argument("kind", choices=("gain", "leak", "margin"))
+    parser.add_argument("kind", choices=("gain", "leak", "margin", "exit"))
     parser.add_argument("--deck", required=True)
     parser.add_argument("--first", help="deck of the bench that gave the first figure")
     parser.add_argument("--limits", default="signoff/bandgap.limits.toml")
@@ -129,17 +167,19 @@ def main(argv=None):
         chosen = [corner for corner in corners(args.limits) if corner["name"] == CORNER]
         if not chosen:
             raise AnalysisError(f"{args.limits}: no corner named {CORNER}")
-        check = {"gain": gain, "leak": leak, "margin": margin}[args.kind]
-        row = check(first_body, body, chosen[0], os.path.join(args.run, args.kind))
+        check = {"gain": gain, "leak": leak, "margin": margin, "exit": exit_second}[args.kind]
+        found = check(first_body, body, chosen[0], os.path.join(args.run, args.kind))
+        rows = found if isinstance(found, list) else [found]
     except (AnalysisError, OSError) as error:
         print(f"second: {error}", file=sys.stderr)
         return 1
     os.makedirs(args.out, exist_ok=True)
-    write_csv(os.path.join(args.out, f"second_{args.kind}.csv"), [row], COLUMNS,
+    write_csv(os.path.join(args.out, f"second_{args.kind}.csv"), rows, COLUMNS,
               "written by python -m analysis.second, do not edit")
-    print(f"second {args.kind} at {CORNER}, {TEMP} C: ratio {row['ratio']:.4f}, "
-          f"tolerance {100 * row['tolerance']:.0f} %, {row['status']}")
-    return 0 if row["status"] == "met" else 1
+    for row in rows:
+        print(f"second {row['quantity']} at {CORNER}, {TEMP} C: ratio {row['ratio']:.4f}, "
+              f"tolerance {100 * row['tolerance']:.0f} %, {row['status']}")
+    return 0 if all(row["status"] == "met" for row in rows) else 1
 
 
 if __name__ == "__main__":

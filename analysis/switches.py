@@ -21,7 +21,7 @@ UNIT_TOLERANCE = 0.1
 KEY = "own:bandgap:switch_budget"
 NOTE = "written by python -m analysis.switches, do not edit"
 
-NAMES = tuple(f"r3_{core}_{state}_ua" for core in CORES for state in ("off", "on")) + tuple(
+NAMES = tuple(f"r3_{core}_{state}_ua" for core in CORES for state in ("off", "on")) + ("r3_bal_on_ua",) + tuple(
     f"trim_{core}{bit}_{state}" for core in CORES for bit in range(TRIM_BITS) for state in ("off", "on")) + tuple(
     f"bal{bit}_{state}" for bit in range(BALANCE_BITS) for state in ("off", "on")) + ("gain_b", "bal_error_mv") + tuple(
     f"leak_{cell}{bit}_pa" for cell in CORES for bit in range(TRIM_BITS)) + tuple(
@@ -58,7 +58,7 @@ def switch_row(corner, temp, values):
     row["worst_share"], row["worst_trim"] = shares[worst], worst
     for bit in range(BALANCE_BITS):
         ron, _ = on_resistance(values[f"bal{bit}_off"], values[f"bal{bit}_on"], values["r3_b_off_ua"],
-                               values["r3_b_on_ua"], f"balance bit {bit}")
+                               values["r3_bal_on_ua"], f"balance bit {bit}")
         row[f"ron_bal{bit}_ohm"] = ron
     error = values["bal_error_mv"]
     expected = 1e3 * values["gain_b"] * sum(values[f"bal{bit}_on"] for bit in range(BALANCE_BITS))
@@ -95,7 +95,7 @@ def second_check(rows, values, lone):
         if not alone > 0:
             raise AnalysisError(f"lone switch for {label} reads {alone} ohm")
         checks.append((label, bench, alone, bench / alone))
-    hand = BALANCE_BITS * lone["ron_balance_ohm"] * value["r3_b_on_ua"] * 1e-6 * value["gain_b"] * 1e3
+    hand = BALANCE_BITS * lone["ron_balance_ohm"] * value["r3_bal_on_ua"] * 1e-6 * value["gain_b"] * 1e3
     checks.append(("balance error (mV)", row["bal_error_mv"], hand, row["bal_error_mv"] / hand))
     for label, bench, alone, ratio in checks:
         if abs(ratio - 1) > UNIT_TOLERANCE:

@@ -23,6 +23,7 @@ MIDDLE_CODE = 7
 BALANCE_CENTRE = 64
 BALANCE_LAST = 2 ** BALANCE_BITS - 1
 BALANCE_STEP_MV = read_design(SEGMENTS)["balance step"]
+TRIM_STEP_MV = 8.0
 
 
 def net(core, name):
@@ -244,6 +245,11 @@ def choose_codes():
         "echo vref_b_v = $vref_b",
         "let residual = 1e3 * ($vref_b - $vref_a)",
         'echo bal_residual_mv = "$&residual"',
+        "* a code at an end of its range that leaves more than half a step flags a die that the code cannot reach",
+        f"let at_end = (($bal_code eq 0) + ($bal_code eq {BALANCE_LAST})) * (abs(residual) gt {BALANCE_STEP_MV / 2:.6g})",
+        'echo bal_at_end = "$&at_end"',
+        f"let at_end = (($trim_code eq 0) + ($trim_code eq 15)) * (abs($vref_a - 2.5) gt {TRIM_STEP_MV / 2e3:g})",
+        'echo trim_at_end = "$&at_end"',
         "alter vbal dc = $bal_code",
         "alter vsa dc = 0"]
 
@@ -389,6 +395,26 @@ def exit_transient():
                       f"{name}_vce_peak_v"]
         lines += [f"alter @vsa[pwl] = {LOW}", f"alter @vsb[pwl] = {LOW}"]
     return "\n".join(lines + [".endc"])
+
+
+def exit_check():
+    """The exit from OFFA at one temperature with the figures taken by measure statements, for the second check of
+    the exit bench; the runner names the temperature."""
+    terms = [(f"vce_{core[1]}{label}", difference(top, bottom)) for core in CORES
+             for label, top, bottom in vce_terms(core)]
+    lines = ["* both codes at 27 C, then an operating point with both test inputs low and a transient from OFFA high",
+             f"* that drops it at {EXIT_DROP * 1e6:g} us, at the temperature of the run; VREF into 5 pF, IPTAT into 1 V",
+             "Vdd vdd 0 {vdd}", "Vipt ipt 0 1", "Cl vref 0 5p", THERMOMETER,
+             *inputs(0, offa=f"dc 0 pwl(0 1 {EXIT_DROP:g} 1 {EXIT_DROP + EXIT_FALL:g} 0)"), NODESET,
+             ".control", "set num_threads=1", *code_at_27(), "destroy all", "op", "let final_v = v(vref)",
+             'set final = "$&final_v"', "print final_v", f"tran 0.1u {EXIT_END:g}",
+             "let error = abs(v(vref) / $final - 1)",
+             "meas tran settle_at when error=0.01 cross=last",
+             f"meas tran late_error max error from={EXIT_JUDGED:g} to={EXIT_END:g}"]
+    for label, expression in terms:
+        lines += [f"let {label} = {expression}", f"meas tran {label}_max max {label}"]
+    lines += ["print settle_at late_error", "print " + " ".join(f"{label}_max" for label, _ in terms), ".endc"]
+    return "\n".join(lines)
 
 
 def vce():
@@ -571,17 +597,21 @@ def switch():
                       for index in range(1, units + 1)]
     saved += [f"{device('xbal', 'n', f'msb{bit}')}[ids]" for bit in range(BALANCE_BITS)]
     lines += [".control", "set num_threads=1", "save all " + " ".join(saved)]
-    # (test input high, codes, core read, state)
-    for offa, offb, trim, bal, core, state in ((0, 1, 0, 0, "xa", "off"), (0, 1, 15, BALANCE_LAST, "xa", "on"),
-                                               (1, 0, 15, BALANCE_LAST, "xb", "on"), (1, 0, 0, 0, "xb", "off")):
-        c = core[1]
+    # test inputs, codes, core read alone, state and groups read; core B's trim switches are read on at balance code 0,
+    # where the balance cell lifts their sources highest
+    for offa, offb, trim, bal, core, state, read in (
+            (0, 1, 0, 0, "xa", "off", ("trim",)), (0, 1, 15, BALANCE_LAST, "xa", "on", ("trim",)),
+            (1, 0, 15, BALANCE_LAST, "xb", "on", ("bal",)), (1, 0, 15, 0, "xb", "on", ("trim",)),
+            (1, 0, 0, 0, "xb", "off", ("trim", "bal"))):
+        c = "bal" if read == ("bal",) else core[1]
         lines += [f"alter vsa dc = {offa}", f"alter vsb dc = {offb}", f"alter vcode dc = {trim}",
                   f"alter vbal dc = {bal}", "destroy all", "op",
                   f"let r3_{c}_{state}_ua = 1e6 * ({r3_current(core)})", f"print r3_{c}_{state}_ua"]
-        lines += groups(f"trim_{c}", TRIM_NODES[core], state)
-        if core == "xb":
+        if "trim" in read:
+            lines += groups(f"trim_{core[1]}", TRIM_NODES[core], state)
+        if "bal" in read:
             lines += groups("bal", BALANCE_NODES, state)
-        if core == "xb" and state == "on":
+        if read == ("bal",):
             lines += [f"let gain_b = v(vref) / v({V2BG['xb']})",
                       "let bal_error_mv = 1e3 * gain_b * (" + " + ".join(
                           f"bal{bit}_on" for bit in range(BALANCE_BITS)) + ")",
@@ -648,7 +678,8 @@ def tap():
 
 BENCHES = {"bandgap_tc": tc, "bandgap_vce": vce, "bandgap_supply": supply, "bandgap_startup": startup,
            "bandgap_control": control, "bandgap_loop": loop, "bandgap_tap": tap, "bandgap_line": line,
-           "bandgap_psrr": psrr, "bandgap_noise": noise, "bandgap_exit": exit_transient}
+           "bandgap_psrr": psrr, "bandgap_noise": noise, "bandgap_exit": exit_transient,
+           "bandgap_exit_check": exit_check}
 
 
 BLOCK = ("bandgap.sym", ("vdd", "0", "vref", "ipt", "tr3,tr2,tr1,tr0",

@@ -248,6 +248,11 @@ echo vref_a_v = $vref_a
 echo vref_b_v = $vref_b
 let residual = 1e3 * ($vref_b - $vref_a)
 echo bal_residual_mv = \"$&residual\"
+* a code at an end of its range that leaves more than half a step flags a die that the code cannot reach
+let at_end = (($bal_code eq 0) + ($bal_code eq 127)) * (abs(residual) gt 0.74926)
+echo bal_at_end = \"$&at_end\"
+let at_end = (($trim_code eq 0) + ($trim_code eq 15)) * (abs($vref_a - 2.5) gt 0.004)
+echo trim_at_end = \"$&at_end\"
 alter vbal dc = $bal_code
 alter vsa dc = 0
 option temp=$run_temp

@@ -77,13 +77,8 @@ alter vcode dc = 15
 alter vbal dc = 127
 destroy all
 op
-let r3_b_on_ua = 1e6 * (-(@q.x1.xb.xqn2_1.qnpn13g2[ie] + @q.x1.xb.xqn2_2.qnpn13g2[ie] + @q.x1.xb.xqn2_3.qnpn13g2[ie] + @q.x1.xb.xqn2_4.qnpn13g2[ie] + @q.x1.xb.xqn1_1.qnpn13g2[ie] + @q.x1.xb.xqn1_2.qnpn13g2[ie] + @q.x1.xb.xqn1_3.qnpn13g2[ie] + @q.x1.xb.xqn1_4.qnpn13g2[ie] + @q.x1.xb.xqn1_5.qnpn13g2[ie] + @q.x1.xb.xqn1_6.qnpn13g2[ie] + @q.x1.xb.xqn1_7.qnpn13g2[ie] + @q.x1.xb.xqn1_8.qnpn13g2[ie] + @q.x1.xb.xqn1_9.qnpn13g2[ie] + @q.x1.xb.xqn1_10.qnpn13g2[ie] + @q.x1.xb.xqn1_11.qnpn13g2[ie] + @q.x1.xb.xqn1_12.qnpn13g2[ie] + @q.x1.xb.xqn1_13.qnpn13g2[ie] + @q.x1.xb.xqn1_14.qnpn13g2[ie] + @q.x1.xb.xqn1_15.qnpn13g2[ie] + @q.x1.xb.xqn1_16.qnpn13g2[ie] + @q.x1.xb.xqn1_17.qnpn13g2[ie] + @q.x1.xb.xqn1_18.qnpn13g2[ie] + @q.x1.xb.xqn1_19.qnpn13g2[ie] + @q.x1.xb.xqn1_20.qnpn13g2[ie]))
-print r3_b_on_ua
-let trim_b0_on = v(x1.xtb.t0) - v(x1.balt)
-let trim_b1_on = v(x1.xtb.t1) - v(x1.xtb.t0)
-let trim_b2_on = v(x1.xtb.t2) - v(x1.xtb.t1)
-let trim_b3_on = v(x1.r3t_b) - v(x1.xtb.t2)
-print trim_b0_on trim_b1_on trim_b2_on trim_b3_on
+let r3_bal_on_ua = 1e6 * (-(@q.x1.xb.xqn2_1.qnpn13g2[ie] + @q.x1.xb.xqn2_2.qnpn13g2[ie] + @q.x1.xb.xqn2_3.qnpn13g2[ie] + @q.x1.xb.xqn2_4.qnpn13g2[ie] + @q.x1.xb.xqn1_1.qnpn13g2[ie] + @q.x1.xb.xqn1_2.qnpn13g2[ie] + @q.x1.xb.xqn1_3.qnpn13g2[ie] + @q.x1.xb.xqn1_4.qnpn13g2[ie] + @q.x1.xb.xqn1_5.qnpn13g2[ie] + @q.x1.xb.xqn1_6.qnpn13g2[ie] + @q.x1.xb.xqn1_7.qnpn13g2[ie] + @q.x1.xb.xqn1_8.qnpn13g2[ie] + @q.x1.xb.xqn1_9.qnpn13g2[ie] + @q.x1.xb.xqn1_10.qnpn13g2[ie] + @q.x1.xb.xqn1_11.qnpn13g2[ie] + @q.x1.xb.xqn1_12.qnpn13g2[ie] + @q.x1.xb.xqn1_13.qnpn13g2[ie] + @q.x1.xb.xqn1_14.qnpn13g2[ie] + @q.x1.xb.xqn1_15.qnpn13g2[ie] + @q.x1.xb.xqn1_16.qnpn13g2[ie] + @q.x1.xb.xqn1_17.qnpn13g2[ie] + @q.x1.xb.xqn1_18.qnpn13g2[ie] + @q.x1.xb.xqn1_19.qnpn13g2[ie] + @q.x1.xb.xqn1_20.qnpn13g2[ie]))
+print r3_bal_on_ua
 let bal0_on = v(x1.xbal.n1)
 let bal1_on = v(x1.xbal.n2) - v(x1.xbal.n1)
 let bal2_on = v(x1.xbal.n3) - v(x1.xbal.n2)
@@ -95,6 +90,19 @@ print bal0_on bal1_on bal2_on bal3_on bal4_on bal5_on bal6_on
 let gain_b = v(vref) / v(x1.v2bg_b)
 let bal_error_mv = 1e3 * gain_b * (bal0_on + bal1_on + bal2_on + bal3_on + bal4_on + bal5_on + bal6_on)
 print gain_b bal_error_mv
+alter vsa dc = 1
+alter vsb dc = 0
+alter vcode dc = 15
+alter vbal dc = 0
+destroy all
+op
+let r3_b_on_ua = 1e6 * (-(@q.x1.xb.xqn2_1.qnpn13g2[ie] + @q.x1.xb.xqn2_2.qnpn13g2[ie] + @q.x1.xb.xqn2_3.qnpn13g2[ie] + @q.x1.xb.xqn2_4.qnpn13g2[ie] + @q.x1.xb.xqn1_1.qnpn13g2[ie] + @q.x1.xb.xqn1_2.qnpn13g2[ie] + @q.x1.xb.xqn1_3.qnpn13g2[ie] + @q.x1.xb.xqn1_4.qnpn13g2[ie] + @q.x1.xb.xqn1_5.qnpn13g2[ie] + @q.x1.xb.xqn1_6.qnpn13g2[ie] + @q.x1.xb.xqn1_7.qnpn13g2[ie] + @q.x1.xb.xqn1_8.qnpn13g2[ie] + @q.x1.xb.xqn1_9.qnpn13g2[ie] + @q.x1.xb.xqn1_10.qnpn13g2[ie] + @q.x1.xb.xqn1_11.qnpn13g2[ie] + @q.x1.xb.xqn1_12.qnpn13g2[ie] + @q.x1.xb.xqn1_13.qnpn13g2[ie] + @q.x1.xb.xqn1_14.qnpn13g2[ie] + @q.x1.xb.xqn1_15.qnpn13g2[ie] + @q.x1.xb.xqn1_16.qnpn13g2[ie] + @q.x1.xb.xqn1_17.qnpn13g2[ie] + @q.x1.xb.xqn1_18.qnpn13g2[ie] + @q.x1.xb.xqn1_19.qnpn13g2[ie] + @q.x1.xb.xqn1_20.qnpn13g2[ie]))
+print r3_b_on_ua
+let trim_b0_on = v(x1.xtb.t0) - v(x1.balt)
+let trim_b1_on = v(x1.xtb.t1) - v(x1.xtb.t0)
+let trim_b2_on = v(x1.xtb.t2) - v(x1.xtb.t1)
+let trim_b3_on = v(x1.r3t_b) - v(x1.xtb.t2)
+print trim_b0_on trim_b1_on trim_b2_on trim_b3_on
 alter vsa dc = 1
 alter vsb dc = 0
 alter vcode dc = 0

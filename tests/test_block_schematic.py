@@ -105,6 +105,8 @@ def test_test_inputs_hold_x(block):
     for cell in ("core_a_tap", "core_b_tap"):
         switch = [line.split() for line in block[cell] if line.startswith("XMNOFF ")]
         assert len(switch) == 1 and switch[0][1:5] == ["x", "OFF", "VSS", "VSS"]
+        pull = [line.split() for line in block[cell] if line.startswith("XMNOFFP ")]
+        assert len(pull) == 1 and pull[0][1:5] == ["OFF", "VDD", "VSS", "VSS"]
 
 
 def test_only_core_a_carries_iptat(block):

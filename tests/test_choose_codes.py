@@ -35,6 +35,10 @@ def chosen(values):
     return int(values["bal_code"][0]), 1e3 * (values["vref_b_v"][0] - values["vref_a_v"][0])
 
 
+def flags(values):
+    return values["bal_at_end"][0], values["trim_at_end"][0]
+
+
 def test_nominal_die_takes_the_centre_codes(deck, tmp_path):
     values = run(deck, tmp_path)
     assert values["trim_code"][-1] == 6
@@ -44,16 +48,30 @@ def test_nominal_die_takes_the_centre_codes(deck, tmp_path):
     assert values["bal_residual_mv"][0] == pytest.approx(0, abs=1e-3)
 
 
-@pytest.mark.parametrize("above, code", [(-0.2e-3, 127), (0.2e-3, 127), (5e-3, 127)])
-def test_last_code_just_inside_and_past(deck, tmp_path, above, code):
+@pytest.mark.parametrize("above, code, flag", [(-0.2e-3, 127, 0), (0.2e-3, 127, 0), (0.7e-3, 127, 0), (0.8e-3, 127, 1),
+                                               (5e-3, 127, 1)])
+def test_last_code_just_inside_and_past(deck, tmp_path, above, code, flag):
     values = run(deck, tmp_path, b0=offset(127, above))
     assert chosen(values) == (code, pytest.approx(1e3 * above, abs=1e-3))
+    assert flags(values) == (flag, 0)
 
 
-@pytest.mark.parametrize("above, code", [(0.2e-3, 0), (-0.2e-3, 0), (-5e-3, 0)])
-def test_first_code_just_inside_and_past(deck, tmp_path, above, code):
+@pytest.mark.parametrize("above, code, flag", [(0.2e-3, 0, 0), (-0.2e-3, 0, 0), (-0.7e-3, 0, 0), (-0.8e-3, 0, 1),
+                                               (-5e-3, 0, 1)])
+def test_first_code_just_inside_and_past(deck, tmp_path, above, code, flag):
     values = run(deck, tmp_path, b0=offset(0, above))
     assert chosen(values) == (code, pytest.approx(1e3 * above, abs=1e-3))
+    assert flags(values) == (flag, 0)
+
+
+@pytest.mark.parametrize("a0, code, flag", [(0.003, 0, 0), (-0.0035, 0, 0), (-0.0045, 0, 1), (0.117, 15, 0),
+                                            (0.1235, 15, 0), (0.1245, 15, 1)])
+def test_trim_ends_flagged(deck, tmp_path, a0, code, flag):
+    # core A reads 2.5 V + a0 - 8 mV a code, so code 0 is nearest below a0 = 4 mV and code 15 above 116 mV; past
+    # either end by more than half a step the flag is set
+    values = run(deck, tmp_path, a0=a0, b0=0.0)
+    assert values["trim_code"][-1] == code
+    assert flags(values)[1] == flag
 
 
 def test_one_code_past_the_first_is_taken(deck, tmp_path):

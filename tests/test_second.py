@@ -11,21 +11,21 @@ from analysis.core_bench import loop_names
 from analysis.ngspice import AnalysisError
 
 
-@pytest.mark.parametrize("kind", ["gain", "leak", "margin"])
+@pytest.mark.parametrize("kind", ["gain", "leak", "margin", "exit"])
 @pytest.mark.parametrize("side", [1, -1])
 def test_just_inside_the_tolerance_either_way(kind, side):
     row = second.compare(kind, 100.0, 100.0 * (1 + side * (second.TOLERANCE[kind] - 0.01)))
     assert row["status"] == "met"
 
 
-@pytest.mark.parametrize("kind", ["gain", "leak", "margin"])
+@pytest.mark.parametrize("kind", ["gain", "leak", "margin", "exit"])
 @pytest.mark.parametrize("side", [1, -1])
 def test_just_past_the_tolerance_either_way(kind, side):
     row = second.compare(kind, 100.0, 100.0 * (1 + side * (second.TOLERANCE[kind] + 0.01)))
     assert row["status"] == "miss"
 
 
-@pytest.mark.parametrize("kind", ["gain", "leak", "margin"])
+@pytest.mark.parametrize("kind", ["gain", "leak", "margin", "exit"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_factor_of_two_is_caught(kind, factor):
     assert second.compare(kind, 100.0, 100.0 * factor)["status"] == "miss"
@@ -189,3 +189,61 @@ def test_probe_gives_the_return_ratio_of_a_known_loop(tmp_path):
     unity, expected = toy_margin()
     assert found[0] == pytest.approx(unity, rel=0.01)
     assert found[1] == pytest.approx(expected, abs=0.2)
+
+
+EXIT_TABLE = ("# written by python -m analysis.exit_transient, do not edit\n"
+              "corner,temp,input,trim_code,bal_code,final_v,start_v,peak_error_pct,settle_us,late_error_pct,"
+              "vce_peak_v,status,reason\n"
+              "fast,100,OFFB,5,64,2.4977,2.4919,4.70,119.7,0.405,0.752,met,-\n"
+              "fast,100,OFFA,5,64,2.4977,2.4977,4.78,132.5,0.555,0.752,met,-\n")
+
+
+def exit_measures(settle_at=142.5e-6, late_error=5.55e-3, vce=0.752):
+    lines = [f"final_v = 2.4977", f"settle_at = {settle_at}", f"late_error = {late_error}"]
+    lines += [f"vce_{name}_max = {vce if name == 'bn3' else 0.5}" for name in second.EXIT_VCE]
+    return "\n".join(lines) + "\n"
+
+
+def exit_arguments(tmp_path, table=EXIT_TABLE):
+    first = tmp_path / "block_exit.csv"
+    first.write_text(table)
+    deck = tmp_path / "bandgap_exit_check.spice"
+    deck.write_text("** sch_path: bandgap_exit_check\n.control\nop\n.endc\n.end\n")
+    return ["exit", "--deck", str(deck), "--first", str(first), "--run", str(tmp_path / "run"), "--out",
+            str(tmp_path / "out")]
+
+
+def fake_exit(monkeypatch, text):
+    monkeypatch.setattr(ngspice, "run_ngspice", lambda deck, folder: types.SimpleNamespace(stdout=text,
+                                                                                            returncode=0))
+    monkeypatch.setattr(ngspice, "models", lambda: "models")
+
+
+def test_exit_takes_the_offa_row_and_the_drop():
+    first = second.exit_first(EXIT_TABLE, "fast", 100)
+    assert first == {"settle_us": 132.5, "late_error_pct": 0.555, "vce_peak_v": 0.752}
+
+
+@pytest.mark.parametrize("changes, status", [
+    ({}, 0), ({"settle_at": (10 + 132.5 * 1.09) * 1e-6}, 0), ({"settle_at": (10 + 132.5 * 1.11) * 1e-6}, 1),
+    ({"settle_at": (10 + 132.5 * 2) * 1e-6}, 1), ({"settle_at": 132.5e-6}, 0), ({"settle_at": 132.5e-6 * 2}, 1),
+    ({"late_error": 5.55e-3 * 0.89}, 1), ({"late_error": 5.55e-4}, 1), ({"vce": 0.752 * 1.11}, 1)])
+def test_exit_measures_either_side(tmp_path, monkeypatch, capsys, changes, status):
+    # a settling time read from the start of the run rather than from the drop stays inside, 10 us of 132 us
+    fake_exit(monkeypatch, exit_measures(**changes))
+    assert second.main(exit_arguments(tmp_path)) == status
+
+
+@pytest.mark.parametrize("table, message", [
+    (EXIT_TABLE.replace("fast,100,OFFA", "fast,27,OFFA"), "no row for OFFA at fast and 100 C"),
+    (EXIT_TABLE.replace("132.5", "soon"), "is not a row of figures"), ("", "empty")])
+def test_exit_table_missing_or_garbled_fails(tmp_path, monkeypatch, capsys, table, message):
+    fake_exit(monkeypatch, exit_measures())
+    assert second.main(exit_arguments(tmp_path, table)) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_exit_missing_measure_fails(tmp_path, monkeypatch, capsys):
+    fake_exit(monkeypatch, exit_measures().replace("late_error = 0.00555\n", ""))
+    assert second.main(exit_arguments(tmp_path)) == 1
+    assert "no value printed for late_error" in capsys.readouterr().err

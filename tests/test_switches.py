@@ -13,7 +13,7 @@ def switch_values(trim=0.005, balance_ohm=10.0, leak=1.0, **changes):
     """Readings of a block whose every trim switch stands at the given share of its group and every balance switch
     at the given on-resistance, at 1.5 uA in every state."""
     current = CURRENT_UA * 1e-6
-    values = {"gain_b": 1.2}
+    values = {"gain_b": 1.2, "r3_bal_on_ua": CURRENT_UA}
     for core in ("a", "b"):
         for state in ("off", "on"):
             values[f"r3_{core}_{state}_ua"] = CURRENT_UA
@@ -92,7 +92,7 @@ def test_test_input_leakage_worst_in_either_order(first, second):
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"r3_a_on_ua": 0.0}, "current reads"), ({"trim_a2_on": 1.0}, "trim bit 2 of core A reads"),
+    ({"r3_a_on_ua": 0.0}, "current reads"), ({"r3_bal_on_ua": 0.0}, "current reads"), ({"trim_a2_on": 1.0}, "trim bit 2 of core A reads"),
     ({"bal4_on": -1e-6}, "balance bit 4 reads"), ({"bal_error_mv": 0.5}, "balance error reads"),
     ({"bal_error_mv": float("nan")}, "balance error reads")])
 def test_garbled_readings_fail(changes, message):

@@ -231,6 +231,8 @@ def core(name, design, loop=False, startup=True, offsets=False, tap=False, iptat
     # a core that loses the max selection; long and narrow, so that it leaks under 1 pA into X at ff and 100 C
     if tap:
         device("nmos", "NOFF", 1, node_x, "OFF", "VSS", "VSS", 0.3, 2)
+        # weak pull-down, so that a test input left open reads low
+        device("nmos", "NOFFP", 1, "OFF", "VDD", "VSS", "VSS", 0.3, 50)
 
     # iptat, a copy of the bias cell's branch current
     if iptat:

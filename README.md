@@ -38,8 +38,8 @@ NumPy and SciPy are used by the hand analysis (analysis/).
 |---|---|
 | antrim/ | the library: layer table and rules, drawing helpers, netlist writer, devices, primitives, guard rings, and the centroid, finger, structure and kit-rule checks |
 | benches/ | xschem testbenches and the symbols that they use; symbols.py writes the symbols of the rppd and mirror cells |
-| blocks/bandgap/ | the bandgap's design rules; the two-core block on schematic (bandgap.sch with the trim cell trim.sch, typed out by block.py) and its cores (core_a_tap.sch and core_b_tap.sch); the single cores (core_a.sch, core_b.sch, their loop-break and no-start-up variants, core_a_offset.sch with a source on each matched gate), typed out by core.py; and their symbols |
-| analysis/ | the hand analysis (hand.py), the trim codes (codes.py) and the mismatch study (mismatch.py) with their generated tables (tables/); the bench runners of the single core (core_bench.py) and of the block (block_bench.py, handover.py, tap_forcing.py, rejection.py, noise.py) and the second simulations (second.py), whose tables go to build/tables; ngspice.py and records.py, the services that they share |
+| blocks/bandgap/ | the bandgap's design rules; the two-core block on schematic (bandgap.sch with the trim cell trim.sch and the balance cell balance.sch, typed out by block.py) and its cores (core_a_tap.sch and core_b_tap.sch); the single cores (core_a.sch, core_b.sch, their loop-break and no-start-up variants, core_a_offset.sch with a source on each matched gate), typed out by core.py; and their symbols |
+| analysis/ | the hand analysis (hand.py), the trim codes (codes.py) and the mismatch study (mismatch.py) with their generated tables (tables/); the bench runners of the single core (core_bench.py) and of the block (block_bench.py, switches.py, exit_transient.py, handover.py, tap_forcing.py, rejection.py, noise.py) and the second simulations (second.py), whose tables go to build/tables; ngspice.py and records.py, the services that they share |
 | signoff/ | configurations, exact copies of the locked limits files, and the pending list |
 | doc/ | reference pages and the design review table |
 | tests/ | pytest, with cases/ (own inputs) and faults/ (patches of deliberate test bugs) |
@@ -69,4 +69,4 @@ NumPy and SciPy are used by the hand analysis (analysis/).
 | guard_p_npn_array_nx1, guard_p_rppd_odd, guard_p_mirror_n_w2_l20_1to2, guard_p_hv_pmos_w1_l0p4_ng4 | the named cell closed in a p+ substrate guard ring on VSS |
 | guard_n_npn_unit_nx1, guard_n_rppd_core, guard_n_mirror_n_w5_l20_2to2, guard_n_hv_pmos_w2_l20_ng1 | the named cell closed in an n-well guard ring with n+ tap on VDD |
 
-`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist, `make structure` fails on a missing or open ring or a missing dummy, and `make kitrules` prints the least margin of rules LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR. CI runs all four after the build. `make core` netlists both core schematics into build/netlist and runs the single-core benches core_tc, core_vce, core_loop, core_iptat, core_startup, core_control, the short form of core_mc and core_ramp (core_mc's 1 ms ramp at fast and 100 °C without mismatch) on them, then the mismatch study (core_offset and the threshold Monte Carlo of the unit devices), which must reproduce the committed budget tables, and the first 4 samples of the trimmed-TC series (core_trim) (doc/bandgap_core.rst). `make mc` runs core_mc's start-up over 40 mismatch samples with a 10 µs and a 1 ms ramp at −40, 27 and 100 °C (240 runs), core_iptat over 40 samples at tt and core_trim over 200 samples (trimmed by an ideal PTAT correction and by 16 codes at 8 mV, with the shares at 4 to 8 mV printed beside), `MC_JOBS` at a time (2 by default). `make block` runs the project's own checks of the two-core block on the schematic: the source-current check of both cores in the start-up bench, the control run without start-up, the on-resistance of the trim switches with a lone switch unit as its second simulation, the loop of both cores around the handover temperature (analysis/handover.py), each core's tap forced 200 mV high (analysis/tap_forcing.py), the voltage across the long-L sources at 3.0 V and 100 °C with the PSRR curve at tt and its 0.1 Hz point against the line slope (analysis/rejection.py), and the largest noise contributors at 1 Hz with the integrated noise against a hand estimate (analysis/noise.py) (doc/bandgap.rst). `make second` reruns the second simulations of the core page (the DC gain sweep and the lone-PMOS leakage deck) and the loop-gain probe of the block (doc/bandgap.rst). The locked rows of the block (tc, vref_trimmed, tc_monte_carlo, line_regulation, psrr_10hz, vce_max, supply_current, the start-up rows and the noise stretch row) are judged on the schematic by `signoff run signoff/bandgap.toml` through the benches bandgap_tc, bandgap_vce, bandgap_supply, bandgap_startup, bandgap_line, bandgap_psrr and bandgap_noise, which benches/bandgap_benches.py types out. `make study` reruns the mismatch study and rewrites its tables in analysis/tables, and `make analysis` reruns the hand analysis and the trim codes (analysis/codes.py) and rewrites analysis/tables, the core and block schematics and the block's benches. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, doc/rings.rst the guard rings, the structure check and the kit-rule script, and doc/centroid.rst the centroid script.
+`make all` writes `build/gds/CELL.gds`, `build/netlist/CELL.spice`, `build/units/CELL.json` (which device each unit of an array belongs to) and `build/bench/BENCH.spice`. `make centroid` prints the centroid of every matched device of every array cell and their offsets, `make fingers` compares the fingers drawn in every MOS cell with the ng of its netlist, `make structure` fails on a missing or open ring or a missing dummy, and `make kitrules` prints the least margin of rules LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR. CI runs all four after the build. `make core` netlists both core schematics into build/netlist and runs the single-core benches core_tc, core_vce, core_loop, core_iptat, core_startup, core_control, the short form of core_mc and core_ramp (core_mc's 1 ms ramp at fast and 100 °C without mismatch) on them, then the mismatch study (core_offset and the threshold Monte Carlo of the unit devices), which must reproduce the committed budget tables, and the first 4 samples of the trimmed-TC series (core_trim) (doc/bandgap_core.rst). `make mc` runs core_mc's start-up over 40 mismatch samples with a 10 µs and a 1 ms ramp at −40, 27 and 100 °C (240 runs), core_iptat over 40 samples at tt and core_trim over 200 samples (trimmed by an ideal PTAT correction and by 16 codes at 8 mV, with the shares at 4 to 8 mV printed beside), `MC_JOBS` at a time (2 by default). `make block` runs the project's own checks of the two-core block on the schematic: the source-current check of both cores in the start-up bench, the control run without start-up, the on-resistance of the trim and balance switches and the leakage of every switch, with lone switches as the second simulation (analysis/switches.py), the exit from each test mode at every corner and at −40, 27 and 100 °C (analysis/exit_transient.py), the loop of both cores around the handover temperature (analysis/handover.py), each core's tap forced 200 mV high (analysis/tap_forcing.py), the voltage across the long-L sources at 3.0 V and 100 °C with the PSRR curve at tt and its 0.1 Hz point against the line slope (analysis/rejection.py), and the largest noise contributors at 1 Hz with the integrated noise against a hand estimate (analysis/noise.py) (doc/bandgap.rst). `make second` reruns the second simulations of the core page (the DC gain sweep and the lone-PMOS leakage deck), the loop-gain probe of the block and the exit from OFFA taken by measure statements, which reads make block's table (doc/bandgap.rst). The locked rows of the block (tc, vref_trimmed, tc_monte_carlo, line_regulation, psrr_10hz, vce_max, supply_current, the start-up rows and the noise stretch row) are judged on the schematic by `signoff run signoff/bandgap.toml` through the benches bandgap_tc, bandgap_vce, bandgap_supply, bandgap_startup, bandgap_line, bandgap_psrr and bandgap_noise, which benches/bandgap_benches.py types out. `make study` reruns the mismatch study and rewrites its tables in analysis/tables, and `make analysis` reruns the hand analysis and the trim codes (analysis/codes.py) and rewrites analysis/tables, the core and block schematics and the block's benches. The cells built are exactly those listed in `signoff/primitives.toml`, and the build stops when that list and the catalogue in `antrim/cells.py` differ. doc/npn.rst describes the npn cells, doc/rppd.rst the rppd cells, doc/mos.rst the MOS cells and the finger check, doc/rings.rst the guard rings, the structure check and the kit-rule script, and doc/centroid.rst the centroid script.

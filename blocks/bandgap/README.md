@@ -1,6 +1,6 @@
 # Bandgap reference
 
-The two-core block exists on schematic (bandgap.sch with its trim cell trim.sch, typed out by block.py, and the cores core_a_tap.sch and core_b_tap.sch, typed out by core.py, doc/bandgap.rst), and so does each core alone (core_a.sch and core_b.sch with their own dividers, with core_a_offset.sch for the mismatch study, doc/bandgap_core.rst). The layout is not drawn yet. This page holds the design rules that the block follows, on top of the circuit of the project plan. The circuit is the stacked, max-selected two-core reference of "A 2.6 ppm/°C 2.5 V Piece-Wise Compensated Bandgap Reference with Low Beta Bipolar", section 3, on ANTRIM's npn13G2 arrays, rppd arrays and long-L hv mirrors. Every open item is a row of signoff/pending.
+The two-core block exists on schematic (bandgap.sch with its trim cell trim.sch and balance cell balance.sch, typed out by block.py, and the cores core_a_tap.sch and core_b_tap.sch, typed out by core.py, doc/bandgap.rst), and so does each core alone (core_a.sch and core_b.sch with their own dividers, with core_a_offset.sch for the mismatch study, doc/bandgap_core.rst). The layout is not drawn yet. This page holds the design rules that the block follows, on top of the circuit of the project plan. The circuit is the stacked, max-selected two-core reference of "A 2.6 ppm/°C 2.5 V Piece-Wise Compensated Bandgap Reference with Low Beta Bipolar", section 3, on ANTRIM's npn13G2 arrays, rppd arrays and long-L hv mirrors. Every open item is a row of signoff/pending.
 
 ## Circuit in short
 
@@ -13,8 +13,24 @@ Each core (SBGRA, SBGRB) stacks two npn13G2 pairs at a 1:5 emitter ratio, with R
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground and substrate |
 | VREF | output | 2.500 V after trim, into 5 pF and no DC load |
-| TRIM[3:0] | input | trim code, VDD or VSS levels |
+| TRIM[3:0] | input | level trim of both cores, VDD or VSS levels |
+| BAL[6:0] | input | balance trim of core B against core A, VDD or VSS levels |
+| OFFA, OFFB | input | test inputs, each holds one core's X at ground and so turns off its output device; VSS in use |
 | IPTAT | output | PTAT current sourced from VDD, 250 nA at 27 °C, into a node at 0.5 to 1.5 V |
+
+## Trim procedure
+
+Both codes are chosen once, at 27 °C, on each core alone. VREF falls as either code rises.
+
+1. With OFFB high, VREF is core A's. TRIM is the code whose reading is nearest 2.500 V.
+2. With OFFA high and that TRIM, VREF is core B's. BAL is the code whose reading is nearest core A's. Core B is read at code 64, and the balance step of 1.499 mV (analysis/tables/trim_segments.csv) gives an estimate, which one more reading confirms when the two readings bracket core A's. Otherwise a bisection finds the least code at or below core A's reading, and that code or the one before, whichever is nearer, is taken.
+3. Both test inputs go low. Leaving a test mode takes up to 160 µs to settle within 1 % (doc/bandgap.rst, section Leaving a test mode).
+
+The tc bench runs exactly this procedure in one control block, and the line, psrr, noise and exit benches run it at 27 °C before they change to their own temperature.
+
+**Balance trim.** BAL's groups of 1 to 64 units of a 2/6.2 µm rppd unit (836 Ω at 27 °C), and one fixed unit above them, stand between the bottom of core B's trim segments and VSS, so that BAL moves R23 alone and its switches see the full gate drive. Each group is shorted by one sg13_hv_nmos of 32 fingers of 10/0.6 µm, sized so that all seven switches on leave no more than 0.2 mV at VREF at any corner and temperature. The length of 0.6 µm rather than 0.45 µm cuts the leakage of an off switch at ff and 100 °C about 3.5 times for 37 % more on-resistance. Core B's R23 above the segments is shortened by the 64 units that stand in it at the centre code, so that a die without mismatch takes code 64. The array's own cell is rppd_bal (doc/rppd.rst).
+
+**Test inputs.** OFFA and OFFB drive the gate of a 0.3/2 µm sg13_hv_nmos from X to VSS in core A and core B. X at ground is the state of a core that loses the max selection: the common-source device, the PMOS diode and the output device carry no current, and the common-gate devices stay saturated, so the collectors stay held. The switch leaks under 1 pA into X at ff and 100 °C, against the 50 pA of every core node.
 
 ## Design rules from review
 
