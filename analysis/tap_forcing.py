@@ -19,9 +19,10 @@ HAND_CORNER = "tt"
 HAND_TEMP = 27
 CORES = ("a", "b")
 LABELS = ("n3", "n2", "n4", "n1", "l3", "b1", "b5")
-INSTANCE = {"a": "xa VDD VSS VREF IPTAT V2BG_A R3T_A core_a_tap", "b": "xb VDD VSS VREF V2BG_B R3T_B core_b_tap"}
-FORCED = {"a": "xa VDD VSS VREF IPTAT TAP_FORCED_A R3T_A core_a_tap",
-          "b": "xb VDD VSS VREF TAP_FORCED_B R3T_B core_b_tap"}
+INSTANCE = {"a": "xa VDD VSS VREF IPTAT V2BG_A R3T_A OFFA core_a_tap",
+            "b": "xb VDD VSS VREF V2BG_B R3T_B OFFB core_b_tap"}
+FORCED = {"a": "xa VDD VSS VREF IPTAT TAP_FORCED_A R3T_A OFFA core_a_tap",
+          "b": "xb VDD VSS VREF TAP_FORCED_B R3T_B OFFB core_b_tap"}
 NODE = {"a": "TAP_FORCED_A", "b": "TAP_FORCED_B"}
 SHARE = {"a": "FORCE_SHARE_A", "b": "FORCE_SHARE_B"}
 TAP = {"a": "V2BG_A", "b": "V2BG_B"}
