@@ -310,7 +310,9 @@ def line():
     low, high = LINE_ENDS
     lines = ["* code chosen at 27 C, then operating points at 3.0 and 3.6 V at the run's temperature with reltol 1e-5;",
              "* voltage across each long-L source at 3.0 V; VREF into 5 pF, IPTAT into 1 V",
-             *small_signal("{vdd}"), ".control", "set num_threads=1", *code_at_27(), "option reltol=1e-5",
+             *small_signal("{vdd}"), ".control", "set num_threads=1", *code_at_27(),
+             "* the tight tolerance needs more iterations for the first operating point at some corners",
+             "option reltol=1e-5 itl1=400",
              f"dc vdd {low} {high} {high - low:.1f}",
              "let vref_low_v = v(vref)[0]", "let vref_high_v = v(vref)[1]",
              f"let line_signed_mv_per_v = 1e3 * (vref_high_v - vref_low_v) / {high - low:.1f}",

@@ -256,7 +256,8 @@ echo trim_at_end = \"$&at_end\"
 alter vbal dc = $bal_code
 alter vsa dc = 0
 option temp=$run_temp
-option reltol=1e-5
+* the tight tolerance needs more iterations for the first operating point at some corners
+option reltol=1e-5 itl1=400
 dc vdd 3.0 3.6 0.6
 let vref_low_v = v(vref)[0]
 let vref_high_v = v(vref)[1]
