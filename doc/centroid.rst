@@ -84,6 +84,8 @@ Results
 
 The three pairs of rppd_divider all print 0.0000, and the first of them is named as the worst. The one offset of rppd_core follows from its single row of 15 units on a 0.8 µm pitch. R1 has series units in columns 2 and 12 and its pair in columns 10 and 11 (weight 0.25 each), a weighted mean of 7.7 columns. R3 has its 11 units in columns 1, 3 to 9 and 13 to 15, a mean of 85/11 columns. The difference, (85/11 − 7.7) × 0.8 µm = 0.0218 µm, is the figure printed. The hand analysis may pick another pattern when it sets the unit counts.
 
+The balance array rppd_bal, added later, gives B1 to B6 on one centroid at (20.5500, 45.5050) µm, B0 5.8296 µm below it and BF 5.8296 µm above, so that its worst pair is B0-BF at 11.6591 µm (``make centroid`` in .ci/run at commit 7fd11e8, doc/rppd.rst).
+
 Tests
 -----
 

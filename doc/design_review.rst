@@ -649,3 +649,115 @@ The requirements of release 2 step 4 and the plan of the block went, with the sp
      - bandgap_startup and bandgap_control decks (make block)
 
 The seventh reviewer also found the following to hold. VREF passes the handover smoothly, its lowest point at tt 2.498526 V at 23.5 °C with a dip of about 0.04 mV and no step. The box TC after trim is 1.9 to 11.3 ppm/°C. With no load the handover margin is 85.6 to 86.4°. In a forced core the largest VCE is 0.883 V, the collectors stay held (c4 − e4 between 0.69 and 0.77 V) and the least top collector current is 0.60 µA. The trim switches stand at 0.616 % of their group at worst (slow_transistors_fast_passives, 100 °C) and 0.483 % at fast and 100 °C. Core A's off switches leak 367 pA at fast, 100 °C and code 0, which moves VREF by −4 µV against a run with the switches removed. The block starts at every corner at −40, 27 and 100 °C in 86.5 to 115.9 µs, with 1.055 µA or more in the weaker core's R3 and 0.526 µA or more in the least top collector, and no core ends dead or latched. With MNST1 and MNST2 removed both bias cells stay under 0.41 pA at 200 µs. The largest DC VCE is 0.921 V, X stands 0.493 V or more above MNC3's source in the core that holds VREF, the long-L sources keep 0.576 V or more at 3.0 V and 100 °C, and the block draws 10.44 µA at tt and 27 °C. The reviewer did not run mismatch, the 1 ms ramp, line, PSRR, noise, a downward temperature sweep for hysteresis, or the step test at corners other than tt.
+
+Mismatch of the two cores and the balance trim (MM2, AR1, BT1 to BT5)
+---------------------------------------------------------------------
+
+At the review after release 2 step 3 both single-core schematics at commit 1b98310 were run outside the project, 200 mismatch samples of both cores with every mismatch section at tt and 3.0 V (seeds 5001 to 5200, which no project run uses), and both cores at the five corners without mismatch. VREF of the block was taken as the larger of the two curves. The findings went into the plan's Trim section, and the change of the plan then went to a reviewer who had no part in it, read the requirements, the whole plan and MM2, and worked cases through the balance trim by hand (BT1 to BT5). Every figure in the failing-case column is from those runs and that review. Release 2 step 6 built the fixes into the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MM2
+     - A trim shared by both cores restores the level but not the balance
+     - At 27 °C the two cores of one die differ by σ = 40.7 mV (0.5 % to 99.5 %: −101 to +97 mV), nearly all of it the npn13G2's PTAT error. With an ideal shared PTAT trim the trimmed TC has a median of 15.2 ppm/°C (2 of 200 above 25, worst 29.1), and with 8 mV codes 8 of 200 lie above 25. With each core brought to 2.500 V on its own the median is 4.1 ppm/°C and the worst 10.9
+     - ordinary
+     - A balance code BAL[6:0] moves core B alone, PTAT, at the grounded end of R23, and is chosen at 27 °C with TRIM[3:0] (doc/bandgap.rst, section Trim procedure). The range and step wait for the trim study (own:bandgap:balance_range)
+     - the tc bench, which chooses both codes in every run, and tc_monte_carlo over 40 samples; the trim study and make mc over 500 samples (own:study:trim, own:study:make_mc)
+   * - AR1
+     - The area budget of 0.05 mm² does not hold for the resized core
+     - Counted from the netlists of commit 1b98310, the devices of both cores and one shared divider take about 66 000 µm², and about 0.09 mm² with routing, above the 0.075 mm² stretch row
+     - budgets
+     - The layout places both MIM capacitors over circuitry and reports the area of each group. The balance array adds 5 417 µm² (rppd_bal in signoff run signoff/primitives.toml, doc/rppd.rst) and its seven switches 2 240 µm of gate width
+     - bandgap.area_um2 on the block's layout (own:bandgap:area)
+   * - BT1
+     - The knee rule leaves core B above core A
+     - With a sharp max the first code whose rise reaches half a 1.5 mV step leaves core B 0.75 to 2.25 mV above core A, and about 6 % of dies pass 2.505 V
+     - ordinary
+     - Superseded by BT2. Each core is read alone, and BAL is the code that puts core B nearest core A's reading
+     - tests/test_choose_codes.py (the nearer of two codes, unequal steps in both orders)
+   * - BT2
+     - Core B takes tens of milliseconds to take over at the knee
+     - Below the knee core B's X sits at ground and climbs across CX on the folded-stage difference alone, 0.51 nA at 0.75 mV over core A, so VREF starts to move after 26 to 39 ms
+     - modes, budgets
+     - Test inputs OFFA and OFFB hold one core's X at ground, so that the other core is read alone with its loop closed. Leaving a test mode is judged by its own bench
+     - the exit bench in make block (own:bandgap:test_mode_exit) and its second check in make second
+   * - BT3
+     - TRIM on one core needs a wider range than the larger-core rule gives
+     - At k = 4 core A spreads by σ 29.6 mV, and its 0.5 % to 99.5 % quantiles with the ±25 mV of the corners need about ±95 mV against ±64 mV from 16 codes of 8 mV
+     - budgets
+     - TRIM's range is set on core A's own spread by the trim study, which raises k until 16 codes of 8 mV cover it
+     - the trim study (own:study:trim, own:bandgap:trim_step_over_mismatch)
+   * - BT4
+     - A linear search over BAL multiplies the tc bench
+     - 16 TRIM points, a point per BAL code up to the knee and 29 temperatures make up to 173 solutions a run
+     - budgets
+     - BAL follows from core B's reading at the centre code and the designed step, and one more reading confirms it. Where the two readings do not bracket core A, a bisection takes over
+     - tests/test_choose_codes.py (a step off its design falls back to the bisection)
+   * - BT5
+     - A 1.5 mV step of BAL is a fiftieth of the rppd unit
+     - VREF moves about 1.8 mV per kΩ of R23, so a step is 0.83 kΩ, and a short piece of the 0.5 µm unit carries heads of about 17 % of the step
+     - budgets
+     - BAL's groups are a second rppd array of a 2/6.2 µm unit of 836 Ω, whose heads are 4 % of a step, with a step row of its own (bal_array_steps). Its group ratios miss the 0.5 % of rppd_array_ratio (own:primitives:bal_ratio)
+     - signoff run signoff/primitives.toml (rppd_bal, drc, lvs and bal_array_steps at tt, slow and fast)
+
+Review of the balance trim and the test inputs (BR1 to BR6)
+-----------------------------------------------------------
+
+The requirements, the plan's Trim section and the schematic of release 2 step 6 (the balance cell, the trim cell on top of it in core B, the test-input switch NOFF in both cores, the benches and the code choice) went to an eighth reviewer who had no part in the step. The reviewer ran copies of the block's decks in scratch folders of the review that are not part of the project, one thread each, on the version of commit 99d48fe whose balance search was a plain bisection (the estimate and its confirmation came in the same commit), and reasoned about the rest. Every figure in the failing-case column is the reviewer's, from a run unless marked hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 8 30 24
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - Leaving a test mode overshoots VREF by about 4 % when hot
+     - At tt, 3.3 V and 100 °C, VREF rises 3.99 % after OFFA drops and 3.91 % after OFFB drops, and is last outside 1 % after 138 and 124 µs. At 70 °C the rise is 2.62 %. With OFFA high core B's X stands at 1.937 V against 1.572 V with both inputs low, because the losing core still sources a large share. Released, core A's mirror is out of saturation, so X charges on PC3's whole current at about 25 mV/µs, MNCS turns on, and core B's X can fall only at 1.6 to 3 mV/µs. The reviewer's runs at the other corners at 100 °C stayed within 0.19 %, which the exit bench of make block does not reproduce (section Leaving a test mode of doc/bandgap.rst gives 3.1 to 4.8 % at every corner)
+     - modes
+     - Not fixed. The bound of 200 µs is met at every corner, and the exit bench prints the peak error beside the late error. The overshoot follows the losing core's share (R9.2, own:bandgap:soft_max_selection). blocks/bandgap/README.md asks the tester to read VREF no earlier than 500 µs after a test input changes. The exit over mismatch samples waits for make mc (own:study:make_mc)
+     - the exit bench in make block (own:bandgap:test_mode_exit) and its second check in make second
+   * - BR2
+     - BAL cannot span the spread between the cores
+     - Code 0 moves core B by +95.9 mV and code 127 by −94.4 mV against −97 to +101 mV from MM2, which leaves about 1.8 % of dies unbalanced at σ = 40.7 mV (hand). 127 steps of at most 1.5 mV reach 190.5 mV against 198 mV, and analysis/codes.py checks the step and not the span
+     - budgets
+     - Not fixed. The trim study sets bits, step and span at its k, and the span check comes with it
+     - own:bandgap:balance_range, own:study:trim
+   * - BR3
+     - A die beyond the range of BAL or TRIM is trimmed without a flag
+     - Beyond either end the search takes code 0 or 127 (TRIM 0 or 15), and nothing marks it (reading of the procedure)
+     - ordinary
+     - The tc bench and every bench that chooses the codes print bal_at_end and trim_at_end, 1 when the code is an end code and its reading is more than half a step from its target. Counting them over samples waits for make mc
+     - tests/test_choose_codes.py (0.7 and 0.8 mV past the last and the first balance code, 3.5 and 4.5 mV past either trim end)
+   * - BR4
+     - The switch bench reads core B's trim switches in their easiest state
+     - With BAL at 127 the balance cell lifts the trim switches' sources by about 1 mV, with BAL at 0 by about 0.2 V. Read at BAL 0, the worst share rises from 0.507 to 0.545 % at slow and 100 °C and from 0.483 to 0.506 % at fast and 100 °C
+     - budgets
+     - The switch bench reads core B's trim switches on at balance code 0
+     - analysis.switches in make block
+   * - BR5
+     - The balance unit does not track R1 over temperature
+     - The ratio of the 2/6.2 µm balance unit to R1's 0.5 µm rppd drifts −0.33 % from 27 to 100 °C and +0.29 % down to −40 °C (about −44 ppm/K), and −0.36 % and +0.44 % at res wcs and bcs (run of the two resistors alone). At code 0 the 107 kΩ of balance units move core B by −0.63 mV at 100 °C and +0.56 mV at −40 °C (hand), outside every budget
+     - budgets
+     - Not fixed. The trim study weighs a longer unit against the area, and make mc shows the dies at far codes
+     - own:bandgap:balance_tempco
+   * - BR6
+     - The test inputs have no defined state, and both inputs high do not settle
+     - OFFA and OFFB only drove NOFF's gate, so an open input floated. With both inputs high VREF swings between 1.56 and 1.95 V for the whole 1 ms run at tt and 27 °C, because leg 2 of each core's start-up pulls its PMOS diode through NQ, which NOFF does not stop. A power-up with OFFA high is last outside 1 % at 188.7 µs, with VREF up to 2.524 V
+     - modes
+     - Each core's test input has a pull-down of 0.3/50 µm to VSS with its gate on VDD (NOFFP), 3.5 µA when driven high at ff, 3.6 V and −40 °C. blocks/bandgap/README.md states that at most one test input may be high and that VREF is read no earlier than 500 µs after power-up or after a test input changes. Neither case has a bench
+     - tests/test_block_schematic.py (the pull-down in both cores); own:review:balance_trim for the cases without a bench
+
+The eighth reviewer also found the following to hold. The trim switches stand at 0.48 to 0.55 % of their group at slow and fast and 100 °C in both cores. Each balance switch gives 6.6 to 8.5 Ω, and the seven together 0.114 to 0.121 mV at VREF against 0.2 mV. At fast and 100 °C no off switch leaks more than 231 pA, a few µV at VREF, and NOFF leaks at most 0.9 pA into X. No VCE exceeds 0.92 V in any exit run. All five corners take BAL 64 with a residual of 0.7 mV or less and TRIM 3 to 9. By reasoning, the search takes the nearer code on monotone readings, ties included, and ends the run on a missing or garbled reading. The switches grow the carry step from 63 to 64 by about 5 %, so every step stays monotone, the highest balance switch source stays under 0.1 V, and a core held off keeps its tap within about 80 mV of its target, inside the 200 mV of the tap-forcing study.

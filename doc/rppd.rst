@@ -140,7 +140,7 @@ The pattern below is given top row first, with one dummy at each end of every ro
    FFFFFEEEGGGGGGGD
    FFFEEEGGGGGGGGGD
 
-B2 to B6 are placed point-symmetric about the centre of the array, so their centroids coincide with it. B1 takes the two diagonal slots of the middle four, and B0 and BF take the other two. Every group but B2 has an odd number of units in each row it uses, so its chain passes from row to row in the channel between them. B2 has two units in each of the middle rows, because an odd count there would leave those rows with an odd total, and so it needs one riser of its own. ``make centroid`` prints the centroids in the table below, and the worst pair is B0-BF with 11.6591 µm.
+B2 to B6 are placed point-symmetric about the centre of the array, so their centroids coincide with it. B1 takes the two diagonal slots of the middle four, and B0 and BF take the other two. Every group but B2 has an odd number of units in each row it uses, so its chain passes from row to row in the channel between them. B2 has two units in each of the middle rows, because an odd count there would leave those rows with an odd total, and so it needs one riser of its own. ``make centroid`` (in .ci/run at commit 7fd11e8) prints the centroids in the table below, and the worst pair is B0-BF with 11.6591 µm.
 
 .. table:: rppd_bal centroids from ``make centroid``, µm
 
@@ -169,7 +169,7 @@ B2 to B6 are placed point-symmetric about the centre of the array, so their cent
    VSS    Metal1  substrate ring and dummies
    =====  ======  =============================================
 
-The GDS that ``make layouts`` writes is 56.90 × 95.21 µm, and ``signoff run signoff/primitives.toml`` (signoff 1.6c) gives an area of 5417.2 µm² with drc, lvs (144 devices and 10 ports) and pex passed.
+The GDS that ``make layouts`` writes is 56.90 × 95.21 µm, and ``signoff run signoff/primitives.toml`` (signoff 1.6c, in .ci/run at commit 7fd11e8) gives an area of 5417.2 µm² with drc, lvs (144 devices and 10 ports) and pex passed.
 
 Code steps
 ~~~~~~~~~~
@@ -182,7 +182,7 @@ The bench ``rppd_ratio`` forces 10 µA into TOP with N0 grounded and takes the r
 
 The mean step is (R0 + ... + R6) / 127, and ``bal_dnl_lsb`` is the largest magnitude of s_j / mean - 1 over the seven steps. The row bal_array_steps of signoff/primitives.toml requires it to be at most 0.5 at tt, slow and fast, so that every step is positive and within half a step of the mean. A step of zero or less gives 1 or more, so the same figure also covers monotonicity. The bench also prints ``bal_error_b<n>_pct``, the deviation of group n from 2^n mean steps, and ``bal_ratio_error_pct``, the largest of them in magnitude.
 
-.. table:: rppd_bal code steps on the extracted netlist, Ω, from ``signoff run signoff/primitives.toml``
+.. table:: rppd_bal code steps on the extracted netlist, Ω (signoff run signoff/primitives.toml in .ci/run at commit 7fd11e8)
 
    ======  ======  ======  ======  ======  ======  ======  ======  ======  =============
    Corner  s0      s1      s2      s3      s4      s5      s6      Mean    bal_dnl_lsb
@@ -204,6 +204,6 @@ The mean step is (R0 + ... + R6) / 127, and ``bal_dnl_lsb`` is the largest magni
 
 The row bal_array_steps is met at the three corners, and the worst step is s6, 19.8 % below the mean at tt. At tt the mean step is 42.4 Ω above the kit's unit, because every joint between two units in series runs through single via cuts and a Metal2 track. B0, B1 and B3 come out 22 to 24 Ω above 2^n mean steps, and B2, which also carries its inner riser, 50 Ω. The excess is the wiring between the ports and their risers on the right of the rows, which every group carries whatever its size. Each such excess is subtracted again in every higher step, so the steps fall from s0 to s6. The wire resistance does not change with the corner, so the steps of the three corners differ only by the change of the unit.
 
-Because B0 to B2 deviate by more than 1 %, well above the 0.5 % of the locked row rppd_array_ratio, ``bal_ratio_error_pct`` is printed but is not taken into ``ratio_error_pct``. That row therefore judges rppd_core, rppd_divider and rppd_odd only.
+Because B0 to B2 deviate by more than 1 %, well above the 0.5 % of the locked row rppd_array_ratio, ``bal_ratio_error_pct`` is printed but is not taken into ``ratio_error_pct``. That row therefore judges rppd_core, rppd_divider and rppd_odd only, and the miss stays listed in signoff/pending (own:primitives:bal_ratio).
 
 The figures are tested in ``tests/test_rppd_ratio.py`` on stand-in cells with a scale per group: zero with equal units, B6 raised so that the figure is just under and just over 0.5 (0.493 and 0.506), the worst of a bent low step and a bent high step in both orders, a step of zero and a negative step (1 or more), the group deviation, and no figure at all when rppd_bal is missing.

@@ -24,13 +24,15 @@ Both codes are chosen once, at 27 °C, on each core alone. VREF falls as either 
 
 1. With OFFB high, VREF is core A's. TRIM is the code whose reading is nearest 2.500 V.
 2. With OFFA high and that TRIM, VREF is core B's. BAL is the code whose reading is nearest core A's. Core B is read at code 64, and the balance step of 1.499 mV (analysis/tables/trim_segments.csv) gives an estimate, which one more reading confirms when the two readings bracket core A's. Otherwise a bisection finds the least code at or below core A's reading, and that code or the one before, whichever is nearer, is taken.
-3. Both test inputs go low. Leaving a test mode takes up to 160 µs to settle within 1 % (doc/bandgap.rst, section Leaving a test mode).
+3. Both test inputs go low.
+
+At most one test input may be high at a time, because with both high the start-up legs hold VREF between about 1.6 and 2.0 V (design review BR6). VREF is read no earlier than 500 µs after power-up or after a test input changes. The exit bench settles within 1 % in 160 µs at worst, and a power-up with OFFA high took 189 µs in the review's run (BR1, BR6).
 
 The tc bench runs exactly this procedure in one control block, and the line, psrr, noise and exit benches run it at 27 °C before they change to their own temperature.
 
 **Balance trim.** BAL's groups of 1 to 64 units of a 2/6.2 µm rppd unit (836 Ω at 27 °C), and one fixed unit above them, stand between the bottom of core B's trim segments and VSS, so that BAL moves R23 alone and its switches see the full gate drive. Each group is shorted by one sg13_hv_nmos of 32 fingers of 10/0.6 µm, sized so that all seven switches on leave no more than 0.2 mV at VREF at any corner and temperature. The length of 0.6 µm rather than 0.45 µm cuts the leakage of an off switch at ff and 100 °C about 3.5 times for 37 % more on-resistance. Core B's R23 above the segments is shortened by the 64 units that stand in it at the centre code, so that a die without mismatch takes code 64. The array's own cell is rppd_bal (doc/rppd.rst).
 
-**Test inputs.** OFFA and OFFB drive the gate of a 0.3/2 µm sg13_hv_nmos from X to VSS in core A and core B. X at ground is the state of a core that loses the max selection: the common-source device, the PMOS diode and the output device carry no current, and the common-gate devices stay saturated, so the collectors stay held. The switch leaks under 1 pA into X at ff and 100 °C, against the 50 pA of every core node.
+**Test inputs.** OFFA and OFFB drive the gate of a 0.3/2 µm sg13_hv_nmos from X to VSS in core A and core B. X at ground is the state of a core that loses the max selection: the common-source device, the PMOS diode and the output device carry no current, and the common-gate devices stay saturated, so the collectors stay held. The switch leaks under 1 pA into X at ff and 100 °C, against the 50 pA of every core node. A 0.3/50 µm NMOS with its gate on VDD pulls each test input low when it is left open, and draws 3.5 µA at most when the input is driven high.
 
 ## Design rules from review
 
