@@ -242,15 +242,15 @@ Supply current
 
 At tt, 3.3 V and 27 °C the block draws 10.44 µA, 1.56 µA under the 12 µA row. The supply bench adds the branches below, and their sum agrees with the supply source within 0.2 nA.
 
-.. table:: supply current by branch, tt, 27 °C (signoff run signoff/bandgap.toml in .ci/run at commit df40974)
+.. table:: supply current by branch, tt, 27 °C (signoff run signoff/bandgap.toml in .ci/run at commit 7fd11e8)
 
    ===============================================  ===========  ===========
    Branch                                           Core A (µA)  Core B (µA)
    ===============================================  ===========  ===========
    bias cell, MPB1 and MPB2                         0.499        0.499
    sources MPS3 and MPS4                            2.971        2.971
-   PMOS diode MPD                                   0.102        0.398
-   output device MPO                                0.204        0.797
+   PMOS diode MPD                                   0.101        0.399
+   output device MPO                                0.202        0.799
    VCN feeds MPV                                    0.748        0.748
    keepers                                          0.071        0.071
    start-up legs                                    0.057        0.057
@@ -379,17 +379,17 @@ Tap forcing
 
 ``python -m analysis.tap_forcing`` takes an operating point of the block (bench tap) and reads both taps, then raises one core's V2BG pin to 200 mV above its tap in a copy of the deck. A B-source between the tap and the pin carries a share of the step, and a DC sweep of the share from 0 to 1 takes the operating point from the free block to the forced one, because an operating point taken afresh with the pin on a source ended in NaN inside the npn13G2 model. The check asks the forced core's output under 50 nA, every npn13G2 of both cores at 1.2 V or less and the other core within 1 % of the free VREF, at every corner and at −40, 27 and 100 °C.
 
-.. table:: forced core, the larger output of the two forced runs (make block in .ci/run at commit df40974)
+.. table:: forced core, the larger output of the two forced runs (make block in .ci/run at commit 7fd11e8)
 
    ==============================  ========  ========  ========  ===========  ============  ======
    Corner                          −40 °C    27 °C     100 °C    VCE max      VREF shift    Status
                                    (nA)      (nA)      (nA)      (V)          (mV)
    ==============================  ========  ========  ========  ===========  ============  ======
-   tt                              0.006     0.323     40.9      0.859        −5.47         met
-   slow                            0.005     0.090     22.5      0.906        −5.06         met
-   fast                            0.010     1.25      67.9      0.813        −5.71         miss
-   slow_transistors_fast_passives  0.005     0.102     25.8      0.921        −4.90         met
-   fast_transistors_slow_passives  0.006     1.02      55.0      0.798        −5.88         miss
+   tt                              0.006     0.323     40.9      0.859        −5.08         met
+   slow                            0.005     0.090     22.5      0.906        −4.46         met
+   fast                            0.010     1.26      67.9      0.813        −5.82         miss
+   slow_transistors_fast_passives  0.005     0.102     25.8      0.921        −5.03         met
+   fast_transistors_slow_passives  0.006     1.02      55.0      0.798        −5.06         miss
    ==============================  ========  ========  ========  ===========  ============  ======
 
 VCE max covers every npn13G2 of both cores at all three temperatures, and the VREF shift is the largest move from the free run, which the other core allows as it takes VREF alone.
