@@ -233,7 +233,7 @@ Results on the schematic
    fast_transistors_slow_passives  2.62      3, 64   2.5005      0.798        154.0       0.525      0.994
    ==============================  ========  ======  ==========  ===========  ==========  =========  ==========
 
-Limits: TC at most 15 ppm/°C, VREF at 27 °C within 2.495 to 2.505 V, VCE at most 1.2 V, settling at most 200 µs, weaker collector and weaker core at least 0.2 µA. VCE max is the largest over 3.0 and 3.6 V and −40, 27 and 100 °C. Settle, weaker collector and VCE peak are the worst over −40, 27 and 100 °C. The weaker core's R3 current is 1.052 µA or more at every corner (fast_transistors_slow_passives, −40 °C). Every row is met on the schematic, and each stays in signoff/pending because the layout does not exist.
+Limits: TC at most 15 ppm/°C, VREF at 27 °C within 2.495 to 2.505 V, VCE at most 1.2 V, settling at most 200 µs, weaker collector and weaker core at least 0.2 µA. VCE max is the largest over 3.0 and 3.6 V and −40, 27 and 100 °C. Settle, weaker collector and VCE peak come from a start with every node at 0 V and are the worst over −40, 27 and 100 °C. The weaker core's R3 current is 1.052 µA or more at every corner (fast_transistors_slow_passives, −40 °C). Every row is met on the schematic from a start with every node at 0 V. vce_startup is missed when the supply returns after a power-off (signoff/pending). Each row stays in signoff/pending because the layout does not exist.
 
 The 40 mismatch samples of tc_monte_carlo run at tt and 3.0 V with the kit's mismatch sections, and each takes both codes on its own cores. 39 of the 40 meet 25 ppm/°C after trim, a share of 0.975 against the row's 0.95. The trimmed TC has a median of 4.35 ppm/°C, and apart from one die every sample lies within 1.89 to 12.58 ppm/°C. The codes chosen run from 0 to 15 for TRIM and from 5 to 127 for BAL, and every sample but one leaves its cores within 0.79 mV at 27 °C. Sample 24 lies beyond both ranges: TRIM stops at code 0 and BAL at code 127, both flagged, core B stays 11.56 mV above core A, VREF at 27 °C is 2.4611 V and the TC 36.0 ppm/°C. Its cores differ by more than BAL spans and its core A lies more than TRIM's range below nominal, which the trim study sets (own:bandgap:balance_range, own:bandgap:trim_step_over_mismatch, design review BT3 and BR2). Before the balance trim the same row gave 38 of 40 with a median of 15.1 ppm/°C (.ci/run at commit df40974). The two sets of samples are not the same dies, because the added devices change the order of the mismatch draw.
 

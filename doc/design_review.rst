@@ -619,10 +619,10 @@ The requirements of release 2 step 4 and the plan of the block went, with the sp
      - analysis.handover in make block (tests/test_handover.py holds the product-term check either side of 1 %)
    * - R9.6
      - VCE during start-up has under 10 % margin
-     - vce_peak_v 1.106 V for QN3 of core B at slow_transistors_fast_passives and −40 °C (at 11.1 µs), 1.105 V at slow and −40 °C
+     - vce_peak_v 1.106 V for QN3 of core B at slow_transistors_fast_passives and −40 °C (at 11.1 µs), 1.105 V at slow and −40 °C. A restart with the 10 µs ramp after a power-off puts the leakage units on QN3's collector, and at slow QN3 itself, above 1.2 V at −40 °C, because the cores' nodes still hold charge
      - medium
      - None yet. The mismatch series and the 1 ms ramp of the block are still to run (make mc)
-     - bandgap:spec:vce_startup on the schematic (1.105 V); own:study:make_mc
+     - bandgap:spec:vce_startup, missed on the schematic after a power-off; own:study:make_mc
    * - R9.7
      - The trim step has almost no margin at one corner
      - Worst step at 27 °C 7.988 mV (slow_transistors_fast_passives), 0.15 % under 8 mV. At 100 °C a step is 9.93 mV
